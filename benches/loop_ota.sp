@@ -1,0 +1,281 @@
+loop gain of both integrator otas, differential and common mode, each phase held
+.include $ROOT/spice/integrator.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies, references and bias
+vdd vdd 0 {vdd}
+vrefp refp 0 1.3
+vrefn refn 0 0.5
+vcm cmsrc 0 0.9
+rrefp refp vrefp 50
+rrefn refn vrefn 50
+rcm cmsrc vcm 50
+vinp inpsrc 0 0.9
+vinn innsrc 0 0.9
+rinp inpsrc vinp 1k
+rinn innsrc vinn 1k
+vhigh high 0 {vdd}
+vlow low 0 0
+
+* static element drive through kit inverters: code 4, the reference element parked
+xiep high 0 0 vdd vdd lo sky130_fd_sc_hd__inv_2
+xien low 0 0 vdd vdd hi sky130_fd_sc_hd__inv_2
+
+
+* copy a: phi1 held
+xinvaa low 0 0 vdd vdd aphi1_b sky130_fd_sc_hd__inv_2
+xinvab aphi1_b 0 0 vdd vdd aphi1 sky130_fd_sc_hd__inv_2
+xinvac low 0 0 vdd vdd aphi1e_b sky130_fd_sc_hd__inv_2
+xinvad aphi1e_b 0 0 vdd vdd aphi1e sky130_fd_sc_hd__inv_2
+xinvae high 0 0 vdd vdd aphi2_b sky130_fd_sc_hd__inv_2
+xinvaf aphi2_b 0 0 vdd vdd aphi2 sky130_fd_sc_hd__inv_2
+xinvag high 0 0 vdd vdd aphi2e_b sky130_fd_sc_hd__inv_2
+xinvah aphi2e_b 0 0 vdd vdd aphi2e sky130_fd_sc_hd__inv_2
+ibiasa aibias 0 1u
+xbiasa aibias avcmi avbp1 avbn1 avbp2 avbn2 avbpc avbnc vdd 0 bias
+xi1a vinp vinn vrefp vrefn vcm avcmi avbp1 avbpc avbn1 avbnc ao1p ao1n as1p as1n ag1p ag1n ac1 ak1
++ hi hi hi hi lo lo lo lo lo lo lo lo hi hi hi lo lo
++ aphi1 aphi1_b aphi1e aphi1e_b aphi2 aphi2_b aphi2e aphi2e_b vdd 0 integ1_core
+xi2a ao1p ao1n vcm avcmi avbp2 avbpc avbn2 avbnc ao2p ao2n as2p as2n ag2p ag2n ac2 ak2
++ aphi1 aphi1_b aphi1e aphi1e_b aphi2 aphi2_b aphi2e aphi2e_b vdd 0 integ2_core
+
+* feedforward summing load on the first integrator, 400 ff a side sampled in phi1
+xafp ao1p aphi1 afp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xafpp ao1p aphi1_b afp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xafpr afp aphi2 vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xafpc afp 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xafn ao1n aphi1 afn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xafnp ao1n aphi1_b afn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xafnr afn aphi2 vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xafnc afn 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+
+* probes: a voltage source from the summing network to the ota input and a current
+* source into the ota input, for the two runs of each loop
+
+vpadm1p ag1p as1p dc 0 ac 0
+vpadm1n ag1n as1n dc 0 ac 0
+ipadm1p 0 ag1p dc 0 ac 0
+ipadm1n 0 ag1n dc 0 ac 0
+vpacm1 ak1 ac1 dc 0 ac 0
+ipacm1 0 ak1 dc 0 ac 0
+vpadm2p ag2p as2p dc 0 ac 0
+vpadm2n ag2n as2n dc 0 ac 0
+ipadm2p 0 ag2p dc 0 ac 0
+ipadm2n 0 ag2n dc 0 ac 0
+vpacm2 ak2 ac2 dc 0 ac 0
+ipacm2 0 ak2 dc 0 ac 0
+
+
+* dc paths for the held charge nodes, open at every analysed frequency
+ea1p ad1p 0 value={v(ao1p) - v(vcm) + v(avcmi)}
+ea1n ad1n 0 value={v(ao1n) - v(vcm) + v(avcmi)}
+ea1c ad1c 0 value={(v(ao1p) + v(ao1n))/2 - v(vcm) + v(avbn1)}
+la1p ad1p as1p 1e12
+la1n ad1n as1n 1e12
+la1c ad1c ac1 1e12
+ea2p ad2p 0 value={v(ao2p) - v(vcm) + v(avcmi)}
+ea2n ad2n 0 value={v(ao2n) - v(vcm) + v(avcmi)}
+ea2c ad2c 0 value={(v(ao2p) + v(ao2n))/2 - v(vcm) + v(avbn2)}
+la2p ad2p as2p 1e12
+la2n ad2n as2n 1e12
+la2c ad2c ac2 1e12
+
+
+* copy b: phi2 held
+xinvba high 0 0 vdd vdd bphi1_b sky130_fd_sc_hd__inv_2
+xinvbb bphi1_b 0 0 vdd vdd bphi1 sky130_fd_sc_hd__inv_2
+xinvbc high 0 0 vdd vdd bphi1e_b sky130_fd_sc_hd__inv_2
+xinvbd bphi1e_b 0 0 vdd vdd bphi1e sky130_fd_sc_hd__inv_2
+xinvbe low 0 0 vdd vdd bphi2_b sky130_fd_sc_hd__inv_2
+xinvbf bphi2_b 0 0 vdd vdd bphi2 sky130_fd_sc_hd__inv_2
+xinvbg low 0 0 vdd vdd bphi2e_b sky130_fd_sc_hd__inv_2
+xinvbh bphi2e_b 0 0 vdd vdd bphi2e sky130_fd_sc_hd__inv_2
+ibiasb bibias 0 1u
+xbiasb bibias bvcmi bvbp1 bvbn1 bvbp2 bvbn2 bvbpc bvbnc vdd 0 bias
+xi1b vinp vinn vrefp vrefn vcm bvcmi bvbp1 bvbpc bvbn1 bvbnc bo1p bo1n bs1p bs1n bg1p bg1n bc1 bk1
++ hi hi hi hi lo lo lo lo lo lo lo lo hi hi hi lo lo
++ bphi1 bphi1_b bphi1e bphi1e_b bphi2 bphi2_b bphi2e bphi2e_b vdd 0 integ1_core
+xi2b bo1p bo1n vcm bvcmi bvbp2 bvbpc bvbn2 bvbnc bo2p bo2n bs2p bs2n bg2p bg2n bc2 bk2
++ bphi1 bphi1_b bphi1e bphi1e_b bphi2 bphi2_b bphi2e bphi2e_b vdd 0 integ2_core
+
+* feedforward summing load on the first integrator, 400 ff a side sampled in phi1
+xbfp bo1p bphi1 bfp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbfpp bo1p bphi1_b bfp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbfpr bfp bphi2 vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbfpc bfp 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xbfn bo1n bphi1 bfn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbfnp bo1n bphi1_b bfn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbfnr bfn bphi2 vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbfnc bfn 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+
+* probes: a voltage source from the summing network to the ota input and a current
+* source into the ota input, for the two runs of each loop
+
+vpbdm1p bg1p bs1p dc 0 ac 0
+vpbdm1n bg1n bs1n dc 0 ac 0
+ipbdm1p 0 bg1p dc 0 ac 0
+ipbdm1n 0 bg1n dc 0 ac 0
+vpbcm1 bk1 bc1 dc 0 ac 0
+ipbcm1 0 bk1 dc 0 ac 0
+vpbdm2p bg2p bs2p dc 0 ac 0
+vpbdm2n bg2n bs2n dc 0 ac 0
+ipbdm2p 0 bg2p dc 0 ac 0
+ipbdm2n 0 bg2n dc 0 ac 0
+vpbcm2 bk2 bc2 dc 0 ac 0
+ipbcm2 0 bk2 dc 0 ac 0
+
+
+* dc paths for the held charge nodes, open at every analysed frequency
+eb1p bd1p 0 value={v(bo1p) - v(vcm) + v(bvcmi)}
+eb1n bd1n 0 value={v(bo1n) - v(vcm) + v(bvcmi)}
+eb1c bd1c 0 value={(v(bo1p) + v(bo1n))/2 - v(vcm) + v(bvbn1)}
+lb1p bd1p bs1p 1e12
+lb1n bd1n bs1n 1e12
+lb1c bd1c bc1 1e12
+eb2p bd2p 0 value={v(bo2p) - v(vcm) + v(bvcmi)}
+eb2n bd2n 0 value={v(bo2n) - v(vcm) + v(bvcmi)}
+eb2c bd2c 0 value={(v(bo2p) + v(bo2n))/2 - v(vcm) + v(bvbn2)}
+lb2p bd2p bs2p 1e12
+lb2n bd2n bs2n 1e12
+lb2c bd2c bc2 1e12
+
+.control
+set filetype=ascii
+alter @vpadm1p[acmag] = 0.5
+alter @vpadm1n[acmag] = 0.5
+alter @vpadm1n[acphase] = 180
+alter @vpbdm1p[acmag] = 0.5
+alter @vpbdm1n[acmag] = 0.5
+alter @vpbdm1n[acphase] = 180
+ac dec 20 100 1g
+alter @vpadm1p[acmag] = 0.0
+alter @vpadm1n[acmag] = 0.0
+alter @vpadm1n[acphase] = 180
+alter @vpbdm1p[acmag] = 0.0
+alter @vpbdm1n[acmag] = 0.0
+alter @vpbdm1n[acphase] = 180
+alter @ipadm1p[acmag] = 0.5
+alter @ipadm1n[acmag] = 0.5
+alter @ipadm1n[acphase] = 180
+alter @ipbdm1p[acmag] = 0.5
+alter @ipbdm1n[acmag] = 0.5
+alter @ipbdm1n[acphase] = 180
+ac dec 20 100 1g
+alter @ipadm1p[acmag] = 0.0
+alter @ipadm1n[acmag] = 0.0
+alter @ipadm1n[acphase] = 180
+alter @ipbdm1p[acmag] = 0.0
+alter @ipbdm1n[acmag] = 0.0
+alter @ipbdm1n[acphase] = 180
+let tv = -(ac1.v(as1p) - ac1.v(as1n)) / (ac1.v(ag1p) - ac1.v(ag1n))
+let iv = ac2.i(vpadm1p) - ac2.i(vpadm1n)
+let ti = iv / (1 - iv)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_dm_ota1_phi1.txt tv_re tv_im ti_re ti_im
+let tv = -(ac1.v(bs1p) - ac1.v(bs1n)) / (ac1.v(bg1p) - ac1.v(bg1n))
+let iv = ac2.i(vpbdm1p) - ac2.i(vpbdm1n)
+let ti = iv / (1 - iv)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_dm_ota1_phi2.txt tv_re tv_im ti_re ti_im
+alter @vpacm1[acmag] = 1
+alter @vpbcm1[acmag] = 1
+ac dec 20 100 1g
+alter @vpacm1[acmag] = 0
+alter @vpbcm1[acmag] = 0
+alter @ipacm1[acmag] = 1
+alter @ipbcm1[acmag] = 1
+ac dec 20 100 1g
+alter @ipacm1[acmag] = 0
+alter @ipbcm1[acmag] = 0
+let tv = -ac3.v(ac1) / ac3.v(ak1)
+let iv = ac4.i(vpacm1)
+let ti = iv / (1 - iv)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_cm_ota1_phi1.txt tv_re tv_im ti_re ti_im
+let tv = -ac3.v(bc1) / ac3.v(bk1)
+let iv = ac4.i(vpbcm1)
+let ti = iv / (1 - iv)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_cm_ota1_phi2.txt tv_re tv_im ti_re ti_im
+alter @vpadm2p[acmag] = 0.5
+alter @vpadm2n[acmag] = 0.5
+alter @vpadm2n[acphase] = 180
+alter @vpbdm2p[acmag] = 0.5
+alter @vpbdm2n[acmag] = 0.5
+alter @vpbdm2n[acphase] = 180
+ac dec 20 100 1g
+alter @vpadm2p[acmag] = 0.0
+alter @vpadm2n[acmag] = 0.0
+alter @vpadm2n[acphase] = 180
+alter @vpbdm2p[acmag] = 0.0
+alter @vpbdm2n[acmag] = 0.0
+alter @vpbdm2n[acphase] = 180
+alter @ipadm2p[acmag] = 0.5
+alter @ipadm2n[acmag] = 0.5
+alter @ipadm2n[acphase] = 180
+alter @ipbdm2p[acmag] = 0.5
+alter @ipbdm2n[acmag] = 0.5
+alter @ipbdm2n[acphase] = 180
+ac dec 20 100 1g
+alter @ipadm2p[acmag] = 0.0
+alter @ipadm2n[acmag] = 0.0
+alter @ipadm2n[acphase] = 180
+alter @ipbdm2p[acmag] = 0.0
+alter @ipbdm2n[acmag] = 0.0
+alter @ipbdm2n[acphase] = 180
+let tv = -(ac5.v(as2p) - ac5.v(as2n)) / (ac5.v(ag2p) - ac5.v(ag2n))
+let iv = ac6.i(vpadm2p) - ac6.i(vpadm2n)
+let ti = iv / (1 - iv)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_dm_ota2_phi1.txt tv_re tv_im ti_re ti_im
+let tv = -(ac5.v(bs2p) - ac5.v(bs2n)) / (ac5.v(bg2p) - ac5.v(bg2n))
+let iv = ac6.i(vpbdm2p) - ac6.i(vpbdm2n)
+let ti = iv / (1 - iv)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_dm_ota2_phi2.txt tv_re tv_im ti_re ti_im
+alter @vpacm2[acmag] = 1
+alter @vpbcm2[acmag] = 1
+ac dec 20 100 1g
+alter @vpacm2[acmag] = 0
+alter @vpbcm2[acmag] = 0
+alter @ipacm2[acmag] = 1
+alter @ipbcm2[acmag] = 1
+ac dec 20 100 1g
+alter @ipacm2[acmag] = 0
+alter @ipbcm2[acmag] = 0
+let tv = -ac7.v(ac2) / ac7.v(ak2)
+let iv = ac8.i(vpacm2)
+let ti = iv / (1 - iv)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_cm_ota2_phi1.txt tv_re tv_im ti_re ti_im
+let tv = -ac7.v(bc2) / ac7.v(bk2)
+let iv = ac8.i(vpbcm2)
+let ti = iv / (1 - iv)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_cm_ota2_phi2.txt tv_re tv_im ti_re ti_im
+.endc
+.end
