@@ -67,15 +67,15 @@ ipacm2 0 ak2 dc 0 ac 0
 
 
 * dc paths for the held charge nodes, open at every analysed frequency
-ea1p ad1p 0 value={v(ao1p) - v(vcm) + v(avcmi)}
-ea1n ad1n 0 value={v(ao1n) - v(vcm) + v(avcmi)}
-ea1c ad1c 0 value={(v(ao1p) + v(ao1n))/2 - v(vcm) + v(avbn1)}
+ea1p ad1p 0 value={min(max(v(ao1p) - v(vcm) + v(avcmi), 0), vdd)}
+ea1n ad1n 0 value={min(max(v(ao1n) - v(vcm) + v(avcmi), 0), vdd)}
+ea1c ad1c 0 value={min(max((v(ao1p) + v(ao1n))/2 - v(vcm) + v(avbn1), 0), vdd)}
 la1p ad1p as1p 1e12
 la1n ad1n as1n 1e12
 la1c ad1c ac1 1e12
-ea2p ad2p 0 value={v(ao2p) - v(vcm) + v(avcmi)}
-ea2n ad2n 0 value={v(ao2n) - v(vcm) + v(avcmi)}
-ea2c ad2c 0 value={(v(ao2p) + v(ao2n))/2 - v(vcm) + v(avbn2)}
+ea2p ad2p 0 value={min(max(v(ao2p) - v(vcm) + v(avcmi), 0), vdd)}
+ea2n ad2n 0 value={min(max(v(ao2n) - v(vcm) + v(avcmi), 0), vdd)}
+ea2c ad2c 0 value={min(max((v(ao2p) + v(ao2n))/2 - v(vcm) + v(avbn2), 0), vdd)}
 la2p ad2p as2p 1e12
 la2n ad2n as2n 1e12
 la2c ad2c ac2 1e12
@@ -126,15 +126,15 @@ ipbcm2 0 bk2 dc 0 ac 0
 
 
 * dc paths for the held charge nodes, open at every analysed frequency
-eb1p bd1p 0 value={v(bo1p) - v(vcm) + v(bvcmi)}
-eb1n bd1n 0 value={v(bo1n) - v(vcm) + v(bvcmi)}
-eb1c bd1c 0 value={(v(bo1p) + v(bo1n))/2 - v(vcm) + v(bvbn1)}
+eb1p bd1p 0 value={min(max(v(bo1p) - v(vcm) + v(bvcmi), 0), vdd)}
+eb1n bd1n 0 value={min(max(v(bo1n) - v(vcm) + v(bvcmi), 0), vdd)}
+eb1c bd1c 0 value={min(max((v(bo1p) + v(bo1n))/2 - v(vcm) + v(bvbn1), 0), vdd)}
 lb1p bd1p bs1p 1e12
 lb1n bd1n bs1n 1e12
 lb1c bd1c bc1 1e12
-eb2p bd2p 0 value={v(bo2p) - v(vcm) + v(bvcmi)}
-eb2n bd2n 0 value={v(bo2n) - v(vcm) + v(bvcmi)}
-eb2c bd2c 0 value={(v(bo2p) + v(bo2n))/2 - v(vcm) + v(bvbn2)}
+eb2p bd2p 0 value={min(max(v(bo2p) - v(vcm) + v(bvcmi), 0), vdd)}
+eb2n bd2n 0 value={min(max(v(bo2n) - v(vcm) + v(bvcmi), 0), vdd)}
+eb2c bd2c 0 value={min(max((v(bo2p) + v(bo2n))/2 - v(vcm) + v(bvbn2), 0), vdd)}
 lb2p bd2p bs2p 1e12
 lb2n bd2n bs2n 1e12
 lb2c bd2c bc2 1e12

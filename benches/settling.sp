@@ -83,15 +83,15 @@ xfnc fn 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 * Large inductors in their place stall the time step at the phase edges.
 vdcon dcon 0 pwl(0 1 1n 1 2n 0)
 .model dconly sw vt=0.5 vh=0.1 ron=1k roff=1e15
-e1p d1p 0 value={v(o1p) - v(vcm) + v(vcmi)}
-e1n d1n 0 value={v(o1n) - v(vcm) + v(vcmi)}
-e1c d1c 0 value={(v(o1p) + v(o1n))/2 - v(vcm) + v(vbn1)}
+e1p d1p 0 value={min(max(v(o1p) - v(vcm) + v(vcmi), 0), vdd)}
+e1n d1n 0 value={min(max(v(o1n) - v(vcm) + v(vcmi), 0), vdd)}
+e1c d1c 0 value={min(max((v(o1p) + v(o1n))/2 - v(vcm) + v(vbn1), 0), vdd)}
 s1p d1p s1p dcon 0 dconly
 s1n d1n s1n dcon 0 dconly
 s1c d1c c1 dcon 0 dconly
-e2p d2p 0 value={v(o2p) - v(vcm) + v(vcmi)}
-e2n d2n 0 value={v(o2n) - v(vcm) + v(vcmi)}
-e2c d2c 0 value={(v(o2p) + v(o2n))/2 - v(vcm) + v(vbn2)}
+e2p d2p 0 value={min(max(v(o2p) - v(vcm) + v(vcmi), 0), vdd)}
+e2n d2n 0 value={min(max(v(o2n) - v(vcm) + v(vcmi), 0), vdd)}
+e2c d2c 0 value={min(max((v(o2p) + v(o2n))/2 - v(vcm) + v(vbn2), 0), vdd)}
 s2p d2p s2p dcon 0 dconly
 s2n d2n s2n dcon 0 dconly
 s2c d2c c2 dcon 0 dconly

@@ -28,7 +28,8 @@ def phase_margin(frequency, gain):
     if magnitude[0] <= 1:
         raise DataError(f"loop gain {magnitude[0]:.3g} at the lowest frequency is not above one")
     phase = np.unwrap(np.angle(gain))
-    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    # start between -270 and +90 degrees, so a loop that is positive at dc shows a negative margin
+    phase -= 2 * np.pi * np.ceil((phase[0] - np.pi / 2) / (2 * np.pi))
     log_magnitude = np.log10(magnitude)
     crossings = np.flatnonzero((log_magnitude[:-1] > 0) & (log_magnitude[1:] <= 0))
     if crossings.size == 0:

@@ -52,12 +52,12 @@ def settling_time(time, signal, start, end, tolerance=TOLERANCE):
     band = tolerance * abs(step)
     window_time = time[inside]
     error = np.abs(signal[inside] - final)
+    if np.any(error[window_time > end - 0.1 * (end - start)] > band):
+        raise DataError(f"the step from {start:.4g} s has not settled by the end of its phase")
     outside = np.flatnonzero(error > band)
     if outside.size == 0:
         return 0.0, step
     last = outside[-1]
-    if last + 1 >= window_time.size:
-        raise DataError(f"the step from {start:.4g} s has not settled by the end of its phase")
     fraction = (error[last] - band) / (error[last] - error[last + 1])
     crossing = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
     return crossing - start, step

@@ -34,6 +34,10 @@ Xcin11 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
 Xcin12 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
 Xcin13 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
 
+* across the outputs, 1.2 pf a side in differential mode, so the loop bandwidth and with it
+* the sampled thermal noise of the ota stay low
+Xcband OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2 MF=1 m=1
+
 * wire loads
 Xwsump SUMP VSS sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1 m=1
 Xwsumn SUMN VSS sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1 m=1

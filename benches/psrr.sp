@@ -1,0 +1,95 @@
+first integrator supply rejection, integrating phase held
+.include $ROOT/spice/integrator.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* rails: each carries its own tone source, switched on in its own run
+vdd vdd 0 dc {vdd} ac 0
+vss vss 0 dc 0 ac 0
+
+* references, with the differential tone of the signal run on them
+vrefp refp 0 dc 1.3 ac 0
+vrefn refn 0 dc 0.5 ac 0
+vcm cmsrc 0 0.9
+rrefp refp vrefp 50
+rrefn refn vrefn 50
+rcm cmsrc vcm 50
+vinp inpsrc 0 0.9
+vinn innsrc 0 0.9
+rinp inpsrc vinp 1k
+rinn innsrc vinn 1k
+ibias ibias vss 1u
+
+* phi2 held and code 7, so every active element takes the reference tone in full
+vhigh high vss {vdd}
+vlow low vss 0
+xiphi1 high vss vss vdd vdd phi1 sky130_fd_sc_hd__inv_2
+xiphi1b low vss vss vdd vdd phi1_b sky130_fd_sc_hd__inv_2
+xiphi1e high vss vss vdd vdd phi1e sky130_fd_sc_hd__inv_2
+xiphi1eb low vss vss vdd vdd phi1e_b sky130_fd_sc_hd__inv_2
+xiphi2 low vss vss vdd vdd phi2 sky130_fd_sc_hd__inv_2
+xiphi2b high vss vss vdd vdd phi2_b sky130_fd_sc_hd__inv_2
+xiphi2e low vss vss vdd vdd phi2e sky130_fd_sc_hd__inv_2
+xiphi2eb high vss vss vdd vdd phi2e_b sky130_fd_sc_hd__inv_2
+xielo high vss vss vdd vdd lo sky130_fd_sc_hd__inv_2
+xiehi low vss vss vdd vdd hi sky130_fd_sc_hd__inv_2
+
+* design under test, loaded by the second integrator
+xbias ibias vcmi vbp1 vbn1 vbp2 vbn2 vbpc vbnc vdd vss bias
+xi1 vinp vinn vrefp vrefn vcm vcmi vbp1 vbpc vbn1 vbnc o1p o1n s1p s1n s1p s1n c1 c1
++ hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo
++ phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b vdd vss integ1_core
+xi2 o1p o1n vcm vcmi vbp2 vbpc vbn2 vbnc o2p o2n s2p s2n s2p s2n c2 c2
++ phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b vdd vss integ2_core
+
+* The summing and cmfb control nodes hold charge only. Their operating point comes from
+* these 1e12 H paths, which are shorts at dc and open at 1 kHz and above. No gmin or
+* shunt option is set.
+e1p d1p 0 value={min(max(v(o1p) - v(vcm) + v(vcmi), 0), vdd)}
+e1n d1n 0 value={min(max(v(o1n) - v(vcm) + v(vcmi), 0), vdd)}
+e1c d1c 0 value={min(max((v(o1p) + v(o1n))/2 - v(vcm) + v(vbn1), 0), vdd)}
+l1p d1p s1p 1e12
+l1n d1n s1n 1e12
+l1c d1c c1 1e12
+e2p d2p 0 value={min(max(v(o2p) - v(vcm) + v(vcmi), 0), vdd)}
+e2n d2n 0 value={min(max(v(o2n) - v(vcm) + v(vcmi), 0), vdd)}
+e2c d2c 0 value={min(max((v(o2p) + v(o2n))/2 - v(vcm) + v(vbn2), 0), vdd)}
+l2p d2p s2p 1e12
+l2n d2n s2n 1e12
+l2c d2c c2 1e12
+
+.control
+save o1p o1n
+alter @vrefp[acmag] = 0.5
+alter @vrefn[acmag] = 0.5
+alter @vrefn[acphase] = 180
+ac dec 1 1k 1meg
+alter @vrefp[acmag] = 0
+alter @vrefn[acmag] = 0
+alter @vdd[acmag] = 1
+ac dec 1 1k 1meg
+alter @vdd[acmag] = 0
+alter @vss[acmag] = 1
+ac dec 1 1k 1meg
+let signal = mag(ac1.v(o1p) - ac1.v(o1n))
+let from_vdd = db(signal / mag(ac2.v(o1p) - ac2.v(o1n)))
+let from_vss = db(signal / mag(ac3.v(o1p) - ac3.v(o1n)))
+let vdd_1k = from_vdd[0]
+let vss_1k = from_vss[0]
+let vdd_1m = from_vdd[3]
+let vss_1m = from_vss[3]
+let worst_1k = vdd_1k
+if vss_1k < vdd_1k
+  let worst_1k = vss_1k
+end
+let worst_1m = vdd_1m
+if vss_1m < vdd_1m
+  let worst_1m = vss_1m
+end
+echo "psrr_vdd_1k_db = $&vdd_1k"
+echo "psrr_vss_1k_db = $&vss_1k"
+echo "psrr_vdd_1m_db = $&vdd_1m"
+echo "psrr_vss_1m_db = $&vss_1m"
+echo "psrr_1k_db = $&worst_1k"
+echo "psrr_1m_db = $&worst_1m"
+.endc
+.end
