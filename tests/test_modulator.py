@@ -1,0 +1,163 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import modulator  # noqa: E402
+from spicedata import DataError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+
+
+def thermometer(code):
+    return [VDD if bit < code else 0.0 for bit in range(7)]
+
+
+def write_cycles(path, columns):
+    rows = zip(*columns)
+    path.write_text("".join(" ".join(f"{index * 7.8125e-6:.6e} {value:.6e}" for value in row) + "\n"
+                            for index, row in enumerate(rows)))
+
+
+def test_triangle_sums_to_quarter_square():
+    weights = modulator.triangle(64)
+    assert len(weights) == 63
+    assert weights.sum() == 64 ** 2 / 4
+    assert weights[0] == 1 and weights[31] == 32 and weights[-1] == 1
+
+
+def test_triangle_refuses_odd_length():
+    with pytest.raises(DataError):
+        modulator.triangle(15)
+
+
+def test_weighted_mean_hides_end_residue():
+    # a pattern whose plain mean depends on where the window ends
+    output = np.tile([3, 5, 3, 5, 1, 5, 3, 3], 40).astype(float)
+    exact = output.mean()
+    assert abs(modulator.weighted_mean(output[:256], 256) - exact) < 0.02
+    assert abs(modulator.weighted_mean(output[3:259], 256) - exact) < 0.02
+
+
+def test_mean_error_sign_and_scale():
+    # 3.4 eu against 3.5 eu at +0.5 FS is 0.1/7 of full scale either way
+    low = modulator.mean_error_pct(np.full(256, 3.4), 0.5, 256)
+    high = modulator.mean_error_pct(np.full(256, 3.6), 0.5, 256)
+    assert low == pytest.approx(100 * 0.1 / 7)
+    assert high == pytest.approx(low)
+    assert modulator.mean_error_pct(np.full(256, -3.5), 0.5, 256) == pytest.approx(100)
+
+
+def test_codes_count_thermometer_bits():
+    levels = np.array([thermometer(code) for code in range(8)])
+    assert modulator.codes(levels, VDD).tolist() == list(range(8))
+
+
+def test_codes_refuse_bubbles_and_middle_levels():
+    bubble = np.array([[VDD, 0, VDD, 0, 0, 0, 0]])
+    with pytest.raises(DataError, match="thermometer"):
+        modulator.codes(bubble, VDD)
+    metastable = np.array([[VDD, 0.9, 0, 0, 0, 0, 0]])
+    with pytest.raises(DataError, match="undecided"):
+        modulator.codes(metastable, VDD)
+
+
+def test_words_are_twos_complement_lsb_first():
+    levels = np.array([[VDD, 0, 0, 0], [VDD, VDD, VDD, VDD], [0, 0, 0, VDD]])
+    assert modulator.levels_to_word(levels, VDD).tolist() == [1, -1, -8]
+    assert modulator.levels_to_word(levels, VDD, signed=False).tolist() == [1, 15, 8]
+
+
+def test_track_error_of_a_known_offset():
+    time = np.arange(224)
+    reference = 5 * np.sin(2 * np.pi * time / 128)
+    assert modulator.track_error_pct(reference + 0.07, reference) == pytest.approx(1.0)
+    assert modulator.track_error_pct(reference - 0.07, reference) == pytest.approx(1.0)
+
+
+def test_track_error_sees_a_swapped_sign():
+    time = np.arange(224)
+    reference = 5 * np.sin(2 * np.pi * time / 128)
+    assert modulator.track_error_pct(-reference, reference) > 100
+
+
+def test_track_error_filters_shaped_noise():
+    rng = np.random.default_rng(20261219)
+    quantization = rng.uniform(-1, 1, 226)
+    shaped = quantization[2:] - 2 * quantization[1:-1] + quantization[:-2]
+    reference = 3 * np.sin(2 * np.pi * np.arange(224) / 128)
+    assert modulator.track_error_pct(reference + shaped, reference) < 0.1
+    assert modulator.track_error_pct(reference + 2 * shaped, reference) > 0.1
+
+
+def test_startup_counts_last_cycle_outside():
+    settled = np.full(40, 0.9)
+    first, second = settled.copy(), settled.copy()
+    first[:10], second[:17] = 0.5, 1.2
+    assert modulator.startup_cycles([first, second], 0.9) == 17
+    assert modulator.startup_cycles([second, first], 0.9) == 17
+
+
+def test_startup_refuses_an_unsettled_end():
+    with pytest.raises(DataError, match="end"):
+        modulator.startup_cycles([np.full(40, 0.95)], 0.9)
+
+
+def test_dc_figures_from_a_written_case(tmp_path):
+    codes = np.tile([5, 6, 5, 6], 80)[:300]
+    columns = [[thermometer(code)[bit] for code in codes] for bit in range(7)]
+    columns += [[0.9] * 300, [0.9] * 300]
+    write_cycles(tmp_path / "cycles.txt", columns)
+    figures = dict(line.split(" = ") for line in modulator.dc_figures(tmp_path, VDD, 0.5, 32, 256))
+    # codes 5 and 6 alternate, so V averages 4 eu against 3.5 eu
+    assert float(figures["mean_error_pct"]) == pytest.approx(100 * 0.5 / 7, rel=1e-3)
+    assert float(figures["startup_cycles"]) == 0
+
+
+def test_dc_case_file_is_read():
+    figures = dict(line.split(" = ") for line in modulator.dc_figures(CASES / "dc_half_scale", VDD, 0.5, 32, 256))
+    assert float(figures["mean_error_pct"]) < 1e-6
+    assert float(figures["mean_code_eu"]) == pytest.approx(3.5)
+    assert float(figures["startup_cycles"]) == 12
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    with pytest.raises(DataError, match="no such file"):
+        list(modulator.dc_figures(tmp_path, VDD, 0.5, 32, 256))
+    (tmp_path / "cycles.txt").write_text("0 1.8 0 1.8\n7.8e-6 nan? 1\n")
+    with pytest.raises(DataError):
+        list(modulator.dc_figures(tmp_path, VDD, 0.5, 32, 256))
+
+
+def test_startup_cal_reads_the_estimate(tmp_path):
+    window, known = 128, 0.0905
+    codes = np.tile([5, 6, 6, 5], 50)[:200]
+    raw = 2 * codes - 7
+    corrected = np.round((raw + known) * 2 ** 14).astype(int)
+    columns = [[VDD] * 200, [0.0] * 200]
+    columns += [[VDD * ((code >> bit) & 1) for code in codes] for bit in range(3)]
+    columns += [[VDD * ((word >> bit) & 1) for word in corrected % (1 << 20)] for bit in range(20)]
+    write_cycles(tmp_path / "cycles.txt", columns)
+    (tmp_path / "run.log").write_text(f"known_error_eu = {known}\n")
+    figures = dict(line.split(" = ") for line in modulator.startup_cal_figures(tmp_path, VDD, 0.5, window))
+    assert float(figures["estimate_eu"]) == pytest.approx(known, abs=1e-4)
+    assert float(figures["estimate_error_eu"]) < 1e-4
+    assert float(figures["cal_fail"]) == 0
+    # raw codes average 5.5, so V is 4 eu; the corrected mean is higher by the estimate
+    assert float(figures["raw_error_pct"]) == pytest.approx(100 * 0.5 / 7, rel=1e-3)
+    assert float(figures["corrected_error_pct"]) == pytest.approx(100 * (0.5 + known) / 7, rel=1e-3)
+
+
+def test_startup_cal_needs_the_known_error(tmp_path):
+    (tmp_path / "run.log").write_text("nothing here\n")
+    with pytest.raises(DataError, match="known_error_eu"):
+        list(modulator.startup_cal_figures(tmp_path, VDD, 0.5, 128))
+
+
+def test_command_line_fails_without_its_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert modulator.main(["dc"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err

@@ -1,0 +1,8 @@
+# Test cases
+
+Inputs that the project writes for its own tests. Each generated file is committed with the
+script that writes it.
+
+| case | written by | what it holds |
+|---|---|---|
+| dc_half_scale/cycles.txt | make_dc_half_scale.py | per-cycle samples of the dc bench at +0.5 FS, mean V exactly 3.5 eu, common modes settled after 12 cycles |
