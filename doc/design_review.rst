@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete
+cases through it by hand. A second reading of the plan and the specification later added six
+cases (S1 to S6), which were then checked against the circuit by the shortest simulation that
+shows each. The table keeps each failing case, its severity, the fix, and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the input shorted the loop sits in idle patterns that change with the element in
+       position 1, so fixed elements in positions 2 to 7 count differently in the two
+       accumulations and bias the estimate by 0.004 to 0.008 eu.
+     - blocks sndr
+     - Positions 2 to 7 are served by the same six elements in data-weighted rotation in both
+       accumulations, during calibration only.
+     - startup_cal (transistors, one exchange); model_sndr is not built yet
+   * - R2
+     - Input pair sized at Cp = Cs + Ci gives a feedback factor of 0.24 and 1.67 us settling
+       before slewing.
+     - blocks settling
+     - Cp near 1 pF, Cu = 200 fF, beta times GBW of at least 1.2 MHz at the worst corner.
+     - settling at 0 C and 70 C at every corner; noise
+   * - R3
+     - Held-phase .noise integrates the leakage noise of the off top-plate switches and reads
+       93 to 590 uV.
+     - blocks noise
+     - .noise on OTA 1 with a noiseless DC feedback element, with noise gain, folded thermal
+       term and kT/C of both phases added in the post script. The leakage term is printed on
+       its own line.
+     - noise at 70 C at every corner
+   * - R4
+     - Phase margin checked with phi2 held only. With phi1 held the feedback factor rises from
+       0.35 to about 0.6, which leaves 36 to 38 degrees.
+     - costs an iteration
+     - loop_ota holds each phase in turn, with phi1 loaded by integ2 and ffsum, and prints
+       every margin.
+     - pm_dm and pm_cm at 0 C and 70 C at every corner
+   * - R5
+     - Plain sums leave an end residue of up to 4 eu, so one exchange with N = 64 estimates
+       0.06 to 0.09 eu of spurious error.
+     - blocks function_tt
+     - Every accumulation and every mean-code measurement is weighted by a triangle, which
+       leaves 16/N^2.
+     - startup_cal, dc, and the tests of the weighted mean
+   * - R6
+     - CI time rested on an unmeasured cost per simulated cycle.
+     - endangers CI
+     - One dc bench shares its runs between rows, and the cost per cycle is measured by
+       ``make speed`` and recorded.
+     - ``make speed``, doc/design_notes.md
+   * - R7
+     - Flicker noise of 10 um folding sinks in OTA 1 adds 62 uV.
+     - blocks noise
+     - Folding sinks 40 um long or degenerated, and the CMFB acts through small devices of its
+       own.
+     - noise
+   * - R8
+     - netgen merges parallel MIM capacitors, so a half unit wired to a neighbour's switch
+       could pass LVS as a value change.
+     - minor
+     - The schematic draws two half-unit instances per element and side, as the layout will.
+     - dac schematic; the layout and its LVS fault are not built yet
+   * - S1
+     - At tt with no mismatch the correct estimate is about 0, so a calibration that does
+       nothing or has the wrong sign still passes function_tt.
+     - blocks the only transistor run of the calibration
+     - The startup_cal bench makes element 0 about 10% larger with a kit capacitor. The rows
+       cal_estimate (estimate within 0.01 eu of the built-in error) and cal_fail (low) are
+       added to the project's configuration.
+     - startup_cal (cal_estimate, cal_fail, function_tt)
+   * - S2
+     - Parasitic capacitance at the summing node of ffsum attenuates Y/4 while the ladder is
+       set for Y/4, which raises the in-band quantization noise by up to 3.7 dB without
+       failing any row.
+     - endangers sndr
+     - The summing capacitors and the ladder are sized for the attenuation the node really
+       has, and the quantizer bench measures the seven trip points of the transistor
+       quantizer. The model must take those trip points, and is not built yet.
+     - quantizer bench; model_sndr is not built yet
+   * - S3
+     - The logic waits only 16 cycles after reset before its first accumulation, while the
+       modulator may need up to 32 cycles to start, so a slow part can raise cal_fail.
+     - endangers calibration at ss
+     - The first accumulation waits 64 cycles after reset or cal_start, later ones 16.
+     - the logic's test; startup_cal
+   * - S4
+     - CAL_SHORT grounded only the DAC's bottom plates, so the live input still reached the
+       quantizer through ffsum.
+     - blocks calibration with a moving input
+     - CAL_SHORT also puts the U capacitors of ffsum on VCM in phi1. startup_cal steps the
+       input during both accumulations.
+     - startup_cal
+   * - S5
+     - The rotation pointer advanced on the edge that registers COMP, so element drives could
+       change while phi2 still holds the elements on the summing node.
+     - endangers the rotation's averaging
+     - COMP is registered on the clock edge that ends phi2, and the pointer and element
+       mapping change only on the edge that ends phi1, before phi2 rises.
+     - the logic's test
+   * - S6
+     - The settling bench applied a step of two element units, while in use the first
+       integrator sees steps of up to four.
+     - blocks settling
+     - The settling bench applies four element units in each direction and reports the slower.
+     - settling
