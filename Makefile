@@ -3,6 +3,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 
+SIGNOFF := signoff sim signoff/corvel.toml
+
 .PHONY: all netlists rtl test typ speed clean
 
 all: netlists rtl
@@ -17,6 +19,15 @@ build/%.spice: xschem/%.sch
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# the main figures at the typical corner, from the transistor runs
+typ: all
+	$(SIGNOFF) dc sine startup_cal --corner tt --out build/typ
+
+# CPU seconds per simulated cycle of the dc deck at tt, over a short window (settle + window + 3 cycles)
+speed: all
+	-$(SIGNOFF) dc --corner tt --at dc_input=0.5 --at settle=4 --at window=16 --out build/speed >build/speed.log 2>&1
+	$(PYTHON) scripts/speed.py $$(ls build/speed/spec/dc/*/run.log | head -n 1) --cycles 23
 
 clean:
 	rm -rf build

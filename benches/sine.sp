@@ -42,6 +42,7 @@ xlogic clk rst_n cal_start comp0 comp1 comp2 comp3 comp4 comp5 comp6
 
 .control
 run
+rusage time
 let input = v(sampled)
 linearize comp0 comp1 comp2 comp3 comp4 comp5 comp6 input
 wrdata cycles.txt comp0 comp1 comp2 comp3 comp4 comp5 comp6 input
