@@ -1,0 +1,110 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+CORE = [path for path in RTL if path.name != "corvel_cosim.sv"]
+BENCH = ROOT / "tests" / "tb_corvel_logic.sv"
+
+OTHER_ERRORS = {1: 0.011, 2: -0.008, 3: 0.004, 4: -0.013, 5: 0.006, 6: 0.009}
+
+
+def tools_present():
+    for tool in ("iverilog", "vvp", "yosys"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+
+
+def compile_bench(tmp_path, length, mask):
+    tools_present()
+    image = tmp_path / f"bench_{length}_{mask}.vvp"
+    command = [
+        "iverilog", "-g2012", "-Wall", "-o", str(image), "-s", "tb_corvel_logic",
+        "-P", f"tb_corvel_logic.ACC_LENGTH={length}",
+        "-P", f"tb_corvel_logic.CAL_ELEMENTS={mask}",
+        str(BENCH), *map(str, CORE),
+    ]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "warning" not in (result.stdout + result.stderr).lower(), result.stderr
+    return image
+
+
+def run_bench(image, scenario, errors=None):
+    arguments = [f"+{scenario}"]
+    for element, error in (errors or {}).items():
+        arguments.append(f"+error{element}={error}")
+    result = subprocess.run(["vvp", "-n", str(image), *arguments],
+                            capture_output=True, text=True, timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "FAIL" not in output, output
+    found = re.search(r"^failures = (\d+)$", output, re.MULTILINE)
+    assert found, f"testbench ended without a result:\n{output}"
+    assert int(found.group(1)) == 0, output
+    return output
+
+
+def figure(output, name):
+    found = re.search(rf"^{name} = (\S+)$", output, re.MULTILINE)
+    assert found, f"{name} missing from:\n{output}"
+    return float(found.group(1))
+
+
+# an error in element units against the reference, with the other six mismatched too
+@pytest.mark.parametrize("length, element, error, reference", [
+    (16, 0, 0.25, -0.05),
+    (64, 0, 0.02, -0.005),
+    (64, 3, -0.02, 0.01),
+    (64, 6, 0.015, 0.0),
+])
+def test_estimate_in_loop(tmp_path, length, element, error, reference):
+    errors = dict(OTHER_ERRORS)
+    errors[element] = error
+    errors[7] = reference
+    image = compile_bench(tmp_path, length, 1 << element)
+    output = run_bench(image, "estimate", errors)
+
+    # each of the two accumulations leaves at most 16 / N^2 at its ends
+    bound = 32.0 / length ** 2
+    assert figure(output, "expected") == pytest.approx(error - reference, abs=1e-6)
+    assert abs(figure(output, "estimate") - (error - reference)) <= bound
+
+
+def test_failure_leaves_table_zero(tmp_path):
+    image = compile_bench(tmp_path, 64, 1)
+    output = run_bench(image, "failure", {0: 0.01, 7: -0.01})
+    assert figure(output, "cal_fail") == 1
+
+
+def test_table_and_correction(tmp_path):
+    image = compile_bench(tmp_path, 16, 127)
+    output = run_bench(image, "table")
+    entries = [figure(output, f"table_{k}") for k in range(8)]
+    assert any(entry != 0.0 for entry in entries)
+
+
+def test_cosim_wrapper_compiles(tmp_path):
+    tools_present()
+    image = tmp_path / "logic_cosim.vvp"
+    command = [
+        "iverilog", "-g2012", "-Wall", "-o", str(image), "-s", "corvel_cosim",
+        "-P", "corvel_cosim.ACC_LENGTH=64", "-P", "corvel_cosim.CAL_ELEMENTS=1",
+        *map(str, RTL),
+    ]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "warning" not in (result.stdout + result.stderr).lower(), result.stderr
+    assert image.stat().st_size > 0
+
+
+def test_synthesis():
+    tools_present()
+    script = "read_slang rtl/*.sv --top corvel_logic; synth -top corvel_logic; check -assert"
+    result = subprocess.run(["yosys", "-q", "-p", script], cwd=ROOT,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
