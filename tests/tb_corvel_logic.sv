@@ -228,8 +228,8 @@ module tb_corvel_logic;
     read_table();
     estimate = entries[7];
     expected = mismatch[element] - mismatch[7];
-    // each of the two accumulations leaves at most 16 / N^2 at its ends
-    bound = 32.0 / (N * N);
+    // each of the two accumulations leaves at most 16 / N^2 at its ends, then the rounding
+    bound = 32.0 / (N * N) + LSB / 2.0;
     $display("estimate = %.6f", estimate);
     $display("expected = %.6f", expected);
     for (int k = 0; k < 8; k++)
@@ -330,6 +330,20 @@ module tb_corvel_logic;
     if (!cal_done) fail("second calibration did not finish");
   endtask
 
+  // a build without calibration starts in normal operation on the raw path
+  task automatic run_normal;
+    forced = 1'b1;
+    release_reset();
+    for (int n = 0; n < 40; n++) begin
+      forced_level = (n * 5) % 8;
+      @(posedge clk);
+      #2;
+      if (cal_short || !cal_done || cal_fail) fail("not in normal operation");
+      if (n >= 1 && signed_dout(dout) != 2.0 * forced_level - 7.0) fail("dout is not the raw code");
+    end
+    $display("cal_done = %0d", cal_done);
+  endtask
+
   initial begin
     for (int e = 0; e < 8; e++) mismatch[e] = 0.0;
     rst_n = 1'b0;
@@ -341,6 +355,7 @@ module tb_corvel_logic;
     if ($test$plusargs("estimate")) run_estimate();
     else if ($test$plusargs("failure")) run_failure();
     else if ($test$plusargs("table")) run_table();
+    else if ($test$plusargs("normal")) run_normal();
     else fail("no scenario given");
     $display("failures = %0d", failures);
     $finish;

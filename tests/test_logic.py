@@ -61,6 +61,7 @@ def figure(output, name):
     (64, 0, 0.02, -0.005),
     (64, 3, -0.02, 0.01),
     (64, 6, 0.015, 0.0),
+    (2048, 2, 0.0123, -0.0031),
 ])
 def test_estimate_in_loop(tmp_path, length, element, error, reference):
     errors = dict(OTHER_ERRORS)
@@ -69,8 +70,8 @@ def test_estimate_in_loop(tmp_path, length, element, error, reference):
     image = compile_bench(tmp_path, length, 1 << element)
     output = run_bench(image, "estimate", errors)
 
-    # each of the two accumulations leaves at most 16 / N^2 at its ends
-    bound = 32.0 / length ** 2
+    # each of the two accumulations leaves at most 16 / N^2 at its ends, then the rounding
+    bound = 32.0 / length ** 2 + 2.0 ** -15
     assert figure(output, "expected") == pytest.approx(error - reference, abs=1e-6)
     assert abs(figure(output, "estimate") - (error - reference)) <= bound
 
@@ -81,11 +82,19 @@ def test_failure_leaves_table_zero(tmp_path):
     assert figure(output, "cal_fail") == 1
 
 
-def test_table_and_correction(tmp_path):
-    image = compile_bench(tmp_path, 16, 127)
+# N = 16 scales the sums up, N = 512 rounds them down
+@pytest.mark.parametrize("length", [16, 512])
+def test_table_and_correction(tmp_path, length):
+    image = compile_bench(tmp_path, length, 127)
     output = run_bench(image, "table")
     entries = [figure(output, f"table_{k}") for k in range(8)]
     assert any(entry != 0.0 for entry in entries)
+
+
+def test_build_without_calibration(tmp_path):
+    image = compile_bench(tmp_path, 2048, 0)
+    output = run_bench(image, "normal")
+    assert figure(output, "cal_done") == 1
 
 
 def test_cosim_wrapper_compiles(tmp_path):
