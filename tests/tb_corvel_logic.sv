@@ -119,6 +119,7 @@ module tb_corvel_logic;
 
   // structure of the mapping in every cycle
   int under_test = -1;
+  bit exchanged = 1'b0;
   int usage[0:7];
   always @(negedge clk) begin
     #25;
@@ -136,14 +137,16 @@ module tb_corvel_logic;
         end
       if (!cal_short) begin
         under_test = -1;
+        exchanged = 1'b0;
         if ({elem_p[6:0], elem_n[6:0]} !== {7'((1 << level) - 1), ~7'((1 << level) - 1)} || parked != 7)
           fail($sformatf("normal mapping wrong for code %0d", level));
       end else begin
-        if (parked == 7 && under_test >= 0 && usage[7] == -1) begin
+        if (parked == 7 && under_test >= 0 && exchanged) begin
           // back from an exchange: the next element of the mask
           under_test++;
           while (under_test < 7 && !CAL_ELEMENTS[under_test]) under_test++;
           for (int e = 0; e < 8; e++) usage[e] = 0;
+          exchanged = 1'b0;
         end
         if (under_test < 0) begin
           under_test = 0;
@@ -154,7 +157,7 @@ module tb_corvel_logic;
           if (level > 0 && !elem_p[under_test]) fail("element under test not in position 1");
         end else if (parked == under_test) begin
           if (level > 0 && !elem_p[7]) fail("reference not in position 1");
-          usage[7] = -1;
+          exchanged = 1'b1;
         end else begin
           fail($sformatf("element %0d parked during calibration of %0d", parked, under_test));
         end
