@@ -2,6 +2,7 @@ CELLS := bias ota cmfb dac ffsum ladder strongarm clkgen
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
+RTL := $(wildcard rtl/*.sv)
 
 SIGNOFF := signoff sim signoff/corvel.toml
 
@@ -16,6 +17,17 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build $< >build/$*.xschem.log 2>&1 || (cat build/$*.xschem.log; exit 1)
 	@test -s $@ || (echo "xschem wrote no netlist for $<"; cat build/$*.xschem.log; exit 1)
+
+rtl: build/logic_exchange.vvp build/logic_normal.vvp
+
+# one exchange of element 0 with N = 64 for the transistor run, and a build with no calibration
+build/logic_exchange.vvp: $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -o $@ -s corvel_cosim -P corvel_cosim.ACC_LENGTH=64 -P corvel_cosim.CAL_ELEMENTS=1 $(RTL)
+
+build/logic_normal.vvp: $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -o $@ -s corvel_cosim -P corvel_cosim.CAL_ELEMENTS=0 $(RTL)
 
 test: all
 	$(PYTHON) -m pytest -q tests

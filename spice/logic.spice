@@ -103,18 +103,3 @@ acore [clk_d rst_n_d cal_start_d comp6_d comp5_d comp4_d comp3_d comp2_d comp1_d
 + dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] logic_normal_image
 .model logic_normal_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic_normal.vvp"]
 .ends
-
-* the interface name of the logic, which is the start-up build
-.subckt logic_cosim CLK RST_N CAL_START COMP0 COMP1 COMP2 COMP3 COMP4 COMP5 COMP6
-+ ELEM_P0 ELEM_P1 ELEM_P2 ELEM_P3 ELEM_P4 ELEM_P5 ELEM_P6 ELEM_P7
-+ ELEM_N0 ELEM_N1 ELEM_N2 ELEM_N3 ELEM_N4 ELEM_N5 ELEM_N6 ELEM_N7
-+ CAL_SHORT CAL_DONE CAL_FAIL CODE0 CODE1 CODE2
-+ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9
-+ DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 DOUT16 DOUT17 DOUT18 DOUT19 VDD VSS
-xexchange CLK RST_N CAL_START COMP0 COMP1 COMP2 COMP3 COMP4 COMP5 COMP6
-+ ELEM_P0 ELEM_P1 ELEM_P2 ELEM_P3 ELEM_P4 ELEM_P5 ELEM_P6 ELEM_P7
-+ ELEM_N0 ELEM_N1 ELEM_N2 ELEM_N3 ELEM_N4 ELEM_N5 ELEM_N6 ELEM_N7
-+ CAL_SHORT CAL_DONE CAL_FAIL CODE0 CODE1 CODE2
-+ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9
-+ DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 DOUT16 DOUT17 DOUT18 DOUT19 VDD VSS logic_exchange
-.ends
