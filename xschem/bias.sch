@@ -19,13 +19,13 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {reference diode, half a top-source unit at 1 ua} 40 -60 0 0 0.2 0.2 {}
+T {reference diode, carries ibias} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MRA L=10 W=5.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l5 lab=RA}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VDD}
-T {mirror to vbn1, 0.5 ua} 440 -60 0 0 0.2 0.2 {}
+T {mirror to the vbn1 replica, 0.56 ua} 440 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MRAC L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l9 lab=VBN1}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=VBPC}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 820 230 0 0 {name=l29 lab=RB}
 C {lab_pin.sym} 780 200 0 0 {name=l30 lab=IBIAS}
 C {lab_pin.sym} 820 170 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 820 200 0 0 {name=l32 lab=VDD}
-T {mirror to vbn2, 0.5 ua} 840 140 0 0 0.2 0.2 {}
+T {mirror to the vbn2 replica, 0.47 ua} 840 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MRBC L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 0 {name=l33 lab=VBN2}
 C {lab_pin.sym} 1180 200 0 0 {name=l34 lab=VBPC}
@@ -97,11 +97,11 @@ C {lab_pin.sym} 1220 370 0 0 {name=l53 lab=VCMI}
 C {lab_pin.sym} 1180 400 0 0 {name=l54 lab=VCMI}
 C {lab_pin.sym} 1220 430 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1220 400 0 0 {name=l56 lab=VSS}
-T {sets vcmi well below the signal common mode} 1240 340 0 0 0.2 0.2 {}
+T {diode, vcmi near 0.55 v, well below the signal common mode} 1240 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CCMI model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 370 0 0 {name=l57 lab=VCMI}
 C {lab_pin.sym} 1600 430 0 0 {name=l58 lab=VSS}
-T {holds vcmi against the top-plate charge} 1640 340 0 0 0.2 0.2 {}
+T {1.9 pf, holds vcmi against the top-plate charge} 1640 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MRD L=10 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l59 lab=VBNC}
 C {lab_pin.sym} -20 600 0 0 {name=l60 lab=IBIAS}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 1220 830 0 0 {name=l91 lab=VBP1}
 C {lab_pin.sym} 1180 800 0 0 {name=l92 lab=VBP1}
 C {lab_pin.sym} 1220 770 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 1220 800 0 0 {name=l94 lab=VDD}
-T {replica of the ota 1 top source at a quarter of its current} 1240 740 0 0 0.2 0.2 {}
+T {replica of the ota 1 top source, 2 ua per 20 um} 1240 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MNB1 L=20 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 0 {name=l95 lab=NB}
 C {lab_pin.sym} 1580 800 0 0 {name=l96 lab=VBN1}
@@ -186,12 +186,12 @@ C {lab_pin.sym} 1180 1000 0 0 {name=l112 lab=VBNC}
 C {lab_pin.sym} 1220 1030 0 0 {name=l113 lab=NB}
 C {lab_pin.sym} 1220 1000 0 0 {name=l114 lab=VSS}
 T {cascode of the vbp2 mirror} 1240 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1000 0 0 {name=MDP2 L=10 W=12.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1000 0 0 {name=MDP2 L=10 W=11.8 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1030 0 0 {name=l115 lab=VBP2}
 C {lab_pin.sym} 1580 1000 0 0 {name=l116 lab=VBP2}
 C {lab_pin.sym} 1620 970 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} 1620 1000 0 0 {name=l118 lab=VDD}
-T {replica of the ota 2 top source at 0.6 of its current} 1640 940 0 0 0.2 0.2 {}
+T {replica of the ota 2 top source, 0.83 ua per 20 um} 1640 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MND1 L=20 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l119 lab=VBPC}
 C {lab_pin.sym} -20 1200 0 0 {name=l120 lab=VBN1}

@@ -62,7 +62,7 @@ C {lab_pin.sym} 820 170 0 0 {name=l29 lab=FN}
 C {lab_pin.sym} 780 200 0 0 {name=l30 lab=CMC}
 C {lab_pin.sym} 820 230 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 820 200 0 0 {name=l32 lab=VSS}
-T {cmfb sink, a sixth of the fold current, small gate for the sense divider} 840 140 0 0 0.2 0.2 {}
+T {cmfb sink, a quarter of the fold current, small gate for the sense divider} 840 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MC2 L=20 W=3.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l33 lab=FP}
 C {lab_pin.sym} 1180 200 0 0 {name=l34 lab=CMC}
