@@ -21,7 +21,6 @@ vlow low 0 0
 xiep high 0 0 vdd vdd lo sky130_fd_sc_hd__inv_2
 xien low 0 0 vdd vdd hi sky130_fd_sc_hd__inv_2
 
-
 * copy a: phi1 held
 xinvaa low 0 0 vdd vdd aphi1_b sky130_fd_sc_hd__inv_2
 xinvab aphi1_b 0 0 vdd vdd aphi1 sky130_fd_sc_hd__inv_2
@@ -65,8 +64,10 @@ ipadm2n 0 ag2n dc 0 ac 0
 vpacm2 ak2 ac2 dc 0 ac 0
 ipacm2 0 ak2 dc 0 ac 0
 
-
-* dc paths for the held charge nodes, open at every analysed frequency
+* The summing and cmfb control nodes hold charge only. Their operating point comes from
+* these 1e12 H paths, which are shorts at dc and open at every analysed frequency.
+* No gmin or shunt option is set. The rail clamps keep the solver out of a latched state
+* with a control node above VDD.
 ea1p ad1p 0 value={min(max(v(ao1p) - v(vcm) + v(avcmi), 0), vdd)}
 ea1n ad1n 0 value={min(max(v(ao1n) - v(vcm) + v(avcmi), 0), vdd)}
 ea1c ad1c 0 value={min(max((v(ao1p) + v(ao1n))/2 - v(vcm) + v(avbn1), 0), vdd)}
@@ -79,7 +80,6 @@ ea2c ad2c 0 value={min(max((v(ao2p) + v(ao2n))/2 - v(vcm) + v(avbn2), 0), vdd)}
 la2p ad2p as2p 1e12
 la2n ad2n as2n 1e12
 la2c ad2c ac2 1e12
-
 
 * copy b: phi2 held
 xinvba high 0 0 vdd vdd bphi1_b sky130_fd_sc_hd__inv_2
@@ -124,8 +124,10 @@ ipbdm2n 0 bg2n dc 0 ac 0
 vpbcm2 bk2 bc2 dc 0 ac 0
 ipbcm2 0 bk2 dc 0 ac 0
 
-
-* dc paths for the held charge nodes, open at every analysed frequency
+* The summing and cmfb control nodes hold charge only. Their operating point comes from
+* these 1e12 H paths, which are shorts at dc and open at every analysed frequency.
+* No gmin or shunt option is set. The rail clamps keep the solver out of a latched state
+* with a control node above VDD.
 eb1p bd1p 0 value={min(max(v(bo1p) - v(vcm) + v(bvcmi), 0), vdd)}
 eb1n bd1n 0 value={min(max(v(bo1n) - v(vcm) + v(bvcmi), 0), vdd)}
 eb1c bd1c 0 value={min(max((v(bo1p) + v(bo1n))/2 - v(vcm) + v(bvbn1), 0), vdd)}

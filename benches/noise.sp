@@ -99,6 +99,7 @@ xwno outn 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xcband outp outn sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2 MF=1 m=1
 
 * noiseless dc paths for the charge-held nodes, open at every analysed frequency
+* The rail clamps keep the solver out of a latched state with a control node above VDD.
 edp dp 0 value={min(max(v(outp) - v(vcm) + v(vcmi), 0), vdd)}
 edn dn 0 value={min(max(v(outn) - v(vcm) + v(vcmi), 0), vdd)}
 edc dcm 0 value={min(max((v(outp) + v(outn))/2 - v(vcm) + v(vbn1), 0), vdd)}

@@ -44,6 +44,7 @@ xi2 o1p o1n vcm vcmi vbp2 vbpc vbn2 vbnc o2p o2n s2p s2n s2p s2n c2 c2
 * The summing and cmfb control nodes hold charge only. Their operating point comes from
 * these 1e12 H paths, which are shorts at dc and open at 1 kHz and above. No gmin or
 * shunt option is set.
+* The rail clamps keep the solver out of a latched state with a control node above VDD.
 e1p d1p 0 value={min(max(v(o1p) - v(vcm) + v(vcmi), 0), vdd)}
 e1n d1n 0 value={min(max(v(o1n) - v(vcm) + v(vcmi), 0), vdd)}
 e1c d1c 0 value={min(max((v(o1p) + v(o1n))/2 - v(vcm) + v(vbn1), 0), vdd)}

@@ -81,6 +81,7 @@ xfnc fn 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 * The summing and cmfb control nodes hold charge only. Their operating point at t = 0
 * (phi1, I1 = I2 = 0) is set through these paths, which open 1 ns into the run.
 * Large inductors in their place stall the time step at the phase edges.
+* The rail clamps keep the solver out of a latched state with a control node above VDD.
 vdcon dcon 0 pwl(0 1 1n 1 2n 0)
 .model dconly sw vt=0.5 vh=0.1 ron=1k roff=1e15
 e1p d1p 0 value={min(max(v(o1p) - v(vcm) + v(vcmi), 0), vdd)}
