@@ -13,3 +13,20 @@ labels now follow each symbol's own pins.
 
 With vector instances the index of an instance follows the order of the net list, so the nets are
 listed from element 7 down to element 0, and instance k of every vector serves element k.
+
+## Logic in d_cosim
+
+ngspice hung in the transient when the logic's wrapper had one 42-bit output vector. The Icarus
+shim of d_cosim moves at most 32 bits a port, and its output loop never ends on the bits above.
+The wrapper now has two output vectors, `drive` (17 bits to the modulator) and `record` (25 bits
+that the benches measure). The shim keeps the order of declaration, and takes each vector most
+significant bit first, which is the order in which spice/logic.spice lists the bridges.
+
+An Icarus variable whose first value is 0 gives no falling edge at time 0, so an asynchronous
+reset held low from the start never takes effect in a testbench that starts it at 0. The logic's
+testbench drives rst_n from X to 0. In d_cosim the shim writes every input at the start, and the
+reset takes effect there.
+
+Each build of the logic is its own compiled image (one exchange with N = 64, and one with no
+calibration), because the d_cosim model names its file. A second d_cosim instance in one run has
+not been tried, because the shim keeps one static context, so each deck holds one.
