@@ -179,9 +179,6 @@ def main(argv=None):
     parser.add_argument("--sinc", type=int, default=16, help="sinc3 length")
     args = parser.parse_args(argv)
     try:
-        # a run that changes the deck's window by a parameter passes it here too
-        args.settle = int(float(os.environ.get("SIGNOFF_SETTLE", args.settle)))
-        args.window = int(float(os.environ.get("SIGNOFF_WINDOW", args.window)))
         folder = _environment("SIGNOFF_DIR")
         vdd = float(_environment("SIGNOFF_VDD"))
         if args.bench == "dc":
