@@ -1,3 +1,5 @@
+* The cores bring out both sides of the summing nodes (network, ota gate) and of the cmfb
+* control net (cmfb, ota), so that the benches can break each loop. integ1 and integ2 join them.
 .subckt integ1_core VINP VINN VREFP VREFN VCM VCMI VBP1 VBPC VBN1 VBNC OUTP OUTN SUMP SUMN GATEP GATEN CMC CMG
 + ELEM_P0 ELEM_P1 ELEM_P2 ELEM_P3 ELEM_P4 ELEM_P5 ELEM_P6 ELEM_P7 ELEM_N0 ELEM_N1 ELEM_N2 ELEM_N3 ELEM_N4 ELEM_N5 ELEM_N6 ELEM_N7 CAL_SHORT PHI1 PHI1_B PHI1E PHI1E_B PHI2 PHI2_B PHI2E PHI2E_B VDD VSS
 xdac VINP VINN VREFP VREFN VCM VCMI SUMP SUMN ELEM_P0 ELEM_P1 ELEM_P2 ELEM_P3 ELEM_P4 ELEM_P5 ELEM_P6 ELEM_P7 ELEM_N0 ELEM_N1 ELEM_N2 ELEM_N3 ELEM_N4 ELEM_N5 ELEM_N6 ELEM_N7 CAL_SHORT PHI1 PHI1_B PHI1E PHI1E_B PHI2 PHI2_B PHI2E PHI2E_B VDD VSS dac
