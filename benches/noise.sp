@@ -1,12 +1,10 @@
 first integrator noise: ota 1 in its integrating-phase capacitor network
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supplies, references and bias
+* supplies and bias
 vdd vdd 0 {vdd}
 vcm cmsrc 0 0.9
 rcm cmsrc vcm 50
-vrefp refp 0 1.3
-rrefp refp vrefp 50
 ibias ibias 0 1u
 xbias ibias vcmi vbp1 vbn1 vbp2 vbn2 vbpc vbnc vdd 0 bias
 
@@ -25,8 +23,8 @@ xcmfb outp outn cmc vcm vbn1 phi1 phi1_b phi2 phi2_b vdd 0 cmfb
 * The switches are left out on purpose: held off, their leakage would feed the summing
 * nodes a noise current that only ci absorbs, which the switched circuit never sees.
 * The input is a differential source between the sampling-capacitor bottom plates,
-* which sit at the references as in phi2.
-vin botp botn dc 0.8 ac 1
+* which sit on low-impedance nodes as in phi2.
+vin botp botn dc 0 ac 1
 rbotn botn vcm 50
 * side p: cs of seven elements, the parked element and ci, in half units
 xcsp0 sump botp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
