@@ -51,5 +51,6 @@ let cm1 = (v(xdut.i1p) + v(xdut.i1n)) / 2
 let cm2 = (v(xdut.i2p) + v(xdut.i2n)) / 2
 linearize comp0 comp1 comp2 comp3 comp4 comp5 comp6 cm1 cm2
 wrdata cycles.txt comp0 comp1 comp2 comp3 comp4 comp5 comp6 cm1 cm2
+quit
 .endc
 .end

@@ -46,5 +46,6 @@ rusage time
 let input = v(sampled)
 linearize comp0 comp1 comp2 comp3 comp4 comp5 comp6 input
 wrdata cycles.txt comp0 comp1 comp2 comp3 comp4 comp5 comp6 input
+quit
 .endc
 .end

@@ -49,5 +49,6 @@ run
 rusage time
 linearize cal_done cal_fail code0 code1 code2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
 wrdata cycles.txt cal_done cal_fail code0 code1 code2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
+quit
 .endc
 .end
