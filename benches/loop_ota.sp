@@ -1,6 +1,5 @@
 loop gain of both integrator otas, differential and common mode, each phase held
 .include $ROOT/spice/integrator.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies, references and bias
 vdd vdd 0 {vdd}

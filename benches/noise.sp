@@ -1,5 +1,4 @@
 first integrator noise: ota 1 in its integrating-phase capacitor network
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies and bias
 vdd vdd 0 {vdd}

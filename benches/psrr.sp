@@ -1,6 +1,5 @@
 first integrator supply rejection, integrating phase held
 .include $ROOT/spice/integrator.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * rails: each carries its own tone source, switched on in its own run
 vdd vdd 0 dc {vdd} ac 0

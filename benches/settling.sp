@@ -1,6 +1,5 @@
 first integrator settling, four element-unit steps each way
 .include $ROOT/spice/integrator.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param per=7.8125u half={per/2} gap=40n early=10n eu={0.8/7}
 
