@@ -42,7 +42,9 @@ xextrap xdut.xint1.xdac.botp0 xdut.xint1.xdac.topp sky130_fd_pr__cap_mim_m3_1 w=
 xextran xdut.xint1.xdac.botn0 xdut.xint1.xdac.topn sky130_fd_pr__cap_mim_m3_1 w={extra_side} l={extra_side}
 .meas tran known_error_eu param='(extra_side + sw_cap_mim_dw * 1e6) ** 2 / (2 * (half_side + sw_cap_mim_dw * 1e6) ** 2)'
 
-.tran {period} {tstop} 0 20n
+* KLU and relaxed tolerances keep the whole-modulator run near 6 CPU s a cycle
+.options klu reltol=3e-3 vntol=1e-5 abstol=1e-10
+.tran {period} {tstop}
 
 .control
 run
