@@ -1,4 +1,7 @@
-`timescale 1ns / 1ps
+`timescale 10ns / 10ns
+
+// The shim of d_cosim reports a time reversal whenever ngspice rejects a timestep by more than
+// one tick of the simulation precision, so the precision is 10 ns, far below the clock period.
 
 // The Icarus shim of d_cosim moves at most 32 bits a port, so the outputs are split into
 // the drive to the modulator and the recorded results.

@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 10ns / 10ns
 
 module corvel_element_map #(
     parameter logic [2:0] FIRST_ELEMENT = 3'd0

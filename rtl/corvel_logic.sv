@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 10ns / 10ns
 
 module corvel_logic #(
     parameter int ACC_LENGTH = 2048,

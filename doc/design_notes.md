@@ -30,3 +30,14 @@ reset takes effect there.
 Each build of the logic is its own compiled image (one exchange with N = 64, and one with no
 calibration), because the d_cosim model names its file. A second d_cosim instance in one run has
 not been tried, because the shim keeps one static context, so each deck holds one.
+
+## Time reversal in the Icarus shim
+
+Without a maximum timestep, ngspice rejects a timestep now and then after the logic has already
+advanced, and the d_cosim shim prints 'Error: time reversal' for every rejection that goes back
+by more than one tick of the Verilog precision. The logic was written with a 1 ps precision, so
+rejections of 0.3 to 1 ns were reported as errors (9 to 45 in a nine-cycle run at tt) and voided
+the run. The precision is now 10 ns, which is far below the 7.8 us clock period and still leaves
+the combinational element mapping well inside the 20 ns gap between phi1 and phi2, and the same
+run reports none. It is also faster (38.5 against 52.3 CPU s for nine cycles), because the logic's
+output events no longer fall between timesteps that ngspice has already taken.
