@@ -18,9 +18,9 @@ vrefn refn_src 0 0.5
 rrefn refn_src vrefn 50
 vcm cm_src 0 0.9
 rcm cm_src vcm 50
-vinp inp_src 0 {0.9 + 0.2 * dc_input}
+vinp inp_src 0 {0.9 + 0.4 * dc_input}
 rinp inp_src vinp 1k
-vinn inn_src 0 {0.9 - 0.2 * dc_input}
+vinn inn_src 0 {0.9 - 0.4 * dc_input}
 rinn inn_src vinn 1k
 ibias ibias 0 1u
 

@@ -21,9 +21,9 @@ vrefn refn_src 0 0.5
 rrefn refn_src vrefn 50
 vcm cm_src 0 0.9
 rcm cm_src vcm 50
-vinp inp_src 0 pwl(0 0.9 {step_low} 0.9 {step_low + 2n} 0.8 {step_high} 0.8 {step_high + 2n} 1.0)
+vinp inp_src 0 pwl(0 0.9 {step_low} 0.9 {step_low + 2n} 0.7 {step_high} 0.7 {step_high + 2n} 1.1)
 rinp inp_src vinp 1k
-vinn inn_src 0 pwl(0 0.9 {step_low} 0.9 {step_low + 2n} 1.0 {step_high} 1.0 {step_high + 2n} 0.8)
+vinn inn_src 0 pwl(0 0.9 {step_low} 0.9 {step_low + 2n} 1.1 {step_high} 1.1 {step_high + 2n} 0.7)
 rinn inn_src vinn 1k
 ibias ibias 0 1u
 
