@@ -41,3 +41,10 @@ the run. The precision is now 10 ns, which is far below the 7.8 us clock period 
 the combinational element mapping well inside the 20 ns gap between phi1 and phi2, and the same
 run reports none. It is also faster (38.5 against 52.3 CPU s for nine cycles), because the logic's
 output events no longer fall between timesteps that ngspice has already taken.
+
+## Input scale of the DC benches
+
+The first dc and startup_cal decks set each input side 0.2 V from VCM at full scale, which is
+half of the specified 0.4 V. The whole-modulator trial at tt showed it from the loop equations:
+integ1 stepped by -5.25 eu for a code of 7 and by +8.75 eu for a code of 0, which fits a1 = 1
+and an input of 1.75 eu, not the 3.5 eu of +0.5 FS. The decks now set 0.4 V a side at full scale.
