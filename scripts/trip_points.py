@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Trip points of the quantizer referred to Y, from the table that benches/quantizer.sp writes."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spicedata import DataError, figure, read_wrdata  # noqa: E402
+
+EU = 0.8 / 7
+LATCHES = 7
+NAMES = ["clk", "y", "sumdiff"] + [f"comp{j}" for j in range(LATCHES)]
+WARMUP = 2
+
+
+def falling_edges(time, clock):
+    high = clock > 0.5 * clock.max()
+    index = np.flatnonzero(high[:-1] & ~high[1:])
+    if len(index) < WARMUP + 3:
+        raise DataError(f"only {len(index)} clock falls in the table, too few decisions")
+    return time[index + 1]
+
+
+def decisions(columns):
+    """Y (eu), summing-node difference (V) and the seven outputs for every decision after the warm-up."""
+    time = columns["scale"]
+    if np.any(np.diff(time) <= 0):
+        raise DataError("the time column does not rise")
+    falls = falling_edges(time, columns["clk"])
+    period = float(np.median(np.diff(falls)))
+    falls = falls[WARMUP:]
+    falls = falls[falls + 0.2 * period <= time[-1]]
+
+    # y and the node are held in phi1, the outputs settle within the gap
+    before = falls - 0.1 * period
+    after = falls + 0.2 * period
+    y = np.interp(before, time, columns["y"]) / EU
+    node = np.interp(before, time, columns["sumdiff"])
+    level = 0.5 * columns["clk"].max()
+    comps = np.array([np.interp(after, time, columns[f"comp{j}"]) > level for j in range(LATCHES)])
+    return y, node, comps
+
+
+def trip_point(y, decided):
+    """The Y that best splits the lows from the highs, midway between the two decisions at the split."""
+    order = np.argsort(y, kind="stable")
+    ys, high = y[order], decided[order].astype(int)
+    if high.all() or not high.any():
+        raise DataError("the latch never changed its decision over the sweep")
+    # errors when the split lies below index k: highs below it plus lows above it
+    wrong = np.concatenate(([0], np.cumsum(high))) + np.concatenate((np.cumsum((1 - high)[::-1])[::-1], [0]))
+    k = int(np.argmin(wrong[1:-1])) + 1
+    return 0.5 * (ys[k - 1] + ys[k])
+
+
+def measure(columns):
+    y, node, comps = decisions(columns)
+    trips = []
+    for j in range(LATCHES):
+        try:
+            trips.append(trip_point(y, comps[j]))
+        except DataError as error:
+            raise DataError(f"latch {j}: {error}") from None
+    ideal = 2.0 * np.arange(LATCHES) - 6
+    errors = np.array(trips) - ideal
+    slope = np.polyfit(y * EU, node, 1)[0]
+    bubbles = int(np.sum(np.any(comps[1:] & ~comps[:-1], axis=0)))
+    return trips, errors, slope / 0.25, bubbles
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        trips, errors, gain, bubbles = measure(read_wrdata(folder / "quantizer.txt", NAMES))
+        lines = [figure(f"trip{j}_eu", trip) for j, trip in enumerate(trips)]
+        lines.append(figure("trip_error_eu", float(np.max(np.abs(errors)))))
+        lines.append(figure("sum_gain", gain))
+        lines.append(figure("bubbles", bubbles))
+    except DataError as error:
+        print(f"trip_points: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

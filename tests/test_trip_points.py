@@ -1,0 +1,108 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import trip_points  # noqa: E402
+from spicedata import DataError, read_wrdata  # noqa: E402
+
+EU = 0.8 / 7
+STEPS = 11
+
+
+def table(path, trips, gain=0.8, inverted=()):
+    """A bench table with the given trip points (eu) and node gain, sampled 40 times a cycle."""
+    period = 1e-6
+    cycles = trip_points.WARMUP + 7 * STEPS + 1
+    time = np.arange(cycles * 40) * period / 40
+
+    def y_at(moment):
+        # y for decision n is set in the middle of phi2 of cycle n - 1
+        step = np.maximum(np.floor(moment / period - 0.75).astype(int) + 1 - trip_points.WARMUP, 0)
+        return 2.0 * (step % 7) - 6 + ((step // 7) / (STEPS - 1) - 0.5)
+
+    y = y_at(time)
+    clock = np.where((time % period) / period < 0.5, 1.8, 0.0)
+    last_fall = (np.floor(time / period - 0.55) + 0.5) * period
+    y_decided = np.where(last_fall > 0, y_at(last_fall), 99.0)
+    columns = [clock, y * EU, 0.25 * gain * y * EU]
+    for j, trip in enumerate(trips):
+        high = y_decided > trip
+        if j in inverted:
+            high = ~high
+        columns.append(np.where(high, 1.8, 0.0))
+    rows = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(path, rows)
+    return path
+
+
+def measured(path):
+    return trip_points.measure(read_wrdata(path, trip_points.NAMES))
+
+
+def test_known_trip_points(tmp_path):
+    trips = [-6.0, -4.12, -2.0, 0.23, 2.0, 4.0, 6.0]
+    found, errors, gain, bubbles = measured(table(tmp_path / "quantizer.txt", trips))
+    assert found == pytest.approx(trips, abs=0.051)
+    assert gain == pytest.approx(0.8, rel=1e-3)
+    assert bubbles == 0
+    assert np.max(np.abs(errors)) == pytest.approx(0.23, abs=0.051)
+
+
+@pytest.mark.parametrize("trips, worst", [
+    ([-6.0, -3.8, -2.0, 0.0, 2.0, 3.6, 6.0], 0.4),
+    ([-6.0, -3.6, -2.0, 0.0, 2.0, 3.8, 6.0], 0.4),
+])
+def test_largest_error_in_either_place(tmp_path, trips, worst):
+    errors = measured(table(tmp_path / "quantizer.txt", trips))[1]
+    assert np.max(np.abs(errors)) == pytest.approx(worst, abs=0.051)
+
+
+def test_low_trip_point_has_negative_error(tmp_path):
+    errors = measured(table(tmp_path / "quantizer.txt", [-6.3, -4, -2, 0, 2, 4, 6]))[1]
+    assert errors[0] == pytest.approx(-0.3, abs=0.051)
+
+
+def test_inverted_latch_is_far_off(tmp_path):
+    trips = [-6.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0]
+    found, errors, _, bubbles = measured(table(tmp_path / "quantizer.txt", trips, inverted=(2,)))
+    assert abs(errors[2]) > 2
+    assert bubbles > 0
+
+
+def test_inverted_node_gives_negative_gain(tmp_path):
+    gain = measured(table(tmp_path / "quantizer.txt", [-6, -4, -2, 0, 2, 4, 6], gain=-0.65))[2]
+    assert gain == pytest.approx(-0.65, rel=1e-3)
+
+
+def test_stuck_latch_is_named(tmp_path):
+    with pytest.raises(DataError, match="latch 3"):
+        measured(table(tmp_path / "quantizer.txt", [-6, -4, -2, 99, 2, 4, 6]))
+
+
+def test_missing_table_fails_clearly(tmp_path):
+    run = subprocess.run([sys.executable, str(ROOT / "scripts" / "trip_points.py")], cwd=ROOT,
+                         env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "no such file" in run.stderr
+    assert "trip_error_eu" not in run.stdout
+
+
+def test_garbled_table_fails_clearly(tmp_path):
+    path = table(tmp_path / "quantizer.txt", [-6, -4, -2, 0, 2, 4, 6])
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100][:40] + " garbage"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DataError):
+        measured(path)
+
+
+def test_short_table_fails_clearly(tmp_path):
+    path = table(tmp_path / "quantizer.txt", [-6, -4, -2, 0, 2, 4, 6])
+    path.write_text("\n".join(path.read_text().splitlines()[:120]) + "\n")
+    with pytest.raises(DataError, match="too few"):
+        measured(path)
