@@ -29,7 +29,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=x}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=REFN}
 C {lab_pin.sym} 820 30 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=VSS}
-T {threshold input, equal to the signal pair so trip points track at every corner} 870 40 0 0 0.2 0.2 {}
+T {threshold input, same size as the signal pair so both see the same kickback} 870 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l21 lab=y}
 C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=REFP}
