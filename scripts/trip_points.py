@@ -27,8 +27,13 @@ def falling_edges(time, clock):
 def decisions(columns):
     """Y (eu), summing-node difference (V) and the seven outputs for every decision after the warm-up."""
     time = columns["scale"]
-    if np.any(np.diff(time) <= 0):
-        raise DataError("the time column does not rise")
+    if np.any(np.diff(time) < 0):
+        raise DataError("the time column goes backwards")
+
+    # ngspice can write one time twice at a breakpoint, so the later row is kept
+    keep = np.append(np.diff(time) > 0, True)
+    columns = {name: values[keep] for name, values in columns.items()}
+    time = columns["scale"]
     falls = falling_edges(time, columns["clk"])
     period = float(np.median(np.diff(falls)))
     falls = falls[WARMUP:]

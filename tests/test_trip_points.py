@@ -106,3 +106,20 @@ def test_short_table_fails_clearly(tmp_path):
     path.write_text("\n".join(path.read_text().splitlines()[:120]) + "\n")
     with pytest.raises(DataError, match="too few"):
         measured(path)
+
+
+def test_repeated_time_is_accepted(tmp_path):
+    path = table(tmp_path / "quantizer.txt", [-6, -4.2, -2, 0, 2, 4, 6])
+    lines = path.read_text().splitlines()
+    lines.insert(200, lines[199])
+    path.write_text("\n".join(lines) + "\n")
+    assert measured(path)[0][1] == pytest.approx(-4.2, abs=0.051)
+
+
+def test_backward_time_fails_clearly(tmp_path):
+    path = table(tmp_path / "quantizer.txt", [-6, -4, -2, 0, 2, 4, 6])
+    lines = path.read_text().splitlines()
+    lines[200], lines[201] = lines[201], lines[200]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DataError, match="backwards"):
+        measured(path)
