@@ -171,12 +171,20 @@ def startup_cal_figures(folder, vdd, dc_input, window):
     yield figure("corrected_error_pct", mean_error_pct(corrected, dc_input, window))
 
 
+def cycles(text):
+    """A count of cycles, which signoff may pass as 32.0."""
+    value = float(text)
+    if value != int(value) or value < 0:
+        raise argparse.ArgumentTypeError(f"{text} is not a whole number of cycles")
+    return int(value)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("bench", choices=["dc", "sine", "startup_cal"])
-    parser.add_argument("--settle", type=int, default=32, help="cycles left out at the start")
-    parser.add_argument("--window", type=int, default=256, help="cycles of the weighted mean")
-    parser.add_argument("--sinc", type=int, default=16, help="sinc3 length")
+    parser.add_argument("--settle", type=cycles, default=32, help="cycles left out at the start")
+    parser.add_argument("--window", type=cycles, default=256, help="cycles of the weighted mean")
+    parser.add_argument("--sinc", type=cycles, default=16, help="sinc3 length")
     args = parser.parse_args(argv)
     try:
         folder = _environment("SIGNOFF_DIR")

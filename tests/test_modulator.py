@@ -161,3 +161,9 @@ def test_command_line_fails_without_its_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert modulator.main(["dc"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_cycle_counts_accept_whole_floats():
+    assert modulator.cycles("32.0") == 32
+    with pytest.raises(Exception):
+        modulator.cycles("32.5")
