@@ -38,8 +38,8 @@ xlogic clk rst_n cal_start comp0 comp1 comp2 comp3 comp4 comp5 comp6
 + code0 code1 code2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 vdd 0 logic_exchange
 
 * element 0 made about 10% larger on both sides, so the exchange has a known error to find
-xextrap xdut.xint1.xdac.botp0 xdut.xint1.xdac.topp sky130_fd_pr__cap_mim_m3_1 w={extra_side} l={extra_side}
-xextran xdut.xint1.xdac.botn0 xdut.xint1.xdac.topn sky130_fd_pr__cap_mim_m3_1 w={extra_side} l={extra_side}
+xextrap xdut.xint1.xcore.xdac.botp0 xdut.xint1.xcore.xdac.topp sky130_fd_pr__cap_mim_m3_1 w={extra_side} l={extra_side}
+xextran xdut.xint1.xcore.xdac.botn0 xdut.xint1.xcore.xdac.topn sky130_fd_pr__cap_mim_m3_1 w={extra_side} l={extra_side}
 .meas tran known_error_eu param='(extra_side + sw_cap_mim_dw * 1e6) ** 2 / (2 * (half_side + sw_cap_mim_dw * 1e6) ** 2)'
 
 * KLU and relaxed tolerances keep the whole-modulator run near 6 CPU s a cycle
