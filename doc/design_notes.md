@@ -48,3 +48,58 @@ The first dc and startup_cal decks set each input side 0.2 V from VCM at full sc
 half of the specified 0.4 V. The whole-modulator trial at tt showed it from the loop equations:
 integ1 stepped by -5.25 eu for a code of 7 and by +8.75 eu for a code of 0, which fits a1 = 1
 and an input of 1.75 eu, not the 3.5 eu of +0.5 FS. The decks now set 0.4 V a side at full scale.
+
+## Integrators
+
+The kit's nfet_01v8 model covers lengths up to 20 um only, so the 40 um folding sinks of the
+OTAs and their bias replicas are two stacked 20 um devices.
+
+Bias replicas with 2.2 um fingers carried 16% more current than the 5 um sink fingers that they
+copy, a narrow-width effect. Every replica now uses 5 um fingers, stacked four high for its lower
+current.
+
+pfet_01v8 needs about 1.2 V of source-gate voltage at 1 uA, which left the PMOS cascodes too
+little headroom. The cascodes and the VBPC diode are pfet_01v8_lvt.
+
+An nfet of W = 0.42 um and L = 20 um fails the model's parameter check at ss (negative Pclm), so
+the VBNC diode is W = 1 um in two stacked halves.
+
+At ff the noise bench first settled into a state with VBN1 at 2.14 V. The ideal common-mode path
+of the bench drove the CMFB node above VDD, and the off pfet's drain junction fed VBN1, which
+closed a positive loop. The bench's operating-point paths are now clamped to the rails.
+
+In transient benches, 1e12 H operating-point inductors gave a jump at t = 0, and 1e9 H stalled
+the timestep at the phase edges. The settling bench uses 1 kOhm paths that open 1 ns into the
+run, and the AC benches keep 1e12 H.
+
+The OTA's folded thermal noise was 37.5 uV at tt and the total reached 48.5 uV at ff, against
+50 uV. The plan's 15 uV budget for this term is too low, because it goes as kT/(beta C_L) and
+the sinks and sources make the noise about 2.4 times that of the input pair alone. A 0.6 pF
+capacitor across the OTA 1 outputs brought the total to 36.8 uV at tt and 40.1 uV at ff, at the
+cost of settling (0.48 to 1.06 us at ss and 70 C).
+
+OTA 2's output common mode sat 15 to 60 mV low because its PMOS replica ratio was off, and the
+replica was resized (0.899 to 0.900 V after).
+
+## Quantizer
+
+A latch with a fast tail (W 4, L 0.5) decided at random even with 9 mV at its input, because
+the difference built up in its first nanosecond was below what the solver resolves. The tail is
+now slow (W 0.5, L 2), and the latch alone decides the same way at reltol 1e-3 and 1e-4.
+
+A NAND set-reset latch wired straight to the StrongARM outputs loaded them differently in its
+two states, which gave about 2.5 mV of hysteresis. Inverters now isolate a NOR latch.
+
+With bare ladder taps every latch tripped at Y = 0, because kickback from the threshold gates
+pulled the high-impedance taps together. Each tap now has 1.35 pF. With 0.35 pF, latches sharing
+a tap pulled it towards the centre and shrank every trip point by about half.
+
+The first quantizer met its trip points at tt (largest error 0.09 eu) but not at the other corners
+or with mismatch. When the latch tails turn on, the input gates draw channel charge from the
+floating summing node that seven latches share, so the node collapses to 0.43 of its value at
+tt, 0.19 at ss and 0.66 at ff, while the taps hold, and the latch reset lifts the node's common
+mode about 140 mV above the taps. With both pairs on one tail near weak inversion, that common-mode
+difference steers current steeply. Trip points spread by about 3 at ss and collapse towards
+zero at ff, and mismatch gives offsets of 1 to 3.8 eu. Gating the latch clock with phi1, matched
+tap capacitors, a private summing network per latch, separate tails and a stronger tail did not
+fix every corner. In the whole-modulator trial at tt the loop then toggled between codes 0 and 7.
