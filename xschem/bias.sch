@@ -192,33 +192,69 @@ C {lab_pin.sym} 1580 1000 0 0 {name=l116 lab=VBP2}
 C {lab_pin.sym} 1620 970 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} 1620 1000 0 0 {name=l118 lab=VDD}
 T {replica of the ota 2 top source, 0.83 ua per 20 um} 1640 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MND1 L=20 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MND1 L=20 W=1.07 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l119 lab=VBPC}
-C {lab_pin.sym} -20 1200 0 0 {name=l120 lab=VBN1}
-C {lab_pin.sym} 20 1230 0 0 {name=l121 lab=NDS1}
+C {lab_pin.sym} -20 1200 0 0 {name=l120 lab=VBNC}
+C {lab_pin.sym} 20 1230 0 0 {name=l121 lab=NDS}
 C {lab_pin.sym} 20 1200 0 0 {name=l122 lab=VSS}
-T {mirror of the vbn1 replica, 0.56 ua} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MND2 L=20 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l123 lab=NDS1}
-C {lab_pin.sym} 380 1200 0 0 {name=l124 lab=VBN1}
-C {lab_pin.sym} 420 1230 0 0 {name=l125 lab=NDS2}
+T {mirror of the vbnc diode, 0.56 ua, taken from vbnc because vbn1 needs vbpc to start} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MND2 L=20 W=1.07 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=l123 lab=NDS}
+C {lab_pin.sym} 380 1200 0 0 {name=l124 lab=VBNC}
+C {lab_pin.sym} 420 1230 0 0 {name=l125 lab=VSS}
 C {lab_pin.sym} 420 1200 0 0 {name=l126 lab=VSS}
 T {stacked with the device above, 20 um each} 440 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MND3 L=20 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 0 {name=l127 lab=NDS2}
-C {lab_pin.sym} 780 1200 0 0 {name=l128 lab=VBN1}
-C {lab_pin.sym} 820 1230 0 0 {name=l129 lab=NDS3}
-C {lab_pin.sym} 820 1200 0 0 {name=l130 lab=VSS}
-T {stacked with the device above, 20 um each} 840 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MND4 L=20 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l131 lab=NDS3}
-C {lab_pin.sym} 1180 1200 0 0 {name=l132 lab=VBN1}
-C {lab_pin.sym} 1220 1230 0 0 {name=l133 lab=VSS}
-C {lab_pin.sym} 1220 1200 0 0 {name=l134 lab=VSS}
-T {stacked with the device above, 20 um each} 1240 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MDPC L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1230 0 0 {name=l135 lab=VBPC}
 C {lab_pin.sym} 1580 1200 0 0 {name=l136 lab=VBPC}
 C {lab_pin.sym} 1620 1170 0 0 {name=l137 lab=VDD}
 C {lab_pin.sym} 1620 1200 0 0 {name=l138 lab=VDD}
 T {narrow and long so vbpc clears the top source and cascode} 1640 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MSL1 L=10 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 0 {name=l201 lab=SU1}
+C {lab_pin.sym} -20 1400 0 0 {name=l202 lab=IBIAS}
+C {lab_pin.sym} 20 1370 0 0 {name=l203 lab=VDD}
+C {lab_pin.sym} 20 1400 0 0 {name=l204 lab=VDD}
+T {start-up sense load, 0.15 ua from the reference} 40 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MSD1 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 0 {name=l205 lab=SU1}
+C {lab_pin.sym} 380 1400 0 0 {name=l206 lab=VBN1}
+C {lab_pin.sym} 420 1430 0 0 {name=l207 lab=VSS}
+C {lab_pin.sym} 420 1400 0 0 {name=l208 lab=VSS}
+T {senses vbn1, strong enough at the operating point to hold su1 near vss} 440 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MSF1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 0 {name=l209 lab=VDD}
+C {lab_pin.sym} 780 1400 0 0 {name=l210 lab=SU1}
+C {lab_pin.sym} 820 1430 0 0 {name=l211 lab=VBN1}
+C {lab_pin.sym} 820 1400 0 0 {name=l212 lab=VSS}
+T {charges vbn1 and the sink gates until the sense device takes the load} 840 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MSP1 L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 0 {name=l213 lab=VBP1}
+C {lab_pin.sym} 1180 1400 0 0 {name=l214 lab=SU1}
+C {lab_pin.sym} 1220 1430 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 1220 1400 0 0 {name=l216 lab=VSS}
+T {pulls vbp1 off vdd during start-up, long to limit the current} 1240 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MSL2 L=10 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1630 0 0 {name=l217 lab=SU2}
+C {lab_pin.sym} -20 1600 0 0 {name=l218 lab=IBIAS}
+C {lab_pin.sym} 20 1570 0 0 {name=l219 lab=VDD}
+C {lab_pin.sym} 20 1600 0 0 {name=l220 lab=VDD}
+T {start-up sense load, 0.15 ua from the reference} 40 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MSD2 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l221 lab=SU2}
+C {lab_pin.sym} 380 1600 0 0 {name=l222 lab=VBN2}
+C {lab_pin.sym} 420 1630 0 0 {name=l223 lab=VSS}
+C {lab_pin.sym} 420 1600 0 0 {name=l224 lab=VSS}
+T {senses vbn2, strong enough at the operating point to hold su2 near vss} 440 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MSF2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1570 0 0 {name=l225 lab=VDD}
+C {lab_pin.sym} 780 1600 0 0 {name=l226 lab=SU2}
+C {lab_pin.sym} 820 1630 0 0 {name=l227 lab=VBN2}
+C {lab_pin.sym} 820 1600 0 0 {name=l228 lab=VSS}
+T {charges vbn2 and the sink gates until the sense device takes the load} 840 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MSP2 L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 0 {name=l229 lab=VBP2}
+C {lab_pin.sym} 1180 1600 0 0 {name=l230 lab=SU2}
+C {lab_pin.sym} 1220 1630 0 0 {name=l231 lab=VSS}
+C {lab_pin.sym} 1220 1600 0 0 {name=l232 lab=VSS}
+T {pulls vbp2 off vdd during start-up, long to limit the current} 1240 1540 0 0 0.2 0.2 {}
