@@ -197,7 +197,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l119 lab=VBPC}
 C {lab_pin.sym} -20 1200 0 0 {name=l120 lab=VBNC}
 C {lab_pin.sym} 20 1230 0 0 {name=l121 lab=NDS}
 C {lab_pin.sym} 20 1200 0 0 {name=l122 lab=VSS}
-T {mirror of the vbnc diode, 0.56 ua, taken from vbnc because vbn1 needs vbpc to start} 40 1140 0 0 0.2 0.2 {}
+T {mirror of the vbnc diode, 0.54 ua, taken from vbnc because vbn1 needs vbpc to start} 40 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MND2 L=20 W=1.07 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l123 lab=NDS}
 C {lab_pin.sym} 380 1200 0 0 {name=l124 lab=VBNC}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 20 1430 0 0 {name=l201 lab=SU1}
 C {lab_pin.sym} -20 1400 0 0 {name=l202 lab=IBIAS}
 C {lab_pin.sym} 20 1370 0 0 {name=l203 lab=VDD}
 C {lab_pin.sym} 20 1400 0 0 {name=l204 lab=VDD}
-T {start-up sense load, 0.15 ua from the reference} 40 1340 0 0 0.2 0.2 {}
+T {start-up sense load, 0.23 ua from the reference} 40 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MSD1 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 0 {name=l205 lab=SU1}
 C {lab_pin.sym} 380 1400 0 0 {name=l206 lab=VBN1}
@@ -239,7 +239,7 @@ C {lab_pin.sym} 20 1630 0 0 {name=l217 lab=SU2}
 C {lab_pin.sym} -20 1600 0 0 {name=l218 lab=IBIAS}
 C {lab_pin.sym} 20 1570 0 0 {name=l219 lab=VDD}
 C {lab_pin.sym} 20 1600 0 0 {name=l220 lab=VDD}
-T {start-up sense load, 0.15 ua from the reference} 40 1540 0 0 0.2 0.2 {}
+T {start-up sense load, 0.23 ua from the reference} 40 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MSD2 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 0 {name=l221 lab=SU2}
 C {lab_pin.sym} 380 1600 0 0 {name=l222 lab=VBN2}
