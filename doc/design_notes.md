@@ -103,3 +103,24 @@ difference steers current steeply. Trip points spread by about 3 at ss and colla
 zero at ff, and mismatch gives offsets of 1 to 3.8 eu. Gating the latch clock with phi1, matched
 tap capacitors, a private summing network per latch, separate tails and a stronger tail did not
 fix every corner. In the whole-modulator trial at tt the loop then toggled between codes 0 and 7.
+
+## Bias start-up
+
+With the supply ramped from 0 to 1.8 V in 10 us, the bias network first did not start. 14 us
+after the start of the ramp VBP1 was still at 1.767 V and VBN1 at 0.24 V, against 0.608 V and
+0.810 V at the operating point, so both OTAs stayed off and the loop sat at code 7. The pull-down
+of VBPC mirrored the VBN1 replica, while the currents into the VBN1 and VBN2 replicas and into
+VCMI pass through PMOS cascodes biased by VBPC. With VBN1 at VSS, VBPC stayed within 0.3 V of
+VDD, the cascodes passed only subthreshold current, and VBN1 charged its tens of pF of sink gates
+at about 5 mV/us. VBPC is now pulled down by a mirror of the VBNC diode, which takes its current
+from IBIAS without a cascode. VBN1 and VBN2 each also have a start-up branch: a sense node pulled
+up by 0.23 uA from the reference is held near VSS by a device on VBN1 (VBN2), and while that node
+is high it charges VBN1 (VBN2) through a source follower and pulls VBP1 (VBP2) down through a
+20 um long device. At the operating point the sense nodes sit below 35 mV and the start-up
+devices pass less than 0.3 pA at every corner, so the bias outputs are unchanged within 3 mV. The
+bias draws 5.09 uA at tt, against 4.63 uA before. In the dc deck cut to 36 cycles and run with
+ngspice at each corner (schematic), both integrators' output common modes stay within 20 mV of
+VCM from cycle 12 at tt and 13 at ss and ff.
+
+ngspice stops at ss with 'Pclm is not positive' for pfet_01v8 of W = 1 um and L = 10 um and for
+nfet_01v8 of W = 0.42 um and L = 20 um, so the bias avoids those sizes.
