@@ -117,18 +117,19 @@ def dc_figures(folder, vdd, dc_input, settle, window):
     table = read_wrdata(Path(folder) / "cycles.txt", names)
     if len(table["scale"]) < settle + window:
         raise DataError(f"{len(table['scale'])} cycles recorded, where {settle} + {window} are needed")
-    output = 2 * codes(_levels(table, "comp", ELEMENTS), vdd) - ELEMENTS
-    yield figure("mean_error_pct", mean_error_pct(output[settle:settle + window], dc_input, window))
-    yield figure("mean_code_eu", weighted_mean(output[settle:settle + window], window))
+    # the supply is still ramping in the first samples, so only the window's codes are read
+    output = 2 * codes(_levels(table, "comp", ELEMENTS)[settle:settle + window], vdd) - ELEMENTS
+    yield figure("mean_error_pct", mean_error_pct(output, dc_input, window))
+    yield figure("mean_code_eu", weighted_mean(output, window))
     yield figure("startup_cycles", startup_cycles([table["cm1"], table["cm2"]], 0.9))
 
 
 def sine_figures(folder, vdd, settle, length):
     names = [f"comp{index}" for index in range(ELEMENTS)] + ["input"]
     table = read_wrdata(Path(folder) / "cycles.txt", names)
-    output = 2 * codes(_levels(table, "comp", ELEMENTS), vdd) - ELEMENTS
-    reference = table["input"] / (0.8 / ELEMENTS)
-    yield figure("track_error_pct", track_error_pct(output[settle:], reference[settle:], length))
+    output = 2 * codes(_levels(table, "comp", ELEMENTS)[settle:], vdd) - ELEMENTS
+    reference = table["input"][settle:] / (0.8 / ELEMENTS)
+    yield figure("track_error_pct", track_error_pct(output, reference, length))
 
 
 def logged_value(folder, name):

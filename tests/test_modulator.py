@@ -167,3 +167,19 @@ def test_cycle_counts_accept_whole_floats():
     assert modulator.cycles("32.0") == 32
     with pytest.raises(Exception):
         modulator.cycles("32.5")
+
+
+def test_dc_reads_no_code_before_the_window(tmp_path):
+    # the first samples fall in the supply ramp, where the latch outputs are between the rails
+    codes = np.tile([5, 5, 6, 5], 75)
+    columns = [[thermometer(code)[bit] for code in codes] for bit in range(7)]
+    for column in columns:
+        column[1] = 1.41
+    columns += [[0.9] * 300, [0.9] * 300]
+    write_cycles(tmp_path / "cycles.txt", columns)
+    figures = dict(line.split(" = ") for line in modulator.dc_figures(tmp_path, VDD, 0.5, 32, 256))
+    assert float(figures["mean_error_pct"]) < 1e-6
+    columns[0][40] = 1.41
+    write_cycles(tmp_path / "cycles.txt", columns)
+    with pytest.raises(DataError, match="undecided"):
+        list(modulator.dc_figures(tmp_path, VDD, 0.5, 32, 256))
