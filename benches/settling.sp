@@ -1,7 +1,8 @@
 first integrator settling, four element-unit steps each way
 .include $ROOT/spice/integrator.spice
+.include $ROOT/spice/quantizer.spice
 
-.param per=7.8125u half={per/2} gap=40n early=10n eu={0.8/7}
+.param per=7.8125u half={per/2} eu={0.8/7}
 
 * supplies, references and bias
 vdd vdd 0 {vdd}
@@ -19,21 +20,11 @@ vinn innsrc 0 {0.9 - eu/2}
 rinp inpsrc vinp 1k
 rinn innsrc vinn 1k
 
-* phases, from sources with 2 ns edges through kit inverters
-vphi1 phi1src 0 pulse({vdd} 0 {half} 2n 2n {half + gap - 2n} {per})
-vphi1e phi1esrc 0 pulse({vdd} 0 {half - early} 2n 2n {half + gap + early - 2n} {per})
-vphi2 phi2src 0 pulse(0 {vdd} {half + gap} 2n 2n {half - gap - 2n} {per})
-vphi2e phi2esrc 0 pulse(0 {vdd} {half + gap} 2n 2n {half - gap - early - 2n} {per})
-xiphi1 phi1src 0 0 vdd vdd phi1_b sky130_fd_sc_hd__inv_2
-xiphi1b phi1_b 0 0 vdd vdd phi1 sky130_fd_sc_hd__inv_2
-xiphi1e phi1esrc 0 0 vdd vdd phi1e_b sky130_fd_sc_hd__inv_2
-xiphi1eb phi1e_b 0 0 vdd vdd phi1e sky130_fd_sc_hd__inv_2
-xiphi2 phi2src 0 0 vdd vdd phi2_b sky130_fd_sc_hd__inv_2
-xiphi2b phi2_b 0 0 vdd vdd phi2 sky130_fd_sc_hd__inv_2
-xiphi2e phi2esrc 0 0 vdd vdd phi2e_b sky130_fd_sc_hd__inv_2
-xiphi2eb phi2e_b 0 0 vdd vdd phi2e sky130_fd_sc_hd__inv_2
+* bench clock, phi1 while high, and the clock generator
+vclk clk 0 pulse({vdd} 0 {half} 2n 2n {half - 2n} {per})
+xclk clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b latch vdd 0 clkgen
 
-* element drive, changed 10 ns after phi1 falls: codes 5, 2, 6 in the first three cycles
+* element drive, changed 10 ns after the clock falls: codes 5, 2, 6 in the first three cycles
 .param t1={half + 10n} t2={half + per + 10n} t3={half + 2*per + 10n}
 vmid midsrc 0 pwl(0 0 {t2} 0 {t2 + 2n} {vdd} {t3} {vdd} {t3 + 2n} 0)
 vlate latesrc 0 pwl(0 {vdd} {t3} {vdd} {t3 + 2n} 0)
@@ -67,15 +58,16 @@ xi1 vinp vinn vrefp vrefn vcm vcmi vbp1 vbpc vbn1 vbnc o1p o1n s1p s1n s1p s1n c
 xi2 o1p o1n vcm vcmi vbp2 vbpc vbn2 vbnc o2p o2n s2p s2n s2p s2n c2 c2
 + phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b vdd 0 integ2_core
 
-* feedforward summing load on the first integrator, 400 ff a side sampled in phi1
-xfp o1p phi1 fp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfpp o1p phi1_b fp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfpr fp phi2 vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfpc fp 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xfn o1n phi1 fn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfnp o1n phi1_b fn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfnr fn phi2 vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfnc fn 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+* the quantizer on both integrator outputs, its outputs into logic inputs
+xq vinp vinn o1p o1n o2p o2n vrefp vrefn vcm calshort phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b
++ latch comp0 comp1 comp2 comp3 comp4 comp5 comp6 vdd 0 quantizer
+xlc0 comp0 0 0 vdd vdd lc0 sky130_fd_sc_hd__buf_1
+xlc1 comp1 0 0 vdd vdd lc1 sky130_fd_sc_hd__buf_1
+xlc2 comp2 0 0 vdd vdd lc2 sky130_fd_sc_hd__buf_1
+xlc3 comp3 0 0 vdd vdd lc3 sky130_fd_sc_hd__buf_1
+xlc4 comp4 0 0 vdd vdd lc4 sky130_fd_sc_hd__buf_1
+xlc5 comp5 0 0 vdd vdd lc5 sky130_fd_sc_hd__buf_1
+xlc6 comp6 0 0 vdd vdd lc6 sky130_fd_sc_hd__buf_1
 
 * The summing and cmfb control nodes hold charge only. Their operating point at t = 0
 * (phi1, I1 = I2 = 0) is set through these paths, which open 1 ns into the run.
@@ -97,7 +89,7 @@ s2n d2n s2n dcon 0 dconly
 s2c d2c c2 dcon 0 dconly
 
 .control
-save o1p o1n phi2
+save o1p o1n phi2 phi1 clk ep2
 tran 2n 23.54u 0 2n
 let i1 = v(o1p) - v(o1n)
 wrdata settle.txt i1 phi2
