@@ -1,5 +1,6 @@
 loop gain of both integrator otas, differential and common mode, each phase held
 .include $ROOT/spice/integrator.spice
+.include $ROOT/spice/quantizer.spice
 
 * supplies, references and bias
 vdd vdd 0 {vdd}
@@ -20,15 +21,16 @@ vlow low 0 0
 xiep high 0 0 vdd vdd lo sky130_fd_sc_hd__inv_2
 xien low 0 0 vdd vdd hi sky130_fd_sc_hd__inv_2
 
-* copy a: phi1 held
-xinvaa low 0 0 vdd vdd aphi1_b sky130_fd_sc_hd__inv_2
-xinvab aphi1_b 0 0 vdd vdd aphi1 sky130_fd_sc_hd__inv_2
-xinvac low 0 0 vdd vdd aphi1e_b sky130_fd_sc_hd__inv_2
-xinvad aphi1e_b 0 0 vdd vdd aphi1e sky130_fd_sc_hd__inv_2
-xinvae high 0 0 vdd vdd aphi2_b sky130_fd_sc_hd__inv_2
-xinvaf aphi2_b 0 0 vdd vdd aphi2 sky130_fd_sc_hd__inv_2
-xinvag high 0 0 vdd vdd aphi2e_b sky130_fd_sc_hd__inv_2
-xinvah aphi2e_b 0 0 vdd vdd aphi2e sky130_fd_sc_hd__inv_2
+* copy a: phi1 held, the phase lines from the clock generator's own output cells
+xdrvaphi1 high 0 0 vdd vdd aphi1 sky130_fd_sc_hd__clkbuf_4
+xdrvaphi1b high 0 0 vdd vdd aphi1_b sky130_fd_sc_hd__clkinv_4
+xdrvaphi1e high 0 0 vdd vdd aphi1e sky130_fd_sc_hd__clkbuf_4
+xdrvaphi1eb high 0 0 vdd vdd aphi1e_b sky130_fd_sc_hd__clkinv_4
+xdrvaphi2 low 0 0 vdd vdd aphi2 sky130_fd_sc_hd__clkbuf_4
+xdrvaphi2b low 0 0 vdd vdd aphi2_b sky130_fd_sc_hd__clkinv_4
+xdrvaphi2e low 0 0 vdd vdd aphi2e sky130_fd_sc_hd__clkbuf_4
+xdrvaphi2eb low 0 0 vdd vdd aphi2e_b sky130_fd_sc_hd__clkinv_4
+xdrvalatch high 0 0 vdd vdd alatch sky130_fd_sc_hd__clkinv_2
 ibiasa aibias 0 1u
 xbiasa aibias avcmi avbp1 avbn1 avbp2 avbn2 avbpc avbnc vdd 0 bias
 xi1a vinp vinn vrefp vrefn vcm avcmi avbp1 avbpc avbn1 avbnc ao1p ao1n as1p as1n ag1p ag1n ac1 ak1
@@ -37,15 +39,9 @@ xi1a vinp vinn vrefp vrefn vcm avcmi avbp1 avbpc avbn1 avbnc ao1p ao1n as1p as1n
 xi2a ao1p ao1n vcm avcmi avbp2 avbpc avbn2 avbnc ao2p ao2n as2p as2n ag2p ag2n ac2 ak2
 + aphi1 aphi1_b aphi1e aphi1e_b aphi2 aphi2_b aphi2e aphi2e_b vdd 0 integ2_core
 
-* feedforward summing load on the first integrator, 400 ff a side sampled in phi1
-xafp ao1p aphi1 afp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xafpp ao1p aphi1_b afp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xafpr afp aphi2 vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xafpc afp 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xafn ao1n aphi1 afn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xafnp ao1n aphi1_b afn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xafnr afn aphi2 vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xafnc afn 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+* the quantizer on both integrator outputs
+xqa vinp vinn ao1p ao1n ao2p ao2n vrefp vrefn vcm lo aphi1 aphi1_b aphi1e aphi1e_b
++ aphi2 aphi2_b aphi2e aphi2e_b alatch aq0 aq1 aq2 aq3 aq4 aq5 aq6 vdd 0 quantizer
 
 * probes: a voltage source from the summing network to the ota input and a current
 * source into the ota input, for the two runs of each loop
@@ -80,15 +76,16 @@ la2p ad2p as2p 1e12
 la2n ad2n as2n 1e12
 la2c ad2c ac2 1e12
 
-* copy b: phi2 held
-xinvba high 0 0 vdd vdd bphi1_b sky130_fd_sc_hd__inv_2
-xinvbb bphi1_b 0 0 vdd vdd bphi1 sky130_fd_sc_hd__inv_2
-xinvbc high 0 0 vdd vdd bphi1e_b sky130_fd_sc_hd__inv_2
-xinvbd bphi1e_b 0 0 vdd vdd bphi1e sky130_fd_sc_hd__inv_2
-xinvbe low 0 0 vdd vdd bphi2_b sky130_fd_sc_hd__inv_2
-xinvbf bphi2_b 0 0 vdd vdd bphi2 sky130_fd_sc_hd__inv_2
-xinvbg low 0 0 vdd vdd bphi2e_b sky130_fd_sc_hd__inv_2
-xinvbh bphi2e_b 0 0 vdd vdd bphi2e sky130_fd_sc_hd__inv_2
+* copy b: phi2 held, the phase lines from the clock generator's own output cells
+xdrvbphi1 low 0 0 vdd vdd bphi1 sky130_fd_sc_hd__clkbuf_4
+xdrvbphi1b low 0 0 vdd vdd bphi1_b sky130_fd_sc_hd__clkinv_4
+xdrvbphi1e low 0 0 vdd vdd bphi1e sky130_fd_sc_hd__clkbuf_4
+xdrvbphi1eb low 0 0 vdd vdd bphi1e_b sky130_fd_sc_hd__clkinv_4
+xdrvbphi2 high 0 0 vdd vdd bphi2 sky130_fd_sc_hd__clkbuf_4
+xdrvbphi2b high 0 0 vdd vdd bphi2_b sky130_fd_sc_hd__clkinv_4
+xdrvbphi2e high 0 0 vdd vdd bphi2e sky130_fd_sc_hd__clkbuf_4
+xdrvbphi2eb high 0 0 vdd vdd bphi2e_b sky130_fd_sc_hd__clkinv_4
+xdrvblatch low 0 0 vdd vdd blatch sky130_fd_sc_hd__clkinv_2
 ibiasb bibias 0 1u
 xbiasb bibias bvcmi bvbp1 bvbn1 bvbp2 bvbn2 bvbpc bvbnc vdd 0 bias
 xi1b vinp vinn vrefp vrefn vcm bvcmi bvbp1 bvbpc bvbn1 bvbnc bo1p bo1n bs1p bs1n bg1p bg1n bc1 bk1
@@ -97,15 +94,9 @@ xi1b vinp vinn vrefp vrefn vcm bvcmi bvbp1 bvbpc bvbn1 bvbnc bo1p bo1n bs1p bs1n
 xi2b bo1p bo1n vcm bvcmi bvbp2 bvbpc bvbn2 bvbnc bo2p bo2n bs2p bs2n bg2p bg2n bc2 bk2
 + bphi1 bphi1_b bphi1e bphi1e_b bphi2 bphi2_b bphi2e bphi2e_b vdd 0 integ2_core
 
-* feedforward summing load on the first integrator, 400 ff a side sampled in phi1
-xbfp bo1p bphi1 bfp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbfpp bo1p bphi1_b bfp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbfpr bfp bphi2 vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbfpc bfp 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xbfn bo1n bphi1 bfn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbfnp bo1n bphi1_b bfn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbfnr bfn bphi2 vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbfnc bfn 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+* the quantizer on both integrator outputs
+xqb vinp vinn bo1p bo1n bo2p bo2n vrefp vrefn vcm lo bphi1 bphi1_b bphi1e bphi1e_b
++ bphi2 bphi2_b bphi2e bphi2e_b blatch bq0 bq1 bq2 bq3 bq4 bq5 bq6 vdd 0 quantizer
 
 * probes: a voltage source from the summing network to the ota input and a current
 * source into the ota input, for the two runs of each loop

@@ -89,7 +89,7 @@ s2n d2n s2n dcon 0 dconly
 s2c d2c c2 dcon 0 dconly
 
 .control
-save o1p o1n phi2 phi1 clk ep2
+save o1p o1n phi2
 tran 2n 23.54u 0 2n
 let i1 = v(o1p) - v(o1n)
 wrdata settle.txt i1 phi2
