@@ -7,13 +7,13 @@ rcm cmsrc vcm 50
 ibias ibias 0 1u
 xbias ibias vcmi vbp1 vbn1 vbp2 vbn2 vbpc vbnc vdd 0 bias
 
-* phase held in phi2, through kit inverters
+* phi2 held, the phase lines from the clock generator's own output cells
 vhigh high 0 {vdd}
 vlow low 0 0
-xiphi1 high 0 0 vdd vdd phi1 sky130_fd_sc_hd__inv_2
-xiphi1b low 0 0 vdd vdd phi1_b sky130_fd_sc_hd__inv_2
-xiphi2 low 0 0 vdd vdd phi2 sky130_fd_sc_hd__inv_2
-xiphi2b high 0 0 vdd vdd phi2_b sky130_fd_sc_hd__inv_2
+xdrvphi1 low 0 0 vdd vdd phi1 sky130_fd_sc_hd__clkbuf_4
+xdrvphi1b low 0 0 vdd vdd phi1_b sky130_fd_sc_hd__clkinv_4
+xdrvphi2 high 0 0 vdd vdd phi2 sky130_fd_sc_hd__clkbuf_4
+xdrvphi2b high 0 0 vdd vdd phi2_b sky130_fd_sc_hd__clkinv_4
 
 * ota 1 with its cmfb
 xota sumn sump outp outn cmc vbp1 vbpc vbn1 vbnc vdd 0 ota

@@ -1,5 +1,6 @@
 first integrator supply rejection, integrating phase held
 .include $ROOT/spice/integrator.spice
+.include $ROOT/spice/quantizer.spice
 
 * rails: each carries its own tone source, switched on in its own run
 vdd vdd 0 dc {vdd} ac 0
@@ -18,17 +19,19 @@ rinp inpsrc vinp 1k
 rinn innsrc vinn 1k
 ibias ibias vss 1u
 
-* phi2 held and code 7, so every active element takes the reference tone in full
+* phi2 held and code 7, so every active element takes the reference tone in full, with the
+* phase lines driven by the clock generator's own output cells
 vhigh high vss {vdd}
 vlow low vss 0
-xiphi1 high vss vss vdd vdd phi1 sky130_fd_sc_hd__inv_2
-xiphi1b low vss vss vdd vdd phi1_b sky130_fd_sc_hd__inv_2
-xiphi1e high vss vss vdd vdd phi1e sky130_fd_sc_hd__inv_2
-xiphi1eb low vss vss vdd vdd phi1e_b sky130_fd_sc_hd__inv_2
-xiphi2 low vss vss vdd vdd phi2 sky130_fd_sc_hd__inv_2
-xiphi2b high vss vss vdd vdd phi2_b sky130_fd_sc_hd__inv_2
-xiphi2e low vss vss vdd vdd phi2e sky130_fd_sc_hd__inv_2
-xiphi2eb high vss vss vdd vdd phi2e_b sky130_fd_sc_hd__inv_2
+xdrvphi1 low vss vss vdd vdd phi1 sky130_fd_sc_hd__clkbuf_4
+xdrvphi1b low vss vss vdd vdd phi1_b sky130_fd_sc_hd__clkinv_4
+xdrvphi1e low vss vss vdd vdd phi1e sky130_fd_sc_hd__clkbuf_4
+xdrvphi1eb low vss vss vdd vdd phi1e_b sky130_fd_sc_hd__clkinv_4
+xdrvphi2 high vss vss vdd vdd phi2 sky130_fd_sc_hd__clkbuf_4
+xdrvphi2b high vss vss vdd vdd phi2_b sky130_fd_sc_hd__clkinv_4
+xdrvphi2e high vss vss vdd vdd phi2e sky130_fd_sc_hd__clkbuf_4
+xdrvphi2eb high vss vss vdd vdd phi2e_b sky130_fd_sc_hd__clkinv_4
+xdrvlatch low vss vss vdd vdd latch sky130_fd_sc_hd__clkinv_2
 xielo high vss vss vdd vdd lo sky130_fd_sc_hd__inv_2
 xiehi low vss vss vdd vdd hi sky130_fd_sc_hd__inv_2
 
@@ -39,6 +42,10 @@ xi1 vinp vinn vrefp vrefn vcm vcmi vbp1 vbpc vbn1 vbnc o1p o1n s1p s1n s1p s1n c
 + phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b vdd vss integ1_core
 xi2 o1p o1n vcm vcmi vbp2 vbpc vbn2 vbnc o2p o2n s2p s2n s2p s2n c2 c2
 + phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b vdd vss integ2_core
+
+* the quantizer on both integrator outputs
+xq vinp vinn o1p o1n o2p o2n vrefp vrefn vcm lo phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b
++ latch q0 q1 q2 q3 q4 q5 q6 vdd vss quantizer
 
 * The summing and cmfb control nodes hold charge only. Their operating point comes from
 * these 1e12 H paths, which are shorts at dc and open at 1 kHz and above. No gmin or
