@@ -24,7 +24,8 @@ rinn innsrc vinn 1k
 vclk clk 0 pulse({vdd} 0 {half} 2n 2n {half - 2n} {per})
 xclk clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b latch vdd 0 clkgen
 
-* element drive, changed 10 ns after the clock falls: codes 5, 2, 6 in the first three cycles
+* element drive, changed 10 ns after the clock falls when the latches have decided: codes 5, 2, 6
+* in the first three cycles
 .param t1={half + 10n} t2={half + per + 10n} t3={half + 2*per + 10n}
 vmid midsrc 0 pwl(0 0 {t2} 0 {t2 + 2n} {vdd} {t3} {vdd} {t3 + 2n} 0)
 vlate latesrc 0 pwl(0 {vdd} {t3} {vdd} {t3 + 2n} 0)
