@@ -20,7 +20,11 @@ matching runs in normal operation. Full scale is 1.6 V peak to peak differential
 
 ## Results
 
-FIGURES
+RESULTS_TABLE
+
+Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`.
+The real-number model, the logic's own bench and flow, the DAC layout and the datasheet are not
+built yet, so the model rows (sndr, cal_gain, model_agreement) and the logic rows have no figure.
 
 ## Setting up
 

@@ -124,3 +124,21 @@ VCM from cycle 12 at tt and 13 at ss and ff.
 
 ngspice stops at ss with 'Pclm is not positive' for pfet_01v8 of W = 1 um and L = 10 um and for
 nfet_01v8 of W = 0.42 um and L = 20 um, so the bias avoids those sizes.
+
+## Held phases in loop_ota
+
+The first loop_ota held the wrong phase in each copy. Each phase line went through two inverters
+and the first was fed the level of the complement, so the copy labelled phi1-held had phi1 low
+and phi2 high, and the other copy the reverse. Every earlier phi1 figure was therefore a phi2
+figure, and the phi1-held case of review R4, with integ2 and the ffsum as load, had not been
+simulated. Each line is now driven straight from one of the clock generator's output cells, fed
+the phase's own level. With the fix OTA 1 has the higher unity-gain frequency with phi1 held
+(2.29 against 1.48 MHz at tt and 0 C), as its higher feedback factor predicts.
+
+The benches now load the integrators with the real quantizer and take their switching phases
+from the clock generator, which costs about 0.03 to 0.04 us of settling at tt.
+
+The noise bench's leakage term reads 6.83e-11 S at every corner, which suggests that it reads
+the solver's conductance floor rather than the off switches. It is printed on its own line and
+added to nothing, so the noise row does not rest on it, but the figure itself is not a
+measurement of the switch yet.
