@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from loop_gain import LOOPS, loop_gain, phase_margin  # noqa: E402
 from spicedata import DataError  # noqa: E402
+from conftest import run_post  # noqa: E402
 
 FREQUENCY = np.logspace(2, 9, 141)
 
@@ -64,17 +63,6 @@ def test_gain_below_one_fails():
         phase_margin(FREQUENCY, 0.5 * np.ones_like(FREQUENCY, dtype=complex))
 
 
-@pytest.fixture
-def case():
-    folder = ROOT / "tests" / "cases" / "loop_gain"
-    folder.mkdir(parents=True, exist_ok=True)
-    yield folder
-    shutil.rmtree(folder)
-
-
-def run(folder):
-    return subprocess.run([sys.executable, str(ROOT / "scripts" / "loop_gain.py")], capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
 
 
 def write_loops(folder, margins):
@@ -88,7 +76,7 @@ def write_loops(folder, margins):
 def test_script_prints_every_margin_under_the_row_figure(case):
     margins = [70, 50, 65, 75, 80, 60, 85, 58]
     write_loops(case, margins)
-    result = run(case)
+    result = run_post("loop_gain.py", case)
     assert result.returncode == 0, result.stderr
     lines = [line.split(" = ") for line in result.stdout.splitlines()]
     dm = [float(value) for name, value in lines if name == "pm_dm_deg"]
@@ -101,9 +89,9 @@ def test_script_prints_every_margin_under_the_row_figure(case):
 
 
 def test_script_fails_on_missing_and_garbled_input(case):
-    result = run(case)
+    result = run_post("loop_gain.py", case)
     assert result.returncode != 0 and "no such file" in result.stderr
     write_loops(case, [60] * 8)
     (case / "loop_cm_ota2_phi1.txt").write_text("1e2 3.0 1e2\n")
-    result = run(case)
+    result = run_post("loop_gain.py", case)
     assert result.returncode != 0 and "loop_cm_ota2_phi1.txt" in result.stderr

@@ -1,6 +1,4 @@
 import math
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from noise_sum import BAND, OVERSAMPLING, band_power, leakage_power, ota_power, sampled_power  # noqa: E402
 from spicedata import DataError  # noqa: E402
+from conftest import run_post  # noqa: E402
 
 FREQUENCY = np.logspace(np.log10(0.5), 9, 400)
 
@@ -45,20 +44,6 @@ def test_leakage_of_a_switch():
     assert leakage_power(70, 1e-10, 1.4e-12) == pytest.approx(expected, rel=1e-9)
 
 
-@pytest.fixture
-def case():
-    folder = ROOT / "tests" / "cases" / "noise_sum"
-    folder.mkdir(parents=True, exist_ok=True)
-    yield folder
-    shutil.rmtree(folder)
-
-
-def run(folder, temperature="70"):
-    environment = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
-    if temperature is not None:
-        environment["SIGNOFF_TEMP"] = temperature
-    return subprocess.run([sys.executable, str(ROOT / "scripts" / "noise_sum.py")], capture_output=True, text=True,
-                          env=environment)
 
 
 def write_case(folder, density=2e-8):
@@ -70,7 +55,7 @@ def write_case(folder, density=2e-8):
 
 def test_script_sums_the_terms(case):
     write_case(case)
-    result = run(case)
+    result = run_post("noise_sum.py", case, temp="70")
     assert result.returncode == 0, result.stderr
     named = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
     band = 4e-16 * (BAND[1] - BAND[0])
@@ -82,14 +67,14 @@ def test_script_sums_the_terms(case):
 
 
 def test_script_fails_on_missing_and_garbled_input(case):
-    result = run(case)
+    result = run_post("noise_sum.py", case, temp="70")
     assert result.returncode != 0 and "no such file" in result.stderr
     write_case(case)
-    result = run(case, temperature=None)
+    result = run_post("noise_sum.py", case)
     assert result.returncode != 0 and "SIGNOFF_TEMP" in result.stderr
     (case / "run.log").write_text("leak_siemens = lots\n")
-    result = run(case)
+    result = run_post("noise_sum.py", case, temp="70")
     assert result.returncode != 0 and "leak_siemens" in result.stderr
     (case / "noise_out.txt").write_text("1 2 3\n")
-    result = run(case)
+    result = run_post("noise_sum.py", case, temp="70")
     assert result.returncode != 0 and "columns" in result.stderr

@@ -1,6 +1,4 @@
 import math
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from settling import ELEMENT_UNIT, worst_settling  # noqa: E402
 from spicedata import DataError  # noqa: E402
+from conftest import run_post  # noqa: E402
 
 PERIOD = 7.8125e-6
 GAP = 40e-9
@@ -62,24 +61,13 @@ def test_unsettled_step_fails():
         worst_settling(time, signal, phase)
 
 
-@pytest.fixture
-def case():
-    folder = ROOT / "tests" / "cases" / "settling"
-    folder.mkdir(parents=True, exist_ok=True)
-    yield folder
-    shutil.rmtree(folder)
-
-
-def run(folder):
-    return subprocess.run([sys.executable, str(ROOT / "scripts" / "settling.py")], capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
 
 
 def test_script_prints_the_slower_step(case):
     time, signal, phase = record((30e-9, 50e-9, 100e-9))
     rows = np.column_stack([time, signal, time, phase])
     np.savetxt(case / "settle.txt", rows)
-    result = run(case)
+    result = run_post("settling.py", case)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["t_settle_us"]) == pytest.approx(BAND * 0.1, rel=0.02)
@@ -87,8 +75,8 @@ def test_script_prints_the_slower_step(case):
 
 
 def test_script_fails_on_missing_and_garbled_input(case):
-    result = run(case)
+    result = run_post("settling.py", case)
     assert result.returncode != 0 and "no such file" in result.stderr
     (case / "settle.txt").write_text("0 0.1 0 1.8\nnot numbers\n")
-    result = run(case)
+    result = run_post("settling.py", case)
     assert result.returncode != 0 and "not a row of numbers" in result.stderr
