@@ -96,6 +96,10 @@ xin6 COMP6 vddq logicin
 .meas tran quantizer_uw param='-(iq * vdd + irp * 1.3 + irn * 0.5 + icm * 0.9) * 1e6'
 .meas tran clkgen_uw param='-ic * vdd * 1e6'
 
+* trapezoidal ringing on the clock edges let latches settle in a wrong state within one long
+* step, so the stiffly stable method is used
+.option method=gear
+
 * batch mode runs a dot analysis once more after the control block, so the
 * transient is started here, over 7 * steps + 3 cycles of per / 40 steps
 .control

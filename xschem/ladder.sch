@@ -155,118 +155,118 @@ C {lab_pin.sym} 1200 1230 0 0 {name=l93 lab=n26}
 C {lab_pin.sym} 1180 1200 0 0 {name=l94 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 1270 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=R29 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 1170 0 0 {name=l95 lab=n28}
+C {lab_pin.sym} 1600 1170 0 0 {name=l95 lab=T0}
 C {lab_pin.sym} 1600 1230 0 0 {name=l96 lab=n27}
 C {lab_pin.sym} 1580 1200 0 0 {name=l97 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 1670 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=R30 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1170 0 0 {name=l98 lab=n29}
-C {lab_pin.sym} 2000 1230 0 0 {name=l99 lab=n28}
+C {lab_pin.sym} 2000 1230 0 0 {name=l99 lab=T0}
 C {lab_pin.sym} 1980 1200 0 0 {name=l100 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 2070 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R31 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1470 0 0 {name=l101 lab=n30}
+C {lab_pin.sym} 0 1470 0 0 {name=l101 lab=T1}
 C {lab_pin.sym} 0 1530 0 0 {name=l102 lab=n29}
 C {lab_pin.sym} -20 1500 0 0 {name=l103 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 70 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=R32 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1470 0 0 {name=l104 lab=n31}
-C {lab_pin.sym} 400 1530 0 0 {name=l105 lab=n30}
+C {lab_pin.sym} 400 1530 0 0 {name=l105 lab=T1}
 C {lab_pin.sym} 380 1500 0 0 {name=l106 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 470 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 1500 0 0 {name=R33 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 1470 0 0 {name=l107 lab=n32}
+C {lab_pin.sym} 800 1470 0 0 {name=l107 lab=T2}
 C {lab_pin.sym} 800 1530 0 0 {name=l108 lab=n31}
 C {lab_pin.sym} 780 1500 0 0 {name=l109 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 870 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 1500 0 0 {name=R34 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1470 0 0 {name=l110 lab=n33}
-C {lab_pin.sym} 1200 1530 0 0 {name=l111 lab=n32}
+C {lab_pin.sym} 1200 1530 0 0 {name=l111 lab=T2}
 C {lab_pin.sym} 1180 1500 0 0 {name=l112 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 1270 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 1500 0 0 {name=R35 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 1470 0 0 {name=l113 lab=n34}
+C {lab_pin.sym} 1600 1470 0 0 {name=l113 lab=T3}
 C {lab_pin.sym} 1600 1530 0 0 {name=l114 lab=n33}
 C {lab_pin.sym} 1580 1500 0 0 {name=l115 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 1670 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 1500 0 0 {name=R36 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1470 0 0 {name=l116 lab=n35}
-C {lab_pin.sym} 2000 1530 0 0 {name=l117 lab=n34}
+C {lab_pin.sym} 2000 1530 0 0 {name=l117 lab=T3}
 C {lab_pin.sym} 1980 1500 0 0 {name=l118 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 2070 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=R37 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1770 0 0 {name=l119 lab=n36}
+C {lab_pin.sym} 0 1770 0 0 {name=l119 lab=T4}
 C {lab_pin.sym} 0 1830 0 0 {name=l120 lab=n35}
 C {lab_pin.sym} -20 1800 0 0 {name=l121 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 70 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1800 0 0 {name=R38 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 1770 0 0 {name=l122 lab=T0}
-C {lab_pin.sym} 400 1830 0 0 {name=l123 lab=n36}
+C {lab_pin.sym} 400 1770 0 0 {name=l122 lab=n37}
+C {lab_pin.sym} 400 1830 0 0 {name=l123 lab=T4}
 C {lab_pin.sym} 380 1800 0 0 {name=l124 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 470 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 1800 0 0 {name=R39 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 1770 0 0 {name=l125 lab=n38}
-C {lab_pin.sym} 800 1830 0 0 {name=l126 lab=T0}
+C {lab_pin.sym} 800 1770 0 0 {name=l125 lab=T5}
+C {lab_pin.sym} 800 1830 0 0 {name=l126 lab=n37}
 C {lab_pin.sym} 780 1800 0 0 {name=l127 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 870 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=R40 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 1770 0 0 {name=l128 lab=T1}
-C {lab_pin.sym} 1200 1830 0 0 {name=l129 lab=n38}
+C {lab_pin.sym} 1200 1770 0 0 {name=l128 lab=n39}
+C {lab_pin.sym} 1200 1830 0 0 {name=l129 lab=T5}
 C {lab_pin.sym} 1180 1800 0 0 {name=l130 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 1270 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 1800 0 0 {name=R41 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 1770 0 0 {name=l131 lab=n40}
-C {lab_pin.sym} 1600 1830 0 0 {name=l132 lab=T1}
+C {lab_pin.sym} 1600 1770 0 0 {name=l131 lab=T6}
+C {lab_pin.sym} 1600 1830 0 0 {name=l132 lab=n39}
 C {lab_pin.sym} 1580 1800 0 0 {name=l133 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 1670 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 1800 0 0 {name=R42 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1770 0 0 {name=l134 lab=T2}
-C {lab_pin.sym} 2000 1830 0 0 {name=l135 lab=n40}
+C {lab_pin.sym} 2000 1770 0 0 {name=l134 lab=n41}
+C {lab_pin.sym} 2000 1830 0 0 {name=l135 lab=T6}
 C {lab_pin.sym} 1980 1800 0 0 {name=l136 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 2070 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2100 0 0 {name=R43 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2070 0 0 {name=l137 lab=n42}
-C {lab_pin.sym} 0 2130 0 0 {name=l138 lab=T2}
+C {lab_pin.sym} 0 2130 0 0 {name=l138 lab=n41}
 C {lab_pin.sym} -20 2100 0 0 {name=l139 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 70 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 2100 0 0 {name=R44 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 2070 0 0 {name=l140 lab=T3}
+C {lab_pin.sym} 400 2070 0 0 {name=l140 lab=n43}
 C {lab_pin.sym} 400 2130 0 0 {name=l141 lab=n42}
 C {lab_pin.sym} 380 2100 0 0 {name=l142 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 470 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 2100 0 0 {name=R45 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 2070 0 0 {name=l143 lab=n44}
-C {lab_pin.sym} 800 2130 0 0 {name=l144 lab=T3}
+C {lab_pin.sym} 800 2130 0 0 {name=l144 lab=n43}
 C {lab_pin.sym} 780 2100 0 0 {name=l145 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 870 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 2100 0 0 {name=R46 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 2070 0 0 {name=l146 lab=T4}
+C {lab_pin.sym} 1200 2070 0 0 {name=l146 lab=n45}
 C {lab_pin.sym} 1200 2130 0 0 {name=l147 lab=n44}
 C {lab_pin.sym} 1180 2100 0 0 {name=l148 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 1270 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 2100 0 0 {name=R47 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 2070 0 0 {name=l149 lab=n46}
-C {lab_pin.sym} 1600 2130 0 0 {name=l150 lab=T4}
+C {lab_pin.sym} 1600 2130 0 0 {name=l150 lab=n45}
 C {lab_pin.sym} 1580 2100 0 0 {name=l151 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 1670 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 2100 0 0 {name=R48 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 2070 0 0 {name=l152 lab=T5}
+C {lab_pin.sym} 2000 2070 0 0 {name=l152 lab=n47}
 C {lab_pin.sym} 2000 2130 0 0 {name=l153 lab=n46}
 C {lab_pin.sym} 1980 2100 0 0 {name=l154 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 2070 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=R49 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l155 lab=n48}
-C {lab_pin.sym} 0 2430 0 0 {name=l156 lab=T5}
+C {lab_pin.sym} 0 2430 0 0 {name=l156 lab=n47}
 C {lab_pin.sym} -20 2400 0 0 {name=l157 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 70 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 2400 0 0 {name=R50 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 2370 0 0 {name=l158 lab=T6}
+C {lab_pin.sym} 400 2370 0 0 {name=l158 lab=n49}
 C {lab_pin.sym} 400 2430 0 0 {name=l159 lab=n48}
 C {lab_pin.sym} 380 2400 0 0 {name=l160 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 470 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 2400 0 0 {name=R51 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 2370 0 0 {name=l161 lab=n50}
-C {lab_pin.sym} 800 2430 0 0 {name=l162 lab=T6}
+C {lab_pin.sym} 800 2430 0 0 {name=l162 lab=n49}
 C {lab_pin.sym} 780 2400 0 0 {name=l163 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 870 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 2400 0 0 {name=R52 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
@@ -360,125 +360,35 @@ C {lab_pin.sym} 800 3330 0 0 {name=l216 lab=n67}
 C {lab_pin.sym} 780 3300 0 0 {name=l217 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 870 3340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 3300 0 0 {name=R70 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 3270 0 0 {name=l218 lab=n69}
+C {lab_pin.sym} 1200 3270 0 0 {name=l218 lab=VREFP}
 C {lab_pin.sym} 1200 3330 0 0 {name=l219 lab=n68}
 C {lab_pin.sym} 1180 3300 0 0 {name=l220 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 1270 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 3300 0 0 {name=R71 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 3270 0 0 {name=l221 lab=n70}
-C {lab_pin.sym} 1600 3330 0 0 {name=l222 lab=n69}
-C {lab_pin.sym} 1580 3300 0 0 {name=l223 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 1670 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 3300 0 0 {name=R72 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 3270 0 0 {name=l224 lab=n71}
-C {lab_pin.sym} 2000 3330 0 0 {name=l225 lab=n70}
-C {lab_pin.sym} 1980 3300 0 0 {name=l226 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 2070 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 3600 0 0 {name=R73 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 3570 0 0 {name=l227 lab=n72}
-C {lab_pin.sym} 0 3630 0 0 {name=l228 lab=n71}
-C {lab_pin.sym} -20 3600 0 0 {name=l229 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 70 3640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 3600 0 0 {name=R74 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 3570 0 0 {name=l230 lab=n73}
-C {lab_pin.sym} 400 3630 0 0 {name=l231 lab=n72}
-C {lab_pin.sym} 380 3600 0 0 {name=l232 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 470 3640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 3600 0 0 {name=R75 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 3570 0 0 {name=l233 lab=n74}
-C {lab_pin.sym} 800 3630 0 0 {name=l234 lab=n73}
-C {lab_pin.sym} 780 3600 0 0 {name=l235 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 870 3640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 3600 0 0 {name=R76 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 3570 0 0 {name=l236 lab=n75}
-C {lab_pin.sym} 1200 3630 0 0 {name=l237 lab=n74}
-C {lab_pin.sym} 1180 3600 0 0 {name=l238 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 1270 3640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 3600 0 0 {name=R77 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 3570 0 0 {name=l239 lab=n76}
-C {lab_pin.sym} 1600 3630 0 0 {name=l240 lab=n75}
-C {lab_pin.sym} 1580 3600 0 0 {name=l241 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 1670 3640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 3600 0 0 {name=R78 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 3570 0 0 {name=l242 lab=n77}
-C {lab_pin.sym} 2000 3630 0 0 {name=l243 lab=n76}
-C {lab_pin.sym} 1980 3600 0 0 {name=l244 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 2070 3640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 3900 0 0 {name=R79 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 3870 0 0 {name=l245 lab=n78}
-C {lab_pin.sym} 0 3930 0 0 {name=l246 lab=n77}
-C {lab_pin.sym} -20 3900 0 0 {name=l247 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 70 3940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 3900 0 0 {name=R80 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 3870 0 0 {name=l248 lab=n79}
-C {lab_pin.sym} 400 3930 0 0 {name=l249 lab=n78}
-C {lab_pin.sym} 380 3900 0 0 {name=l250 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 470 3940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 3900 0 0 {name=R81 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 3870 0 0 {name=l251 lab=n80}
-C {lab_pin.sym} 800 3930 0 0 {name=l252 lab=n79}
-C {lab_pin.sym} 780 3900 0 0 {name=l253 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 870 3940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 3900 0 0 {name=R82 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 3870 0 0 {name=l254 lab=n81}
-C {lab_pin.sym} 1200 3930 0 0 {name=l255 lab=n80}
-C {lab_pin.sym} 1180 3900 0 0 {name=l256 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 1270 3940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 3900 0 0 {name=R83 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 3870 0 0 {name=l257 lab=n82}
-C {lab_pin.sym} 1600 3930 0 0 {name=l258 lab=n81}
-C {lab_pin.sym} 1580 3900 0 0 {name=l259 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 1670 3940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 3900 0 0 {name=R84 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 3870 0 0 {name=l260 lab=n83}
-C {lab_pin.sym} 2000 3930 0 0 {name=l261 lab=n82}
-C {lab_pin.sym} 1980 3900 0 0 {name=l262 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 2070 3940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 4200 0 0 {name=R85 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 4170 0 0 {name=l263 lab=n84}
-C {lab_pin.sym} 0 4230 0 0 {name=l264 lab=n83}
-C {lab_pin.sym} -20 4200 0 0 {name=l265 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 70 4240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 4200 0 0 {name=R86 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 4170 0 0 {name=l266 lab=n85}
-C {lab_pin.sym} 400 4230 0 0 {name=l267 lab=n84}
-C {lab_pin.sym} 380 4200 0 0 {name=l268 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 470 4240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 4200 0 0 {name=R87 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 4170 0 0 {name=l269 lab=n86}
-C {lab_pin.sym} 800 4230 0 0 {name=l270 lab=n85}
-C {lab_pin.sym} 780 4200 0 0 {name=l271 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 870 4240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 4200 0 0 {name=R88 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 4170 0 0 {name=l272 lab=VREFP}
-C {lab_pin.sym} 1200 4230 0 0 {name=l273 lab=n86}
-C {lab_pin.sym} 1180 4200 0 0 {name=l274 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 1270 4240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 4200 0 0 {name=C0 model=cap_mim_m3_1 W=26.0 L=26.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 4170 0 0 {name=l275 lab=T0}
-C {lab_pin.sym} 1600 4230 0 0 {name=l276 lab=VSS}
-T {holds the tap against kickback like the summing node holds the signal, two latch gates each} 1670 4240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 4200 0 0 {name=C1 model=cap_mim_m3_1 W=26.0 L=26.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 4170 0 0 {name=l277 lab=T1}
-C {lab_pin.sym} 2000 4230 0 0 {name=l278 lab=VSS}
-T {holds the tap against kickback like the summing node holds the signal, two latch gates each} 2070 4240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4500 0 0 {name=C2 model=cap_mim_m3_1 W=26.0 L=26.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 4470 0 0 {name=l279 lab=T2}
-C {lab_pin.sym} 0 4530 0 0 {name=l280 lab=VSS}
-T {holds the tap against kickback like the summing node holds the signal, two latch gates each} 70 4540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4500 0 0 {name=C3 model=cap_mim_m3_1 W=26.0 L=26.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 4470 0 0 {name=l281 lab=T3}
-C {lab_pin.sym} 400 4530 0 0 {name=l282 lab=VSS}
-T {holds the tap against kickback like the summing node holds the signal, two latch gates each} 470 4540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 4500 0 0 {name=C4 model=cap_mim_m3_1 W=26.0 L=26.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 4470 0 0 {name=l283 lab=T4}
-C {lab_pin.sym} 800 4530 0 0 {name=l284 lab=VSS}
-T {holds the tap against kickback like the summing node holds the signal, two latch gates each} 870 4540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 4500 0 0 {name=C5 model=cap_mim_m3_1 W=26.0 L=26.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 4470 0 0 {name=l285 lab=T5}
-C {lab_pin.sym} 1200 4530 0 0 {name=l286 lab=VSS}
-T {holds the tap against kickback like the summing node holds the signal, two latch gates each} 1270 4540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 4500 0 0 {name=C6 model=cap_mim_m3_1 W=26.0 L=26.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 4470 0 0 {name=l287 lab=T6}
-C {lab_pin.sym} 1600 4530 0 0 {name=l288 lab=VSS}
-T {holds the tap against kickback like the summing node holds the signal, two latch gates each} 1670 4540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 3300 0 0 {name=C0 model=cap_mim_m3_1 W=26.0 L=26.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 3270 0 0 {name=l221 lab=T0}
+C {lab_pin.sym} 1600 3330 0 0 {name=l222 lab=VSS}
+T {filters coupling from the preamp outputs through two gates} 1670 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3300 0 0 {name=C1 model=cap_mim_m3_1 W=26.0 L=26.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 3270 0 0 {name=l223 lab=T1}
+C {lab_pin.sym} 2000 3330 0 0 {name=l224 lab=VSS}
+T {filters coupling from the preamp outputs through two gates} 2070 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3600 0 0 {name=C2 model=cap_mim_m3_1 W=26.0 L=26.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3570 0 0 {name=l225 lab=T2}
+C {lab_pin.sym} 0 3630 0 0 {name=l226 lab=VSS}
+T {filters coupling from the preamp outputs through two gates} 70 3640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3600 0 0 {name=C3 model=cap_mim_m3_1 W=26.0 L=26.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 3570 0 0 {name=l227 lab=T3}
+C {lab_pin.sym} 400 3630 0 0 {name=l228 lab=VSS}
+T {filters coupling from the preamp outputs through two gates} 470 3640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3600 0 0 {name=C4 model=cap_mim_m3_1 W=26.0 L=26.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 3570 0 0 {name=l229 lab=T4}
+C {lab_pin.sym} 800 3630 0 0 {name=l230 lab=VSS}
+T {filters coupling from the preamp outputs through two gates} 870 3640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3600 0 0 {name=C5 model=cap_mim_m3_1 W=26.0 L=26.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 3570 0 0 {name=l231 lab=T5}
+C {lab_pin.sym} 1200 3630 0 0 {name=l232 lab=VSS}
+T {filters coupling from the preamp outputs through two gates} 1270 3640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 3600 0 0 {name=C6 model=cap_mim_m3_1 W=26.0 L=26.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 3570 0 0 {name=l233 lab=T6}
+C {lab_pin.sym} 1600 3630 0 0 {name=l234 lab=VSS}
+T {filters coupling from the preamp outputs through two gates} 1670 3640 0 0 0.2 0.2 {}
