@@ -142,3 +142,32 @@ The noise bench's leakage term reads 6.83e-11 S at every corner, which suggests 
 the solver's conductance floor rather than the off switches. It is printed on its own line and
 added to nothing, so the noise row does not rest on it, but the figure itself is not a
 measurement of the switch yet.
+
+## Quantizer with a preamplifier per comparator
+
+Each comparator now has its own continuous-time preamplifier in front of a small StrongARM, so
+the latches no longer kick the floating summing node or the ladder taps. Each summing-node side
+is paired with a tap (SUMP with T(j), T(6-j) with SUMN), so that both pairs are near balance at
+the trip point and the common-mode difference between taps and summing node cancels. Pairing
+SUMP with SUMN would drive both pairs 150 mV out of balance at the outer thresholds and multiply
+the tail mismatch about fifteen times. The loads are res_high_po of about 1 MOhm for a gain of
+about 3.8, biased from one res_high_po and diode shared by the seven cells, so that the gain
+tracks the load resistors over corners. The ladder is scaled for the new summing gain of 0.80.
+
+A decided StrongARM flipped during long timesteps. It held its decision for all of phi2 while
+the timestep grew to about 8 ns, and the solver then landed on the metastable point. The latch now
+resets itself about 2 ns after deciding (its clock is LATCH and PHI1 and not done), and only the
+set-reset latch holds the result through phi2. The first self-timed version ended the evaluation
+on set or reset alone, which at ff was shorter than the two NOR delays that the set-reset latch
+needs. The done signal now waits until the latch holds the decided side.
+
+With the default trapezoidal integration, LATCH overshot by 0.16 V at ff and the NOR latches
+settled wrong within one 0.37 ns step of the quantizer bench, so that bench integrates with gear.
+A fast StrongARM tail (1/0.5) with preamplifier outputs at 1.3 to 1.5 V collapsed its internal
+nodes in under 1 ns and decided wrongly with 11 mV at its input, so the tail is long (0.5/2).
+
+The quantizer bench (schematic, 41 steps a threshold, `signoff sim signoff/corvel.toml quantizer`)
+gives trip errors of 0.04 eu at tt, 0.09 eu at ss and 0.19 eu at ff, and 0.23 eu in one
+mismatch sample at tt (plain ngspice with the tt_mm models, seed 1, 21 steps). The error at ff is
+almost all gain, because the preamplifiers' gate capacitance does not track the MIM capacitors
+(summing gain 0.775 at ff against 0.814 at ss). The quantizer draws 10.4 uW at tt.
