@@ -171,3 +171,27 @@ gives trip errors of 0.04 eu at tt, 0.09 eu at ss and 0.19 eu at ff, and 0.23 eu
 mismatch sample at tt (plain ngspice with the tt_mm models, seed 1, 21 steps). The error at ff is
 almost all gain, because the preamplifiers' gate capacitance does not track the MIM capacitors
 (summing gain 0.775 at ff against 0.814 at ss). The quantizer draws 10.4 uW at tt.
+
+## Cost of a simulated cycle
+
+The budget is 1 CPU second per simulated clock cycle of the whole modulator. It is missed by a
+factor of about five. The dc deck at tt (schematic, with the logic in d_cosim), run by
+`signoff sim signoff/corvel.toml dc --corner tt --at dc_input=0.5 --at settle=8 --at window=32`
+over 43 cycles from the supply ramp, took 231 CPU s, which is 5.4 CPU s a cycle. `make speed`
+runs the same deck over 23 cycles and prints the figure. Before the quantizer had its
+preamplifiers the same run gave 4.3 CPU s a cycle.
+
+The circuit holds about 950 MOSFETs. The DAC's element gating and switches are 366 of them, the
+clock generator's standard cells 159, the seven comparators with their preamplifiers about 190
+and the logic's output buffers 102. With the kit's default tolerances and a 20 ns maximum step
+a nine-cycle run took 225 CPU s (about 850 timepoints and 4.3 Newton iterations a timepoint);
+KLU brought that to 141 s, dropping the maximum step to 113 s, and reltol = 3e-3 with
+vntol = 1e-5 to 52 s, at a cost of a few millivolts on the integrators' common modes. Most of
+the remaining time is spent at the clock and latch edges of each cycle.
+
+What would bring it down: the DAC's per-element gating could be shared between elements that
+switch together, the clock generator could use fewer and smaller cells once its loads are known,
+and the logic's buffers could drive the element gating directly. The quantizer bench needs gear
+integration against trapezoidal ringing at its latch edges, which would cost about 1.5 times
+more in the whole-modulator runs; those runs stay on the trapezoidal rule, and their codes are
+checked as thermometer codes with no undecided bit on every cycle that is measured.
