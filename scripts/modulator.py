@@ -40,7 +40,11 @@ def weighted_mean(values, length=None):
 
 
 def codes(levels, vdd):
-    """Thermometer bits sampled as voltages, to codes k = 0..7, refusing any bit between the rails."""
+    """Thermometer bits sampled as voltages, to codes k = 0..7 and the count of bubbled samples.
+
+    A bubble (a low bit below a high one) is counted, and the code is the number of high bits,
+    as the logic counts it. A bit between the rails is refused.
+    """
     levels = np.asarray(levels, dtype=float)
     if levels.ndim != 2 or levels.shape[1] != ELEMENTS:
         raise DataError(f"expected {ELEMENTS} comparator outputs a sample, got shape {levels.shape}")
@@ -50,10 +54,8 @@ def codes(levels, vdd):
         cycle, bit = np.argwhere(undecided)[0]
         raise DataError(f"comparator {bit} is undecided ({levels[cycle, bit]:.3g} V) at sample {cycle}")
     bits = high.astype(int)
-    if np.any(np.diff(bits, axis=1) > 0):
-        cycle = int(np.argwhere(np.diff(bits, axis=1) > 0)[0][0])
-        raise DataError(f"sample {cycle} is not a thermometer code: {bits[cycle].tolist()}")
-    return bits.sum(axis=1)
+    bubbles = int(np.count_nonzero(np.any(np.diff(bits, axis=1) > 0, axis=1)))
+    return bits.sum(axis=1), bubbles
 
 
 def levels_to_word(levels, vdd, signed=True):
@@ -118,18 +120,21 @@ def dc_figures(folder, vdd, dc_input, settle, window):
     if len(table["scale"]) < settle + window:
         raise DataError(f"{len(table['scale'])} cycles recorded, where {settle} + {window} are needed")
     # the supply is still ramping in the first samples, so only the window's codes are read
-    output = 2 * codes(_levels(table, "comp", ELEMENTS)[settle:settle + window], vdd) - ELEMENTS
+    code, bubbles = codes(_levels(table, "comp", ELEMENTS)[settle:settle + window], vdd)
+    output = 2 * code - ELEMENTS
     yield figure("mean_error_pct", mean_error_pct(output, dc_input, window))
     yield figure("mean_code_eu", weighted_mean(output, window))
+    yield figure("bubbles", bubbles)
     yield figure("startup_cycles", startup_cycles([table["cm1"], table["cm2"]], 0.9))
 
 
 def sine_figures(folder, vdd, settle, length):
     names = [f"comp{index}" for index in range(ELEMENTS)] + ["input"]
     table = read_wrdata(Path(folder) / "cycles.txt", names)
-    output = 2 * codes(_levels(table, "comp", ELEMENTS)[settle:], vdd) - ELEMENTS
+    code, bubbles = codes(_levels(table, "comp", ELEMENTS)[settle:], vdd)
     reference = table["input"][settle:] / (0.8 / ELEMENTS)
-    yield figure("track_error_pct", track_error_pct(output, reference, length))
+    yield figure("track_error_pct", track_error_pct(2 * code - ELEMENTS, reference, length))
+    yield figure("bubbles", bubbles)
 
 
 def logged_value(folder, name):

@@ -53,13 +53,16 @@ def test_mean_error_sign_and_scale():
 
 def test_codes_count_thermometer_bits():
     levels = np.array([thermometer(code) for code in range(8)])
-    assert modulator.codes(levels, VDD).tolist() == list(range(8))
+    code, bubbles = modulator.codes(levels, VDD)
+    assert code.tolist() == list(range(8))
+    assert bubbles == 0
 
 
-def test_codes_refuse_bubbles_and_middle_levels():
-    bubble = np.array([[VDD, 0, VDD, 0, 0, 0, 0]])
-    with pytest.raises(DataError, match="thermometer"):
-        modulator.codes(bubble, VDD)
+def test_codes_count_bubbles_and_refuse_middle_levels():
+    bubbled = np.array([[VDD, 0, VDD, 0, 0, 0, 0], thermometer(3), [0, VDD, VDD, 0, 0, VDD, VDD]])
+    code, bubbles = modulator.codes(bubbled, VDD)
+    assert code.tolist() == [2, 3, 4]
+    assert bubbles == 2
     metastable = np.array([[VDD, 0.9, 0, 0, 0, 0, 0]])
     with pytest.raises(DataError, match="undecided"):
         modulator.codes(metastable, VDD)
@@ -115,6 +118,7 @@ def test_dc_figures_from_a_written_case(tmp_path):
     # codes 5 and 6 alternate, so V averages 4 eu against 3.5 eu
     assert float(figures["mean_error_pct"]) == pytest.approx(100 * 0.5 / 7, rel=1e-3)
     assert float(figures["startup_cycles"]) == 0
+    assert float(figures["bubbles"]) == 0
 
 
 def test_dc_case_file_is_read():
