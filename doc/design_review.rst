@@ -82,16 +82,17 @@ shows each. The table keeps each failing case, its severity, the fix, and what c
        set for Y/4, which raises the in-band quantization noise by up to 3.7 dB without
        failing any row.
      - endangers sndr
-     - The summing capacitors and the ladder are sized for the attenuation the node really
-       has, and the quantizer bench measures the seven trip points of the transistor
-       quantizer. The model must take those trip points, and is not built yet.
-     - quantizer bench; model_sndr is not built yet
+     - Each comparator has its own preamplifier, so that latch kickback no longer collapses
+       the node, and the ladder is scaled for the summing gain that the node really has
+       (0.80). The quantizer bench measures the seven trip points of the transistor quantizer
+       at every corner. The model must take those trip points, and is not built yet.
+     - quantizer_trip at every corner; model_sndr is not built yet
    * - S3
      - The logic waits only 16 cycles after reset before its first accumulation, while the
        modulator may need up to 32 cycles to start, so a slow part can raise cal_fail.
      - endangers calibration at ss
      - The first accumulation waits 64 cycles after reset or cal_start, later ones 16.
-     - the logic's test; startup_cal
+     - the logic's test (finish cycle count); startup_cal
    * - S4
      - CAL_SHORT grounded only the DAC's bottom plates, so the live input still reached the
        quantizer through ffsum.
