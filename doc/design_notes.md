@@ -195,3 +195,24 @@ and the logic's buffers could drive the element gating directly. The quantizer b
 integration against trapezoidal ringing at its latch edges, which would cost about 1.5 times
 more in the whole-modulator runs; those runs stay on the trapezoidal rule, and their codes are
 checked as thermometer codes with no undecided bit on every cycle that is measured.
+
+## The exchange on transistors
+
+The startup_cal bench makes element 0 about 10% larger on both sides with a kit capacitor (3 um
+square beside the two 6.92 um half units, 0.0993 eu at tt by the kit's capacitor model). At tt
+the exchange with N = 64 estimated 0.0977 eu, within 0.0016 eu, with cal_fail low, while the
+input stepped to -0.5 FS during the first accumulation and to +0.5 FS during the second. The
+mean output over the last 128 cycles at +0.5 FS was 0.70 %FS low before the correction and
+0.69 %FS high after it (schematic, `signoff sim signoff/corvel.toml startup_cal --corner tt`).
+The two are nearly equal and opposite because the larger element also samples the input, so it
+raises the input gain by 0.0993/7 (1.42%, or 0.71 %FS at +0.5 FS). The correction removes the
+DAC's error term, as it should, and leaves that gain error, which is no loss of linearity.
+
+## CI time
+
+A whole CI run simulates about 3,650 clock cycles of the whole modulator: the dc deck at three
+inputs and three corners (the inputs -0.5 and 0 serve only the agreement row of the model, which
+is not built yet), the sine deck at three corners and the start-up deck once. At 5.4 CPU s a
+cycle that is about 5.5 CPU hours, or about an hour on 8 cores, against the aim of 30 minutes.
+On 2 cores it would take about three hours, more than CI allows, so the cost per cycle has to
+come down before the project runs on a smaller machine.
