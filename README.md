@@ -22,8 +22,8 @@ matching runs in normal operation. Full scale is 1.6 V peak to peak differential
 
 All figures below are from transistor-level schematic netlists (no layout is extracted yet),
 simulated by `signoff sim signoff/corvel.toml BENCH` at each corner on the tree as committed on
-2026-12-19 (the integrator benches on their current loads, the modulator benches on the
-quantizer with preamplifiers). The worst corner is given. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, high
+2026-12-19. Rows marked CI run come from the clean-clone run of `.ci/run` started at the end of
+the session; the others from `signoff sim` runs of the same benches on the same netlists. The worst corner is given. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, high
 resistors and capacitors) and ff (1.9 V, 70 C, low resistors and capacitors).
 
 | Row | Figure | Limit | Worst corner | Bench and run |
@@ -35,14 +35,14 @@ resistors and capacitors) and ff (1.9 V, 70 C, low resistors and capacitors).
 | function_tt | 0.69 %FS | at most 1.5 | tt | startup_cal, tt |
 | cal_estimate (project) | 0.0016 eu (estimate 0.0977 eu of 0.0993 eu built in) | at most 0.01 | tt | startup_cal, tt |
 | cal_fail (project) | 0 | 0 | tt | startup_cal, tt |
-| settling | 1.085 us | at most 1.5 | ss, 70 C | settling, tt ss ff at 0 C and 70 C |
-| pm_dm | 79.9 deg | at least 55 | ff, 0 C | loop_ota, eight loops, tt ss ff at 0 C and 70 C |
-| pm_cm | 78.6 deg | at least 55 | ff, 0 C | loop_ota, eight loops, tt ss ff at 0 C and 70 C |
-| noise | 40.1 uV | at most 50 | ff, 70 C | noise, .noise estimate with kT/C, tt ss ff at 70 C |
+| settling | 1.076 us | at most 1.5 | ss, 70 C | settling, tt ss ff at 0 C and 70 C (CI run) |
+| pm_dm | 79.9 deg | at least 55 | ff, 0 C | loop_ota, eight loops, tt ss ff at 0 C and 70 C (CI run) |
+| pm_cm | 78.6 deg | at least 55 | ff, 0 C | loop_ota, eight loops, tt ss ff at 0 C and 70 C (CI run) |
+| noise | 40.1 uV | at most 50 | ff, 70 C | noise, .noise estimate with kT/C, tt ss ff at 70 C (CI run) |
 | quantizer_trip (project) | 0.19 eu | at most 0.3 | ff | quantizer, tt ss ff |
 | thermometer_sine (project) | 1 sample | 0 | ss | sine, tt ss ff: unmet, see signoff/pending |
-| psrr_1k | 72.0 dB | at least 55 | tt | psrr, tt ss ff with 2 mismatch samples a corner (the row takes 20) |
-| psrr_1m | 46.5 dB | at least 35 (stretch 45) | ss | psrr, tt ss ff with 2 mismatch samples a corner (the row takes 20) |
+| psrr_1k | 66.9 dB | at least 55 | ff, sample 18 | psrr, 20 mismatch samples at each of tt ss ff (CI run) |
+| psrr_1m | 42.4 dB | at least 35 (stretch 45, missed) | ss, sample 9 | psrr, 20 mismatch samples at each of tt ss ff (CI run) |
 
 The model rows (sndr, cal_gain, model_agreement) and the logic rows (logic_bench, logic_reset,
 flow_setup, flow_hold, flow_violations) have no figure yet, because the model, the logic's own
