@@ -215,7 +215,8 @@ inputs and three corners (the inputs -0.5 and 0 serve only the agreement row of 
 is not built yet), the sine deck at three corners and the start-up deck once. At 5.4 CPU s a
 cycle that is about 5.5 CPU hours. With eight runs at once a cycle costs about 7.9 CPU s (the
 dc runs of the clean-clone CI run took 2,260 to 2,390 CPU s for 291 cycles), and the start-up
-run, the longest, is scheduled last, so a whole run takes about 90 minutes on 8 cores, against
+run, the longest, is scheduled last, so a whole run is expected to take about 90 minutes on 8
+cores (that run had not finished when this was written), against
 the aim of 30 minutes and close to the 120 minutes that CI allows.
 On 2 cores it would take about three hours, more than CI allows, so the cost per cycle has to
 come down before the project runs on a smaller machine.
