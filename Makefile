@@ -2,11 +2,12 @@ CELLS := bias ota cmfb dac ffsum ladder strongarm clkgen
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 RTL := $(wildcard rtl/*.sv)
 
 SIGNOFF := signoff sim signoff/corvel.toml
 
-.PHONY: all netlists rtl test typ speed clean
+.PHONY: all netlists rtl test typ speed solver-study clean
 
 all: netlists rtl
 
@@ -36,10 +37,28 @@ test: all
 typ: all
 	$(SIGNOFF) dc sine startup_cal --corner tt --out build/typ
 
-# CPU seconds per simulated cycle of the dc deck at tt, over a short window (settle + window + 3 cycles)
+# CPU seconds per simulated cycle of the dc deck at tt over 23 cycles from the supply ramp, beside
+# the same window of the deck before the solver and circuit work on its cost (SPEED_REFERENCE),
+# which is built from git in its own folder, because machines of this kind differ up to three times
+SPEED_REFERENCE ?= 3bbb374
+SPEED_WINDOW := --corner tt --at dc_input=0.5 --at settle=4 --at window=16
 speed: all
-	-$(SIGNOFF) dc --corner tt --at dc_input=0.5 --at settle=4 --at window=16 --out build/speed >build/speed.log 2>&1
-	$(PYTHON) scripts/speed.py $$(ls build/speed/spec/dc/*/run.log | head -n 1) --cycles 23
+	rm -rf build/speed build/speed_reference
+	mkdir -p build/speed_reference
+	git archive $(SPEED_REFERENCE) | tar -x -C build/speed_reference
+	$(MAKE) -C build/speed_reference all >build/speed_reference.log 2>&1
+	(cd build/speed_reference && signoff sim signoff/corvel.toml dc $(SPEED_WINDOW) --out build/speed) >build/speed_reference_sim.log 2>&1 & \
+	$(SIGNOFF) dc $(SPEED_WINDOW) --out build/speed >build/speed.log 2>&1; wait
+	$(PYTHON) scripts/speed.py $$(ls build/speed/spec/dc/*/run.log | head -n 1) --cycles 23 \
+		--reference $$(ls build/speed_reference/build/speed/spec/dc/*/run.log | head -n 1)
+
+# each solver setting of the whole-modulator decks put back to the kit's default in turn, on one
+# window of the dc deck at tt; signoff writes the deck from a short run, and the variants run beside it
+solver-study: all
+	rm -rf build/solver
+	-$(SIGNOFF) dc --corner tt --at dc_input=0.5 --at settle=1 --at window=2 --out build/solver >build/solver.log 2>&1
+	$(PYTHON) scripts/solver_study.py $$(ls -d build/solver/spec/dc/*/ | head -n 1) --spiceinit build/solver/spice \
+		--settle 16 --window 64 --dc-input 0.5 --jobs $(JOBS) --out build/solver/variants
 
 clean:
 	rm -rf build

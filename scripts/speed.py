@@ -27,13 +27,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("log", type=Path)
     parser.add_argument("--cycles", type=float, required=True, help="clock cycles that the run simulated")
+    parser.add_argument("--reference", type=Path, help="log of an older deck over the same cycles, run beside it")
     args = parser.parse_args(argv)
     try:
-        if not args.log.is_file():
-            raise DataError(f"{args.log}: no such file")
         if args.cycles <= 0:
             raise DataError("--cycles must be positive")
-        print(figure("cpu_s_per_cycle", analysis_seconds(args.log.read_text(errors="replace")) / args.cycles))
+        seconds = {}
+        for name, log in [("cpu_s_per_cycle", args.log), ("reference_cpu_s_per_cycle", args.reference)]:
+            if log is None:
+                continue
+            if not log.is_file():
+                raise DataError(f"{log}: no such file")
+            seconds[name] = analysis_seconds(log.read_text(errors="replace")) / args.cycles
+            print(figure(name, seconds[name]))
+        if args.reference:
+            print(figure("speedup", seconds["reference_cpu_s_per_cycle"] / seconds["cpu_s_per_cycle"]))
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
