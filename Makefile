@@ -1,4 +1,4 @@
-CELLS := bias ota cmfb dac ffsum ladder strongarm clkgen
+CELLS := bias ota cmfb dacdrv dac ffsum ladder strongarm clkgen
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3

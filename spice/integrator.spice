@@ -2,7 +2,10 @@
 * control net (cmfb, ota), so that the benches can break each loop. integ1 and integ2 join them.
 .subckt integ1_core VINP VINN VREFP VREFN VCM VCMI VBP1 VBPC VBN1 VBNC OUTP OUTN SUMP SUMN GATEP GATEN CMC CMG
 + ELEM_P0 ELEM_P1 ELEM_P2 ELEM_P3 ELEM_P4 ELEM_P5 ELEM_P6 ELEM_P7 ELEM_N0 ELEM_N1 ELEM_N2 ELEM_N3 ELEM_N4 ELEM_N5 ELEM_N6 ELEM_N7 CAL_SHORT PHI1 PHI1_B PHI1E PHI1E_B PHI2 PHI2_B PHI2E PHI2E_B VDD VSS
-xdac VINP VINN VREFP VREFN VCM VCMI SUMP SUMN ELEM_P0 ELEM_P1 ELEM_P2 ELEM_P3 ELEM_P4 ELEM_P5 ELEM_P6 ELEM_P7 ELEM_N0 ELEM_N1 ELEM_N2 ELEM_N3 ELEM_N4 ELEM_N5 ELEM_N6 ELEM_N7 CAL_SHORT PHI1 PHI1_B PHI1E PHI1E_B PHI2 PHI2_B PHI2E PHI2E_B VDD VSS dac
+xdrv ELEM_P0 ELEM_P1 ELEM_P2 ELEM_P3 ELEM_P4 ELEM_P5 ELEM_P6 ELEM_P7 ELEM_N0 ELEM_N1 ELEM_N2 ELEM_N3 ELEM_N4 ELEM_N5 ELEM_N6 ELEM_N7 CAL_SHORT PHI1_B PHI2 PHI2_B
++ SIN0 SIN1 SIN2 SIN3 SIN4 SIN5 SIN6 SIN7 SINB0 SINB1 SINB2 SINB3 SINB4 SINB5 SINB6 SINB7 SCM0 SCM1 SCM2 SCM3 SCM4 SCM5 SCM6 SCM7 SCMB0 SCMB1 SCMB2 SCMB3 SCMB4 SCMB5 SCMB6 SCMB7 SP0 SP1 SP2 SP3 SP4 SP5 SP6 SP7 SPB0 SPB1 SPB2 SPB3 SPB4 SPB5 SPB6 SPB7 SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SNB0 SNB1 SNB2 SNB3 SNB4 SNB5 SNB6 SNB7 VDD VSS dacdrv
+xdac VINP VINN VREFP VREFN VCM VCMI SUMP SUMN PHI1E PHI2E
++ SIN0 SIN1 SIN2 SIN3 SIN4 SIN5 SIN6 SIN7 SINB0 SINB1 SINB2 SINB3 SINB4 SINB5 SINB6 SINB7 SCM0 SCM1 SCM2 SCM3 SCM4 SCM5 SCM6 SCM7 SCMB0 SCMB1 SCMB2 SCMB3 SCMB4 SCMB5 SCMB6 SCMB7 SP0 SP1 SP2 SP3 SP4 SP5 SP6 SP7 SPB0 SPB1 SPB2 SPB3 SPB4 SPB5 SPB6 SPB7 SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SNB0 SNB1 SNB2 SNB3 SNB4 SNB5 SNB6 SNB7 VDD VSS dac
 xota GATEN GATEP OUTP OUTN CMG VBP1 VBPC VBN1 VBNC VDD VSS ota
 xcmfb OUTP OUTN CMC VCM VBN1 PHI1 PHI1_B PHI2 PHI2_B VDD VSS cmfb
 
