@@ -6,7 +6,7 @@ RTL := $(wildcard rtl/*.sv)
 
 SIGNOFF := signoff sim signoff/corvel.toml
 
-.PHONY: all netlists rtl test typ speed clean
+.PHONY: all netlists rtl test typ speed layout picture clean
 
 all: netlists rtl
 
@@ -17,6 +17,15 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build $< >build/$*.xschem.log 2>&1 || (cat build/$*.xschem.log; exit 1)
 	@test -s $@ || (echo "xschem wrote no netlist for $<"; cat build/$*.xschem.log; exit 1)
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/dac.gds
+
+build/dac.gds: layout/dac.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl >build/dac.magic.log 2>&1 || (tail -20 build/dac.magic.log; exit 1)
+	@test -s $@ || (echo "magic wrote no layout"; tail -20 build/dac.magic.log; exit 1)
 
 rtl: build/logic_exchange.vvp build/logic_normal.vvp
 
