@@ -8,7 +8,7 @@ SIGNOFF := signoff sim signoff/corvel.toml
 
 .PHONY: all netlists rtl test typ speed layout picture clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -26,6 +26,12 @@ build/dac.gds: layout/dac.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl >build/dac.magic.log 2>&1 || (tail -20 build/dac.magic.log; exit 1)
 	@test -s $@ || (echo "magic wrote no layout"; tail -20 build/dac.magic.log; exit 1)
+
+# the layout picture of the readme, committed with this target as its generator
+picture: doc/dac_layout.png
+
+doc/dac_layout.png: build/dac.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/dac.gds $@
 
 rtl: build/logic_exchange.vvp build/logic_normal.vvp
 

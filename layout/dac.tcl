@@ -50,13 +50,23 @@ proc make_device {kind args} {
     return $made
 }
 
+# one half unit: 6.92 um square of capm, its met3 bottom plate with a tab below for the via
+# to the track, and the contact to met4 over the top plate. Drawn here rather than by the
+# generator, whose bottom-plate strip on met4 faces the next unit's top plate and made the
+# units at the edge of the array 0.11% smaller than the rest.
+proc half_unit {x y} {
+    paint_box metal3 [expr {$x - 3.66}] [expr {$y - 4.5}] [expr {$x + 3.66}] [expr {$y + 3.66}]
+    paint_box mimcap [expr {$x - 3.46}] [expr {$y - 3.46}] [expr {$x + 3.46}] [expr {$y + 3.46}]
+    paint_box mimcc [expr {$x - 3.26}] [expr {$y - 3.26}] [expr {$x + 3.26}] [expr {$y + 3.26}]
+    paint_box metal4 [expr {$x - 3.26}] [expr {$y - 3.26}] [expr {$x + 3.26}] [expr {$y + 3.26}]
+}
+
 proc place {cell name x y} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     getcell $cell child 0 0
     identify $name
 }
 
-set unit [make_device cap_mim_m3_1 w 6.92 l 6.92 bconnect 1 tconnect 1]
 set fet(n0.5) [make_device nfet_01v8 w 0.5 l 0.15 guard 0 botc 0]
 set fet(n1) [make_device nfet_01v8 w 1 l 0.15 guard 0 botc 0]
 set fet(n2) [make_device nfet_01v8 w 2 l 0.15 guard 0 botc 0]
@@ -80,7 +90,6 @@ set sd_low(p2) -1.18
 # at (row, column) = (0, k) and (3, 7 - k) on the p side and (1, k) and (2, 7 - k) on the n
 # side, point-symmetric about the centre of the array.
 set pitch 10.5
-set capm_offset 0.73
 set element(0) {0 1 2 3 4 5 6 7}
 set element(1) {0 1 2 3 4 5 6 7}
 set element(2) {7 6 5 4 3 2 1 0}
@@ -104,12 +113,12 @@ for {set row -1} {$row <= 4} {incr row} {
     for {set column -1} {$column <= 8} {incr column} {
         set x [unit_x $column]
         set y [unit_y $row]
-        place $unit cap_${row}_$column [expr {$x + $capm_offset}] $y
-        paint_box metal3 [expr {$x - 3.66}] [expr {$y - 4.5}] [expr {$x + 3.66}] [expr {$y - 3.6}]
+        half_unit $x $y
         set dummy [expr {$row < 0 || $row > 3 || $column < 0 || $column > 7}]
         if {$dummy} {
-            # dummies: top plate tied to the bottom plate's contact strip, and to the ring
-            paint_box metal4 [expr {$x + 3.0}] [expr {$y - 1.0}] [expr {$x + 4.9}] [expr {$y + 1.0}]
+            # dummies: top plate tied to the bottom plate through the tab
+            via3 $x [expr {$y - 4.1}]
+            paint_box metal4 [expr {$x - 0.3}] [expr {$y - 4.4}] [expr {$x + 0.3}] [expr {$y - 3.0}]
         } else {
             set track_x [expr {$x + $slot($row)}]
             via2 $track_x [expr {$y - 4.1}]
@@ -122,7 +131,7 @@ for {set row -1} {$row <= 4} {incr row} {
 foreach row {-1 4} {
     for {set column -1} {$column < 8} {incr column} {
         set x [unit_x $column]
-        paint_box metal4 [expr {$x + 4.5}] [expr {[unit_y $row] - 0.5}] [expr {$x + $pitch - 3.0}] [expr {[unit_y $row] + 0.5}]
+        paint_box metal4 [expr {$x + 3.0}] [expr {[unit_y $row] - 0.5}] [expr {$x + $pitch - 3.0}] [expr {[unit_y $row] + 0.5}]
     }
 }
 foreach column {-1 8} {

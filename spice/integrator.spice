@@ -43,9 +43,7 @@ Xcin13 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
 * the sampled thermal noise of the ota stay low
 Xcband OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2 MF=1 m=1
 
-* wire loads
-Xwsump SUMP VSS sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1 m=1
-Xwsumn SUMN VSS sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1 m=1
+* wire loads of the outputs; the summing nodes' wiring is in the extracted dac
 Xwoutp OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=4.0 L=4.0 MF=1 m=1
 Xwoutn OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=4.0 L=4.0 MF=1 m=1
 .ends integ1_core
