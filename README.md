@@ -41,12 +41,20 @@ resistors and capacitors) and ff (1.9 V, 70 C, low resistors and capacitors).
 | noise | 40.1 uV | at most 50 | ff, 70 C | noise, .noise estimate with kT/C, tt ss ff at 70 C (CI run) |
 | quantizer_trip (project) | 0.19 eu | at most 0.3 | ff | quantizer, tt ss ff |
 | thermometer_sine (project) | 1 sample | 0 | ss | sine, tt ss ff: unmet, see signoff/pending |
+| element_error (dac) | 0.0045 % | at most 0.1 | ff | dac_elements on the extracted array, tt ss ff |
 | psrr_1k | 66.9 dB | at least 55 | ff, sample 18 | psrr, 20 mismatch samples at each of tt ss ff (CI run) |
 | psrr_1m | 42.4 dB | at least 35 (stretch 45, missed) | ss, sample 9 | psrr, 20 mismatch samples at each of tt ss ff (CI run) |
 
 The model rows (sndr, cal_gain, model_agreement) and the logic rows (logic_bench, logic_reset,
 flow_setup, flow_hold, flow_violations) have no figure yet, because the model, the logic's own
 bench and its flow are not built.
+
+The DAC core is drawn (`make layout`, below) and every modulator bench simulates its
+extracted array. The other blocks are still schematics. The figures of the table above other
+than element_error were made before the array was drawn. The settling bench at tt gives
+0.998 us at 70 C with the extracted array, against 0.985 us on the schematic.
+
+![DAC core layout](doc/dac_layout.png)
 
 Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`.
 
@@ -72,10 +80,11 @@ configuration in `signoff/`.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: bias, ota, cmfb, dac, ffsum, ladder, strongarm, clkgen |
+| xschem/ | leaf cells: bias, ota, cmfb, dacdrv, dac, ffsum, ladder, strongarm, clkgen |
+| layout/ | Magic Tcl of the DAC core (`make layout`) and the script of its picture (`make picture`) |
 | spice/ | hand-written levels above them: integrator, quantizer, the top corvel, and the logic's d_cosim wrapper |
 | rtl/ | SystemVerilog of the switch matrix, start-up calibration and correction |
 | benches/ | ngspice decks, one a bench |
 | scripts/ | measurement code that the benches' post scripts run, with its tests in tests/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (corvel, dac), the locked limits and the pending list |
 | doc/ | design review table and design notes |

@@ -220,3 +220,80 @@ cores (that run had not finished when this was written), against
 the aim of 30 minutes and close to the 120 minutes that CI allows.
 On 2 cores it would take about three hours, more than CI allows, so the cost per cycle has to
 come down before the project runs on a smaller machine.
+
+## DAC core layout
+
+The DAC cell is split in two leaves. `dacdrv` holds the phase and element gating and stays a
+schematic. `dac` holds the bottom-plate switches, the 32 half units and the four top-plate
+switches, and takes the gating's outputs as ports (SIN, SINB, SCM, SCMB, SP, SPB, SN and SNB
+of each element k, from 0 to 7). The split changes no device. The flattened integ1 netlist
+was compared before and after it, device by device (instance path without the dac or dacdrv
+level, model, every parameter, and each terminal's net under a one-to-one map of net names),
+and all 466 devices matched with no net renamed beyond the level that was added.
+
+`layout/dac.tcl` draws `dac` in Magic (`make layout`, about 1 s). The half units sit on a
+10.5 um pitch in four rows of eight inside a ring of 28 dummies. Rows 0 and 3 hold the p side
+and rows 1 and 2 the n side. Element k has its p-side halves at (row 0, column k) and
+(row 3, column 7 - k), and its n-side halves at (1, k) and (2, 7 - k), so both halves of
+every element are point-symmetric about the centre of the array. Each dummy's top plate is
+tied to its bottom plate through a via on its tab, and the ring is tied to VSS, so LVS drops
+the dummies.
+
+| Part | Layers and placement |
+|---|---|
+| Half unit | 6.92 um square of capm, met3 bottom plate with a tab below it, met4 top plate |
+| Top plates | one met5 strap over each row, all the same length, joined at the left (TOPP) and right (TOPN) |
+| Bottom plates | four met2 tracks under each column, the slot set by the row, each running the full height of the array |
+| Track joins | one met1 lane below the array for each of the 16 bottom-plate nets |
+| Switches | one slice under each column, p group left and n group right, one row per switch type |
+| Top-plate switches | below the bank, p side at the left and n side at the right |
+
+Every track passes under every row, and the two halves of an element use mirrored slots, so
+every element sees the same wiring. The lanes and the switch bank lie outside the top-plate
+straps, so their capacitance to the top plates is common to all elements.
+
+The first array used the kit generator's half unit, which puts a met4 strip on the bottom
+plate facing the next unit's top plate. Units in the outer columns face a dummy there, so
+elements 0 and 7 came out 0.11% smaller than the others (0.092% from the mean of elements 0
+to 6 at tt). The half units are now drawn layer by layer without that strip, and the spread
+dropped to 0.004%.
+
+Extraction (`signoff run signoff/dac.toml`, capacitance only) adds 9.4 fF from each element's
+bottom plate to its top plate, on top of the two 100 fF devices, so an extracted element is
+209.4 fF against 199.9 fF in the schematic at tt. The addition is the same for every element
+and raises the input and DAC weights together.
+
+### Element error row
+
+The row element_error takes the largest difference of an element's capacitance from the mean
+of elements 0 to 6, over both sides, from benches/dac_elements.sp. That bench drives each
+element's bottom plate from VREFP through its own switch at 100 kHz, with the other elements
+at VCM and the top plate held through the phi2e switch, and reads the imaginary part of the
+current into the summing node. The limit is 0.1%. The start-up calibration measures every
+element, so a fixed error from the layout is removed like a random one. The converter rows
+assume random element errors of 1% (one sigma), and an added error of 0.1% widens that
+spread by less than 0.5%.
+
+| Corner | Largest element error (extracted layout) |
+|---|---|
+| tt | 0.0039% |
+| ss | 0.0036% |
+| ff | 0.0045% |
+
+These come from `signoff run signoff/dac.toml -j 2`, which ends in SIGNOFF PASS (DRC clean in
+KLayout and Magic, LVS matched, the planted swapped half unit caught by LVS). The whole run
+took 32 s of wall time on two processes, of which the extraction took 6 s and the element row
+at its three corners 27 s.
+
+### Wire loads
+
+The estimated loads on SUMP and SUMN in integ1_core are removed, because the extracted `dac`
+now carries the wiring of the summing node's largest part, the top-plate straps and their
+switches. The output loads of integ1 and the phase-line loads in corvel.spice stay, because
+neither wire is in the drawn cell. The connection from the phi2e switches to the OTA gate and
+Ci1 is not drawn yet, and it is short next to the straps.
+
+The settling bench at tt (`signoff sim signoff/corvel.toml settling --corner tt`) gave
+0.877 us at 0 C and 0.985 us at 70 C on the split schematic with the estimated loads, and
+0.898 us and 0.998 us with the extracted array and without them. The step at the integrator
+output grew from 0.457 V to 0.478 V, as the 4.7% larger extracted elements predict.
