@@ -68,7 +68,7 @@ shows each. The table keeps each failing case, its severity, the fix, and what c
        could pass LVS as a value change.
      - minor
      - The schematic draws two half-unit instances per element and side, as the layout will.
-     - dac schematic; the layout and its LVS fault are not built yet
+     - dac schematic and layout, LVS of dac and its planted fault dac_swapped_half
    * - S1
      - At tt with no mismatch the correct estimate is about 0, so a calibration that does
        nothing or has the wrong sign still passes function_tt.

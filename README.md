@@ -20,7 +20,7 @@ matching runs in normal operation. Full scale is 1.6 V peak to peak differential
 
 ## Results
 
-All figures below are from transistor-level schematic netlists (no layout is extracted yet),
+All figures below are from transistor-level schematic netlists (only the element_error row is from an extracted layout),
 simulated by `signoff sim signoff/corvel.toml BENCH` at each corner on the tree as committed on
 2026-12-19. Rows marked CI run come from the clean-clone run of `.ci/run` started at the end of
 the session; the others from `signoff sim` runs of the same benches on the same netlists. The worst corner is given. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, high
