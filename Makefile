@@ -1,4 +1,4 @@
-CELLS := bias ota cmfb dac ffsum ladder strongarm clkgen
+CELLS := bias ota cmfb dacdrv dac ffsum ladder strongarm clkgen
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
@@ -7,9 +7,9 @@ RTL := $(wildcard rtl/*.sv)
 
 SIGNOFF := signoff sim signoff/corvel.toml
 
-.PHONY: all netlists rtl test typ speed solver-study clean
+.PHONY: all netlists rtl test typ speed solver-study layout picture pex clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -18,6 +18,21 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build $< >build/$*.xschem.log 2>&1 || (cat build/$*.xschem.log; exit 1)
 	@test -s $@ || (echo "xschem wrote no netlist for $<"; cat build/$*.xschem.log; exit 1)
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/dac.gds
+
+build/dac.gds: layout/dac.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl >build/dac.magic.log 2>&1 || (tail -20 build/dac.magic.log; exit 1)
+	@test -s $@ || (echo "magic wrote no layout"; tail -20 build/dac.magic.log; exit 1)
+
+# the layout picture of the readme, committed with this target as its generator
+picture: doc/dac_layout.png
+
+doc/dac_layout.png: build/dac.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/dac.gds $@
 
 rtl: build/logic_exchange.vvp build/logic_normal.vvp
 
