@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases through it by hand. A second reading of the plan and the specification later added six
 cases (S1 to S6), which were then checked against the circuit by the shortest simulation that
-shows each. The table keeps each failing case, its severity, the fix, and what covers it now.
+shows each. The review of the first circuit added five more (C1 to C5). The table keeps each
+failing case, its severity, the fix, and what covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +114,39 @@ shows each. The table keeps each failing case, its severity, the fix, and what c
      - blocks settling
      - The settling bench applies four element units in each direction and reports the slower.
      - settling
+   * - C1
+     - A simulated cycle of the whole modulator cost 5.4 CPU s against a budget of 1, so CI took
+       about 90 minutes on 8 cores and a slower machine of the same kind ran past its limits.
+       Every XSPICE device had set trtol to 1 for the whole circuit.
+     - endangers CI, blocks a 2-core machine
+     - xtrtol puts trtol back to its default of 7, bypass skips devices whose terminals did not
+       move, and xmu = 0.45 damps the trapezoidal ringing at the latch edges. Each setting was
+       run against the kit's default on one dc window.
+     - ``make speed`` (beside the deck before the change), ``make solver-study``, the stage
+       times that .ci/run prints
+   * - C2
+     - The sampled kT/C term counted the seven active elements only, while the parked
+       element's half units share the top plate and its switch.
+     - low
+     - The noise post script uses the whole top-plate capacitance that the bench measures.
+     - noise, and the test of the kT/C formula
+   * - C3
+     - Bubbled thermometer codes in steady state at tt and ss in the dc runs, with two or more
+       comparators wrong at once.
+     - high
+     - See the design notes on bubbled codes.
+     - thermometer_dc at -0.5, 0 and +0.5 FS at every corner, thermometer_sine
+   * - C4
+     - The whole-modulator decks relaxed reltol, vntol and abstol with no recorded effect on the
+       rows' figures.
+     - medium
+     - Every setting that differs from the kit's default is put back in turn on the same dc
+       window at tt, and the moves of mean code, start-up and integrator swings are recorded
+       against a tenth of each row's margin.
+     - ``make solver-study``, doc/design_notes.md
+   * - C5
+     - The eight schematics were grids of devices joined only by labels.
+     - style
+     - The schematics changed since (dac, dacdrv, cmfb) are drawn with wires, signal left to
+       right and supplies at top and bottom. The others are redrawn when they next change.
+     - reading the schematics

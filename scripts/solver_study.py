@@ -27,11 +27,8 @@ EU_VOLTS = 0.8 / 7
 # setting, as the decks write it, and the kit's default that the variant puts back (None: dropped)
 SETTINGS = [
     ("xtrtol", "set xtrtol=7", None),
-    ("xmu", "xmu=0.45", "xmu=0.5"),
     ("bypass", "bypass=1", "bypass=0"),
     ("reltol", "reltol=3e-3", "reltol=1e-3"),
-    ("vntol", "vntol=1e-5", "vntol=1e-6"),
-    ("abstol", "abstol=1e-10", "abstol=1e-12"),
     ("klu", "klu", "sparse"),
 ]
 
@@ -73,12 +70,16 @@ def with_window(text, settle, window, dc_input):
 
 
 def with_swings(text):
-    """The deck's control block, also writing both integrators' differential outputs a cycle."""
+    """The deck's control block, also writing both integrators' differential outputs a cycle.
+
+    linearize makes a new plot, so the swings are taken from the transient before the deck's own
+    linearize, and the transient is made the current plot again afterwards.
+    """
     extra = ("let i1d = v(xdut.i1p) - v(xdut.i1n)\nlet i2d = v(xdut.i2p) - v(xdut.i2n)\n"
-             "linearize i1d i2d\nwrdata swings.txt i1d i2d\n")
-    if "\nquit\n" not in text:
-        raise DataError("the deck's control block has no quit")
-    return text.replace("\nquit\n", "\n" + extra + "quit\n", 1)
+             "linearize i1d i2d\nwrdata swings.txt i1d i2d\nsetplot tran1\n")
+    if "\nrusage time\n" not in text:
+        raise DataError("the deck's control block has no 'rusage time' after its run")
+    return text.replace("\nrusage time\n", "\nrusage time\n" + extra, 1)
 
 
 def figures(folder, vdd, dc_input, settle, window, cycles):

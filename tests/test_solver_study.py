@@ -11,11 +11,13 @@ DECK = """title
 .param settle=32
 .param window=256
 .param dc_input=0.5
-.options klu reltol=3e-3 vntol=1e-5 abstol=1e-10 bypass=1 xmu=0.45
+.options klu reltol=3e-3 bypass=1
 .tran 1u 10u
 .control
 set xtrtol=7
 run
+rusage time
+linearize comp0
 quit
 .endc
 .param settle=4.0
@@ -30,7 +32,7 @@ def options(text):
 
 def test_each_setting_goes_back_to_its_default():
     assert "set xtrtol=7" not in solver_study.variant_deck(DECK, "xtrtol")
-    assert options(solver_study.variant_deck(DECK, "xmu"))[-1] == "xmu=0.5"
+    assert options(solver_study.variant_deck(DECK, "bypass"))[-1] == "bypass=0"
     assert "reltol=1e-3" in options(solver_study.variant_deck(DECK, "reltol"))
     assert "reltol=3e-3" not in options(solver_study.variant_deck(DECK, "reltol"))
     assert options(solver_study.variant_deck(DECK, "klu"))[0] == "reltol=3e-3"
@@ -57,9 +59,10 @@ def test_window_overrides_every_copy_of_the_parameters():
 
 def test_swings_are_written_before_quit():
     text = solver_study.with_swings(DECK)
-    assert text.index("wrdata swings.txt") < text.index("quit")
+    assert text.index("rusage time") < text.index("wrdata swings.txt") < text.index("linearize comp0")
+    assert text.index("setplot tran1") < text.index("linearize comp0")
     with pytest.raises(DataError):
-        solver_study.with_swings(DECK.replace("quit\n", ""))
+        solver_study.with_swings(DECK.replace("rusage time\n", ""))
 
 
 def test_a_move_over_a_tenth_of_the_margin_is_marked():
