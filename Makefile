@@ -7,7 +7,7 @@ RTL := $(wildcard rtl/*.sv)
 
 SIGNOFF := signoff sim signoff/corvel.toml
 
-.PHONY: all netlists rtl test typ speed solver-study layout picture pex clean
+.PHONY: all netlists rtl test typ speed solver-study layout picture corners corners-record pex clean
 
 all: netlists rtl layout
 
@@ -74,6 +74,31 @@ solver-study: all
 	-$(SIGNOFF) dc --corner tt --at dc_input=0.5 --at settle=1 --at window=2 --out build/solver >build/solver.log 2>&1
 	$(PYTHON) scripts/solver_study.py $$(ls -d build/solver/spec/dc/*/ | head -n 1) --spiceinit build/solver/spice \
 		--settle 16 --window 64 --dc-input 0.5 --jobs $(JOBS) --out build/solver/variants
+
+# every bench at every corner as CI runs it, without the lock and the planted faults, and the
+# record of its figures; corners-record alone writes the record from another run's spec folder
+CORNERS_SPEC ?= build/signoff/corvel/spec
+corners: all
+	-signoff run signoff/corvel.toml --only spec -j $(JOBS)
+	$(MAKE) corners-record
+
+corners-record:
+	$(PYTHON) scripts/corner_record.py $(CORNERS_SPEC) --title "Corvel at every corner" \
+		--command "signoff run signoff/corvel.toml" >doc/corners.md
+
+# the drawn DAC core alone, then the benches that load it on its extracted array, and settling
+# once more on the schematic for the move that the drawn array makes
+pex: all
+	signoff run signoff/dac.toml -j $(JOBS)
+	-$(SIGNOFF) settling dc --out build/pex -j $(JOBS)
+	-$(SIGNOFF) settling --schematic --out build/pex_schematic -j $(JOBS)
+	(echo "# The DAC core extracted"; echo; \
+	 $(PYTHON) scripts/corner_record.py build/signoff/dac/spec --level 2 --title "The drawn cell alone" \
+		--command "signoff run signoff/dac.toml" && echo && \
+	 $(PYTHON) scripts/corner_record.py build/pex/spec --level 2 --title "Benches on the extracted array" \
+		--command "signoff sim signoff/corvel.toml settling dc" && echo && \
+	 $(PYTHON) scripts/corner_record.py build/pex_schematic/spec --level 2 --title "Settling on the schematic" \
+		--command "signoff sim signoff/corvel.toml settling --schematic") >doc/pex.md
 
 clean:
 	rm -rf build

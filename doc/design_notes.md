@@ -174,27 +174,75 @@ almost all gain, because the preamplifiers' gate capacitance does not track the 
 
 ## Cost of a simulated cycle
 
-The budget is 1 CPU second per simulated clock cycle of the whole modulator. It is missed by a
-factor of about five. The dc deck at tt (schematic, with the logic in d_cosim), run by
-`signoff sim signoff/corvel.toml dc --corner tt --at dc_input=0.5 --at settle=8 --at window=32`
-over 43 cycles from the supply ramp, took 231 CPU s, which is 5.4 CPU s a cycle. `make speed`
-runs the same deck over 23 cycles and prints the figure. Before the quantizer had its
-preamplifiers the same run gave 4.3 CPU s a cycle.
+The budget is 1 CPU second per simulated clock cycle of the whole modulator, and the first
+circuit's dc deck took 5.4 CPU s on the machine where it was first measured. Machines of this
+kind differ by up to three times, so `make speed` runs the deck of the first circuit (built from
+git at commit 3bbb374 in its own folder) beside today's, over the same 23 cycles from the supply
+ramp at tt and +0.5 FS, and prints both and their ratio.
 
-The circuit holds about 950 MOSFETs. The DAC's element gating and switches are 366 of them, the
-clock generator's standard cells 159, the seven comparators with their preamplifiers about 190
-and the logic's output buffers 102. With the kit's default tolerances and a 20 ns maximum step
-a nine-cycle run took 225 CPU s (about 850 timepoints and 4.3 Newton iterations a timepoint);
-KLU brought that to 141 s, dropping the maximum step to 113 s, and reltol = 3e-3 with
-vntol = 1e-5 to 52 s, at a cost of a few millivolts on the integrators' common modes. Most of
-the remaining time is spent at the clock and latch edges of each cycle.
+### Where a cycle's time goes
 
-What would bring it down: the DAC's per-element gating could be shared between elements that
-switch together, the clock generator could use fewer and smaller cells once its loads are known,
-and the logic's buffers could drive the element gating directly. The quantizer bench needs gear
-integration against trapezoidal ringing at its latch edges, which would cost about 1.5 times
-more in the whole-modulator runs; those runs stay on the trapezoidal rule, and their codes are
-checked as thermometer codes with no undecided bit on every cycle that is measured.
+A cycle was profiled by stopping the transient after every timepoint over the tenth to the
+thirteenth cycle and reading ngspice's counts of timepoints and Newton iterations (schematic,
+tt, +0.5 FS, one ngspice run alone on the machine apart from other simulations). Each region
+is timed from the bench clock's edge. The phases follow it by about 1.4 ns (phi1e and phi2e
+fall), 37 ns (phi1 and phi2 fall) and 60 to 70 ns (the other phase rises). The latches decide
+1 to 3 ns after the clock falls, and the element drive follows.
+
+| Region of the cycle | First deck: accepted points | iterations | Final deck: accepted points | iterations |
+|---|---|---|---|---|
+| clock rise, 0 to 5 ns | 13.3 | 89 | 6.9 | 33 |
+| 5 to 20 ns | 11.3 | 142 | 4.7 | 14 |
+| 20 to 60 ns (phi2 falls) | 24.6 | 218 | 1.6 | 32 |
+| 60 to 400 ns (phi1 rises) | 27.2 | 172 | 9.3 | 99 |
+| rest of phi1 | 9.3 | 29 | 7.1 | 23 |
+| clock fall, 0 to 5 ns (decisions) | 57.1 | 579 | 16.4 | 274 |
+| 5 to 20 ns | 21.3 | 136 | 8.2 | 52 |
+| 20 to 60 ns (phi1 falls) | 28.6 | 293 | 2.7 | 34 |
+| 60 to 400 ns (phi2 rises, element drive) | 16.6 | 86 | 8.9 | 61 |
+| rest of phi2 | 6.0 | 17 | 6.2 | 24 |
+| whole cycle | 215 | 1760 | 72 | 645 |
+
+Matrix loads take about 80% of the analysis time, so the cost of a cycle is close to its
+Newton iterations times the roughly 950 MOSFETs evaluated in each. Half of the iterations fall
+in the few nanoseconds around the latches' decisions, where the StrongARMs regenerate, the
+self-timed resets fire and the set-reset latches flip, at 7 to 14 iterations a point. The
+logic's events cost little: the bridges saw only the expected edges (eprint of every digital
+node over 11 cycles), and dropping the 25 recorded outputs of the logic changed the analysis
+time by less than the spread between runs.
+
+### Solver settings tried
+
+Each attempt ran the same 23-cycle window at tt and +0.5 FS, and its codes were read for
+bubbles as well as its time. Runs that share a line ran side by side.
+
+| Attempt | Settings beyond the first deck's | Time | Codes |
+|---|---|---|---|
+| 1 | xtrtol = 7 (trtol back to its default) | 1.9 times faster | clean |
+| 1 | and bypass = 1 | 2.4 times | clean |
+| 1 | and xmu = 0.45 | 2.9 times (3.6 times in `make speed`) | every sample bubbled, codes stuck at 3 and 4 |
+| 1 | itl4 = 30, gear, saving fewer vectors | no gain (gear 1.7 times slower) | |
+| 2 | xtrtol = 7, bypass, chgtol = 1e-16 | about 1.4 times faster | clean |
+| 2 | the same with xmu = 0.45 | | one bubble |
+| 2 | the same with gear, or with a forced 0.1 ns step through each decision | slower than attempt 1's second line | clean |
+| 3 | xtrtol = 7, bypass, abstol and vntol back to the kit's defaults | see below | clean |
+
+The first attempt was fast and wrong. Its codes were read only after the speed had been
+measured, and they show that a looser step control lets the comparators settle in the wrong
+state (the section on bubbled codes below). Attempt 3 keeps the kit's defaults for every
+tolerance but reltol, and restores the default trtol of 7 that the XSPICE bridges had lowered
+to 1, because the state nodes of the latches need the default absolute current tolerance in
+the truncation-error test.
+
+The final decks use `.options klu reltol=3e-3 bypass=1` and `set xtrtol=7`.
+`make solver-study` puts each of the four back to the kit's default in turn on one window of
+64 cycles at tt and records the moves in the table below.
+
+SOLVER_STUDY_TABLE
+
+### What bounds it
+
+SPEED_FIGURES
 
 ## The exchange on transistors
 
