@@ -345,3 +345,38 @@ The settling bench at tt (`signoff sim signoff/corvel.toml settling --corner tt`
 0.877 us at 0 C and 0.985 us at 70 C on the split schematic with the estimated loads, and
 0.898 us and 0.998 us with the extracted array and without them. The step at the integrator
 output grew from 0.457 V to 0.478 V, as the 4.7% larger extracted elements predict.
+
+## Bubbled codes
+
+The clean-clone run of the first circuit showed bubbled thermometer codes in steady state, at tt
+and ss in the dc runs and once in the sine run at ss, each with two or more comparators wrong at
+once. The comparators' own decisions were not at fault. A whole-modulator run with looser step
+control showed the cause on every cycle: the deck with xmu = 0.45 and the relaxed abstol of the
+first attempt on the cost of a cycle (schematic, tt, +0.5 FS, 23 cycles from the supply ramp)
+read codes of 3 and 4 with comparator 6 high on every sample.
+
+In that run the latch of threshold 3 went through its decision like this (times from the fall
+of the bench clock):
+
+| Time | LATCH | latch clock | open | done | decided | q |
+|---|---|---|---|---|---|---|
+| 1.40 ns | 1.63 V | 1.60 V | 1.80 V | 0 | 0 | 0 |
+| 2.00 ns | 1.90 V | 0.17 V | 0.04 V | 1.64 V | 0 | 0.93 V |
+| 2.26 ns | 1.79 V | 0 | 0 | 1.82 V | 0 | 0 |
+
+The self-timed reset latch (open and done, two cross-coupled NOR gates) is released by LATCH
+and must hold open high until the set-reset latch holds a decision. In one step of 0.6 ns,
+across which LATCH rose and the latch clock rose with it, the solver landed on the latch's other
+stable state (open low, done high) with decided still low. The latch clock fell before the
+StrongARM had decided, and the set-reset latch kept its old state. Both NOR pairs are bistable
+while their inputs are low, and with a step much longer than their own time constant both states
+satisfy the step's equations. The truncation-error test did not reject the step, because the
+charge on these nodes (a few fF) is below chgtol and the capacitor currents of a holding latch
+are below the relaxed abstol of 1e-10 A that the first decks used. The trtol of 1 that the XSPICE
+bridges forced on the first decks made such steps rare, and the remaining ones are the bubbles
+that the clean-clone run found.
+
+The decks now keep abstol and chgtol at the kit's defaults. Restoring abstol alone (attempt 3
+in the table above) removed the bubbles in the same window, as did chgtol = 1e-16 at a higher
+cost. thermometer_dc holds at every dc input and thermometer_sine holds at every corner in the
+runs named in the README.
