@@ -38,7 +38,7 @@ xlogic clk rst_n cal_start comp0 comp1 comp2 comp3 comp4 comp5 comp6
 * solver settings, each checked against the kit's default on the dc window (design notes);
 * abstol and chgtol stay at their defaults, because the latches' state nodes carry a few
 * femtocoulombs and looser values let one long step settle a latch in its other state
-.options klu reltol=3e-3 bypass=1
+.options klu reltol=3e-3 bypass=1 chgtol=1e-16
 .tran {period} {tstop}
 
 * power while converting, over the mean-code window

@@ -350,33 +350,33 @@ output grew from 0.457 V to 0.478 V, as the 4.7% larger extracted elements predi
 
 The clean-clone run of the first circuit showed bubbled thermometer codes in steady state, at tt
 and ss in the dc runs and once in the sine run at ss, each with two or more comparators wrong at
-once. The comparators' own decisions were not at fault. A whole-modulator run with looser step
-control showed the cause on every cycle: the deck with xmu = 0.45 and the relaxed abstol of the
-first attempt on the cost of a cycle (schematic, tt, +0.5 FS, 23 cycles from the supply ramp)
-read codes of 3 and 4 with comparator 6 high on every sample.
+once. The first of them (tt, 0 FS, cycle 233, 0011000 between 1111000 and 1111110) was
+reproduced exactly by the first deck with the comparators' inner nodes saved. Latches 0 and 1
+decided correctly 2.9 ns after the fall of the bench clock, their set-reset latches held q high
+with set and rst both low, and then in one step of 2.7 ns across the fall of PHI1 (34.1 to
+36.8 ns) both q nodes went from 1.80 V to 0.01 V. Nothing in the circuit drives them there.
+Both set-reset latches are bistable while set and rst are low, and with a step much longer than
+their own time constant the step's equations are met by either state, so the solver can land on
+the other one when the rest of the circuit moves hard in the same step.
 
-In that run the latch of threshold 3 went through its decision like this (times from the fall
-of the bench clock):
+A deck with looser step control showed the same kind of fault on every cycle. With the relaxed
+abstol of 1e-10 A of the first decks, trtol back at its default and xmu = 0.45 (schematic, tt,
++0.5 FS, 23 cycles from the supply ramp) the codes were stuck at 3 and 4 with comparator 6 high
+on every sample. There the self-timed reset latch of each comparator (open and done, two
+cross-coupled NOR gates) was at fault. LATCH releases it as the latch clock rises, and it must
+hold open high until the set-reset latch holds a decision. In one step of 0.6 ns (1.4 to 2.0 ns
+after the clock fall) it landed in its other state, open low and done high, with decided still
+low, so the latch clock fell before the StrongARM had decided and the set-reset latch kept its
+old state.
 
-| Time | LATCH | latch clock | open | done | decided | q |
-|---|---|---|---|---|---|---|
-| 1.40 ns | 1.63 V | 1.60 V | 1.80 V | 0 | 0 | 0 |
-| 2.00 ns | 1.90 V | 0.17 V | 0.04 V | 1.64 V | 0 | 0.93 V |
-| 2.26 ns | 1.79 V | 0 | 0 | 1.82 V | 0 | 0 |
+| Run | Step | Node | Before | After |
+|---|---|---|---|---|
+| first deck, tt, 0 FS, cycle 233 | 34.1 to 36.8 ns | q of latches 0 and 1 | 1.80 V | 0.01 V |
+| looser deck, tt, +0.5 FS, every cycle | 1.4 to 2.0 ns | open of latch 3 | 1.80 V | 0.04 V |
 
-The self-timed reset latch (open and done, two cross-coupled NOR gates) is released by LATCH
-and must hold open high until the set-reset latch holds a decision. In one step of 0.6 ns,
-across which LATCH rose and the latch clock rose with it, the solver landed on the latch's other
-stable state (open low, done high) with decided still low. The latch clock fell before the
-StrongARM had decided, and the set-reset latch kept its old state. Both NOR pairs are bistable
-while their inputs are low, and with a step much longer than their own time constant both states
-satisfy the step's equations. The truncation-error test did not reject the step, because the
-charge on these nodes (a few fF) is below chgtol and the capacitor currents of a holding latch
-are below the relaxed abstol of 1e-10 A that the first decks used. The trtol of 1 that the XSPICE
-bridges forced on the first decks made such steps rare, and the remaining ones are the bubbles
-that the clean-clone run found.
-
-The decks now keep abstol and chgtol at the kit's defaults. Restoring abstol alone (attempt 3
-in the table above) removed the bubbles in the same window, as did chgtol = 1e-16 at a higher
-cost. thermometer_dc holds at every dc input and thermometer_sine holds at every corner in the
-runs named in the README.
+The comparators decide correctly in every trace that was read. The faults are the solver's, and
+they grow as the truncation-error test loosens, which lets a step cover a latch's whole
+transition. The decks now keep abstol and chgtol at the kit's defaults, so the test sees the
+small currents and charges of the latches' state nodes. On the same 23-cycle window that
+removed the stuck codes (attempt 3 above), as did chgtol = 1e-16 at a higher cost.
+VALIDATION_RUNS
