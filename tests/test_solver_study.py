@@ -11,7 +11,7 @@ DECK = """title
 .param settle=32
 .param window=256
 .param dc_input=0.5
-.options klu reltol=3e-3 bypass=1
+.options klu reltol=3e-3 bypass=1 chgtol=1e-16
 .tran 1u 10u
 .control
 set xtrtol=7
@@ -37,6 +37,7 @@ def test_each_setting_goes_back_to_its_default():
     assert "reltol=3e-3" not in options(solver_study.variant_deck(DECK, "reltol"))
     assert options(solver_study.variant_deck(DECK, "klu"))[0] == "reltol=3e-3"
     assert "sparse" in options(solver_study.variant_deck(DECK, "klu"))
+    assert options(solver_study.variant_deck(DECK, "chgtol"))[-1] == "chgtol=1e-14"
     for name, _, _ in solver_study.SETTINGS:
         if name != "xtrtol":
             assert "set xtrtol=7" in solver_study.variant_deck(DECK, name)
