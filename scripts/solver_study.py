@@ -27,7 +27,6 @@ EU_VOLTS = 0.8 / 7
 # setting, as the decks write it, and the kit's default that the variant puts back (None: dropped)
 SETTINGS = [
     ("xtrtol", "set xtrtol=7", None),
-    ("bypass", "bypass=1", "bypass=0"),
     ("reltol", "reltol=3e-3", "reltol=1e-3"),
     ("chgtol", "chgtol=1e-16", "chgtol=1e-14"),
     ("klu", "klu", "sparse"),
