@@ -126,6 +126,29 @@ xcsm11 cstop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
 xcsm12 cstop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
 xcsm13 cstop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
 
+* whole top plate of one dac side as it is sampled: the seven elements, the parked one and
+* the drains of both top-plate switches, off, with their sources at vcmi
+etop ctopdc 0 vcmi 0 1
+vctop ctop ctopdc dc 0 ac 1
+xctop0 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctop1 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctop2 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctop3 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctop4 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctop5 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctop6 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctop7 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctop8 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctop9 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctop10 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctop11 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctop12 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctop13 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctop14 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctop15 ctop 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xctopsample ctop 0 ctopdc 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xctopshare ctop 0 ctopdc 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .option sparse
 .control
 op
@@ -137,6 +160,7 @@ wrdata noise_out.txt onoise_spectrum
 ac dec 20 0.5 1g
 let gain = mag(v(outp) - v(outn))
 let cs = mag(i(vcs)) / (2 * pi * real(frequency))
-wrdata noise_gain.txt gain cs
+let ctop = mag(i(vctop)) / (2 * pi * real(frequency))
+wrdata noise_gain.txt gain cs ctop
 .endc
 .end

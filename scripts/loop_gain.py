@@ -22,9 +22,15 @@ def loop_gain(voltage_ratio, current_ratio):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
+class NoMargin(Exception):
+    """A loop whose gain stays below one: it does not regulate, so it has no phase margin."""
+
+
 def phase_margin(frequency, gain):
     """Smallest phase margin over the unity-gain crossings of a complex loop gain, and the first crossing."""
     magnitude = np.abs(gain)
+    if magnitude.max() <= 1:
+        raise NoMargin(f"the loop gain stays below one (at most {magnitude.max():.3g})")
     if magnitude[0] <= 1:
         raise DataError(f"loop gain {magnitude[0]:.3g} at the lowest frequency is not above one")
     phase = np.unwrap(np.angle(gain))
@@ -54,7 +60,7 @@ def read_loop(path):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    lines = []
+    lines, without = [], set()
     for mode, ota, phase in LOOPS:
         path = folder / f"loop_{mode}_{ota}_{phase}.txt"
         try:
@@ -62,11 +68,17 @@ def main():
             margin, unity = phase_margin(frequency, gain)
         except DataError as error:
             raise DataError(f"{path.name}: {error}") from None
-        lines.append(figure(f"pm_{mode}_deg", margin))
-        lines.append(figure(f"pm_{mode}_{ota}_{phase}_deg", margin))
-        lines.append(figure(f"ugf_{mode}_{ota}_{phase}_mhz", unity * 1e-6))
-        lines.append(figure(f"dc_loop_{mode}_{ota}_{phase}_db", 20 * np.log10(abs(gain[0]))))
-    print("\n".join(lines))
+        except NoMargin as error:
+            print(f"loop_gain: {path.name}: {error}, so pm_{mode}_deg is not printed", file=sys.stderr)
+            without.add(mode)
+        else:
+            lines.append((mode, figure(f"pm_{mode}_deg", margin)))
+            lines.append((None, figure(f"pm_{mode}_{ota}_{phase}_deg", margin)))
+            lines.append((None, figure(f"ugf_{mode}_{ota}_{phase}_mhz", unity * 1e-6)))
+        lines.append((None, figure(f"dc_loop_{mode}_{ota}_{phase}_db", 20 * np.log10(abs(gain[0])))))
+    # the row figure goes only where every loop of its mode has a margin, so that one loop
+    # without gain fails the row instead of leaving it to the others
+    print("\n".join(line for mode, line in lines if mode not in without))
 
 
 if __name__ == "__main__":

@@ -38,9 +38,16 @@ def ota_power(frequency, output_density, gain):
     return in_band, folded
 
 
-def sampled_power(temperature_c, capacitance):
-    """kT/C of both phases and both sides, in band: 4kT/(Cs OSR)."""
-    return 4 * BOLTZMANN * (temperature_c + 273.15) / (capacitance * OVERSAMPLING)
+def sampled_power(temperature_c, sampling, top_plate):
+    """Sampled charge noise of both phases and both sides, in band: 4kT Ctop/(Cs^2 OSR).
+
+    The switch that opens leaves kT Ctop of charge noise on the whole top plate (the
+    parked element and the switch junctions too), and the integrator takes all of it,
+    while the signal charge is that of Cs alone.
+    """
+    if top_plate < sampling:
+        raise DataError(f"the top plate ({top_plate:.4g} F) is smaller than the sampling capacitor ({sampling:.4g} F)")
+    return 4 * BOLTZMANN * (temperature_c + 273.15) * top_plate / (sampling**2 * OVERSAMPLING)
 
 
 def leakage_power(temperature_c, conductance, capacitance):
@@ -76,20 +83,22 @@ def temperature():
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     noise = read_wrdata(folder / "noise_out.txt", ["onoise"])
-    transfer = read_wrdata(folder / "noise_gain.txt", ["gain", "cs"])
+    transfer = read_wrdata(folder / "noise_gain.txt", ["gain", "cs", "ctop"])
     frequency = noise["scale"]
     if abs(transfer["scale"][0] / frequency[0] - 1) > 0.01 or abs(transfer["scale"][-1] / frequency[-1] - 1) > 0.01:
         raise DataError("the noise and gain sweeps cover different frequencies")
     gain = np.interp(np.log(frequency), np.log(transfer["scale"]), transfer["gain"])
     celsius = temperature()
     capacitance = float(np.median(transfer["cs"]))
+    top_plate = float(np.median(transfer["ctop"]))
     in_band, folded = ota_power(frequency, noise["onoise"], gain)
-    sampled = sampled_power(celsius, capacitance)
+    sampled = sampled_power(celsius, capacitance, top_plate)
     leak = leakage_power(celsius, read_leakage(folder / "run.log"), capacitance)
     print(figure("ota_band_uvrms", math.sqrt(in_band) * 1e6))
     print(figure("ota_folded_uvrms", math.sqrt(folded) * 1e6))
     print(figure("ktc_uvrms", math.sqrt(sampled) * 1e6))
     print(figure("cs_pf", capacitance * 1e12))
+    print(figure("ctop_pf", top_plate * 1e12))
     print(figure("leak_uvrms", math.sqrt(leak) * 1e6))
     print(figure("vn_in_uvrms", math.sqrt(in_band + folded + sampled) * 1e6))
 

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-from loop_gain import LOOPS, loop_gain, phase_margin  # noqa: E402
+from loop_gain import LOOPS, NoMargin, loop_gain, phase_margin  # noqa: E402
 from spicedata import DataError  # noqa: E402
 from conftest import run_post  # noqa: E402
 
@@ -58,16 +58,20 @@ def test_positive_feedback_shows_a_negative_margin():
     assert positive == pytest.approx(negative - 180, abs=1e-6)
 
 
-def test_gain_below_one_fails():
-    with pytest.raises(DataError, match="not above one"):
+def test_gain_below_one_has_no_margin():
+    with pytest.raises(NoMargin, match="below one"):
         phase_margin(FREQUENCY, 0.5 * np.ones_like(FREQUENCY, dtype=complex))
 
 
+def test_gain_rising_through_one_fails():
+    s = 2j * np.pi * FREQUENCY
+    with pytest.raises(DataError, match="not above one"):
+        phase_margin(FREQUENCY, 0.5 * (1 + s / (2 * np.pi * 1e4)) / (1 + s / (2 * np.pi * 1e6)) ** 2)
 
 
-def write_loops(folder, margins):
-    for (mode, ota, phase), margin in zip(LOOPS, margins):
-        voltage_ratio, current_ratio = injection_ratios(integrator_with_pole(2e6, margin))
+def write_loops(folder, margins, scales=None):
+    for (mode, ota, phase), margin, scale in zip(LOOPS, margins, scales or [1] * len(LOOPS)):
+        voltage_ratio, current_ratio = injection_ratios(scale * integrator_with_pole(2e6, margin))
         columns = [voltage_ratio.real, voltage_ratio.imag, current_ratio.real, current_ratio.imag]
         rows = np.column_stack([part for column in columns for part in (FREQUENCY, column)])
         np.savetxt(folder / f"loop_{mode}_{ota}_{phase}.txt", rows)
@@ -95,3 +99,17 @@ def test_script_fails_on_missing_and_garbled_input(case):
     (case / "loop_cm_ota2_phi1.txt").write_text("1e2 3.0 1e2\n")
     result = run_post("loop_gain.py", case)
     assert result.returncode != 0 and "loop_cm_ota2_phi1.txt" in result.stderr
+
+
+def test_loop_without_gain_leaves_out_its_row_figure(case):
+    margins = [70, 50, 65, 75, 80, 60, 85, 58]
+    scales = [1] * 5 + [1e-6] + [1] * 2
+    write_loops(case, margins, scales)
+    result = run_post("loop_gain.py", case)
+    assert result.returncode == 0, result.stderr
+    assert "loop_cm_ota1_phi2.txt" in result.stderr and "below one" in result.stderr
+    named = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert "pm_cm_deg" not in named and "pm_cm_ota1_phi2_deg" not in named
+    assert float(named["pm_cm_ota1_phi1_deg"]) == pytest.approx(80, abs=0.3)
+    assert float(named["dc_loop_cm_ota1_phi2_db"]) < -20
+    assert float(named["pm_dm_deg"]) == pytest.approx(75, abs=0.3)

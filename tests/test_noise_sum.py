@@ -35,8 +35,19 @@ def test_ota_power_refers_to_the_input_and_folds_above_nyquist():
 
 
 def test_sampled_noise_of_the_plan():
-    assert math.sqrt(sampled_power(70, 1.4e-12)) == pytest.approx(20.57e-6, rel=2e-3)
-    assert sampled_power(70, 0.7e-12) == pytest.approx(2 * sampled_power(70, 1.4e-12), rel=1e-12)
+    assert math.sqrt(sampled_power(70, 1.4e-12, 1.4e-12)) == pytest.approx(20.57e-6, rel=2e-3)
+    assert sampled_power(70, 0.7e-12, 0.7e-12) == pytest.approx(2 * sampled_power(70, 1.4e-12, 1.4e-12), rel=1e-12)
+
+
+def test_sampled_noise_counts_the_parked_element():
+    # eight elements on the top plate, seven sampling: 4kT (1.6 pF) / ((1.4 pF)^2 32) at 70 C
+    assert math.sqrt(sampled_power(70, 1.4e-12, 1.6e-12)) == pytest.approx(21.99e-6, rel=2e-3)
+    assert sampled_power(70, 1.4e-12, 2.8e-12) == pytest.approx(2 * sampled_power(70, 1.4e-12, 1.4e-12), rel=1e-12)
+
+
+def test_top_plate_smaller_than_the_sampling_capacitor_fails():
+    with pytest.raises(DataError, match="top plate"):
+        sampled_power(70, 1.6e-12, 1.4e-12)
 
 
 def test_leakage_of_a_switch():
@@ -44,12 +55,10 @@ def test_leakage_of_a_switch():
     assert leakage_power(70, 1e-10, 1.4e-12) == pytest.approx(expected, rel=1e-9)
 
 
-
-
 def write_case(folder, density=2e-8):
     np.savetxt(folder / "noise_out.txt", np.column_stack([FREQUENCY, np.full_like(FREQUENCY, density)]))
     ones = np.ones_like(FREQUENCY)
-    np.savetxt(folder / "noise_gain.txt", np.column_stack([FREQUENCY, ones, FREQUENCY, 1.4e-12 * ones]))
+    np.savetxt(folder / "noise_gain.txt", np.column_stack([FREQUENCY, ones, FREQUENCY, 1.4e-12 * ones, FREQUENCY, 1.6e-12 * ones]))
     (folder / "run.log").write_text("leak_siemens = 1e-10\n")
 
 
@@ -60,10 +69,12 @@ def test_script_sums_the_terms(case):
     named = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
     band = 4e-16 * (BAND[1] - BAND[0])
     folded = 4e-16 * (FREQUENCY[-1] - 64e3) / OVERSAMPLING
-    total = math.sqrt(band + folded + sampled_power(70, 1.4e-12)) * 1e6
+    total = math.sqrt(band + folded + sampled_power(70, 1.4e-12, 1.6e-12)) * 1e6
     assert named["vn_in_uvrms"] == pytest.approx(total, rel=1e-4)
     assert named["leak_uvrms"] == pytest.approx(math.sqrt(leakage_power(70, 1e-10, 1.4e-12)) * 1e6, rel=1e-4)
     assert named["cs_pf"] == pytest.approx(1.4, rel=1e-6)
+    assert named["ctop_pf"] == pytest.approx(1.6, rel=1e-6)
+    assert named["ktc_uvrms"] == pytest.approx(21.99, rel=2e-3)
 
 
 def test_script_fails_on_missing_and_garbled_input(case):
@@ -75,6 +86,11 @@ def test_script_fails_on_missing_and_garbled_input(case):
     (case / "run.log").write_text("leak_siemens = lots\n")
     result = run_post("noise_sum.py", case, temp="70")
     assert result.returncode != 0 and "leak_siemens" in result.stderr
+    write_case(case)
+    gain = np.loadtxt(case / "noise_gain.txt")
+    np.savetxt(case / "noise_gain.txt", gain[:, :4])
+    result = run_post("noise_sum.py", case, temp="70")
+    assert result.returncode != 0 and "columns" in result.stderr
     (case / "noise_out.txt").write_text("1 2 3\n")
     result = run_post("noise_sum.py", case, temp="70")
     assert result.returncode != 0 and "columns" in result.stderr
