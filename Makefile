@@ -6,7 +6,7 @@ RTL := $(wildcard rtl/*.sv)
 
 SIGNOFF := signoff sim signoff/corvel.toml
 
-.PHONY: all netlists rtl test typ speed clean
+.PHONY: all netlists rtl test typ speed crossed clean
 
 all: netlists rtl
 
@@ -40,6 +40,12 @@ typ: all
 speed: all
 	-$(SIGNOFF) dc --corner tt --at dc_input=0.5 --at settle=4 --at window=16 --out build/speed >build/speed.log 2>&1
 	$(PYTHON) scripts/speed.py $$(ls build/speed/spec/dc/*/run.log | head -n 1) --cycles 23
+
+# crossed corners inside the specified ranges, outside CI and without the locked limits; the
+# run goes on past a missed row, and the table marks every miss
+crossed: all
+	-signoff run signoff/crossed/corvel.toml --only spec -j 2 --out build/crossed
+	$(PYTHON) scripts/crossed_table.py signoff/crossed/corvel.toml build/crossed/spec/values.csv
 
 clean:
 	rm -rf build
