@@ -38,7 +38,7 @@ resistors and capacitors) and ff (1.9 V, 70 C, low resistors and capacitors).
 | settling | 1.076 us | at most 1.5 | ss, 70 C | settling, tt ss ff at 0 C and 70 C (CI run) |
 | pm_dm | 79.9 deg | at least 55 | ff, 0 C | loop_ota, eight loops, tt ss ff at 0 C and 70 C (CI run) |
 | pm_cm | 78.6 deg | at least 55 | ff, 0 C | loop_ota, eight loops, tt ss ff at 0 C and 70 C (CI run) |
-| noise | 40.1 uV | at most 50 | ff, 70 C | noise, .noise estimate with kT/C, tt ss ff at 70 C (CI run) |
+| noise | 41.0 uV | at most 50 | ff, 70 C | noise, .noise estimate with kT/C of the whole top plate, ff at 70 C (signoff sim after the top-plate change; the CI run gave 40.1 uV before it) |
 | quantizer_trip (project) | 0.19 eu | at most 0.3 | ff | quantizer, tt ss ff |
 | thermometer_sine (project) | 1 sample | 0 | ss | sine, tt ss ff: unmet, see signoff/pending |
 | psrr_1k | 66.9 dB | at least 55 | ff, sample 18 | psrr, 20 mismatch samples at each of tt ss ff (CI run) |

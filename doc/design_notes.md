@@ -220,3 +220,44 @@ cores (that run had not finished when this was written), against
 the aim of 30 minutes and close to the 120 minutes that CI allows.
 On 2 cores it would take about three hours, more than CI allows, so the cost per cycle has to
 come down before the project runs on a smaller machine.
+
+## CMFB
+
+The CMFB schematic is now drawn with wires, each output on the left through its sense capacitor
+to the control node CMC on the right, with the refresh branch below it and the VCM and VBN
+references between the two sides. The switches use the kit's three-pin symbols, which carry the
+body net as an attribute (VSS or VDD) and netlist to the same device lines as the four-pin
+symbols. The redrawn cell was checked against the previous netlist by comparing the port order
+and the sorted device lines with their continuation lines joined. The two are equal word for
+word, including the internal net names RPT, RPB, RNT and RNB.
+
+The plan's fault, a CMFB that drives the wrong half of the folded cascode, cannot turn the loop
+positive in this OTA. Raising any gate that sets a current in it (the folding sinks, the
+PMOS sources, the tail or the CMFB's own devices) lowers the output common mode, and the
+switched-capacitor CMFB passes the output common mode on to CMC with no inversion. Tying the
+CMFB to a larger device only lowers its loop gain. Three slips were tried in netlists at tt and
+0 C. Refreshing into VBN in phi2 raised the worst common-mode margin from 79.3 to 86.5 degrees.
+Sense capacitors on VBN left both phi1 loops with a gain below 0.003 at every frequency, and
+swapping the CMC and VBN ports left all four common-mode loops below 0.005. The planted fault
+(tests/faults/cmfb_polarity.patch) is the port swap, made as a change of pin order in the
+schematic, because the integrators connect the cell by position. At tt its four
+common-mode loops have a gain of -47 to -60 dB (schematic, `signoff sim signoff/corvel.toml
+loop_ota --corner tt` on a patched copy).
+
+scripts/loop_gain.py used to stop with an error on a loop whose gain stays below one, and
+signoff counts such a run as one that could not be measured, which is no catch. A loop without
+gain does not regulate and has no phase margin, so the script now prints its DC loop gain and
+leaves out the row figure of that mode (pm_cm_deg or pm_dm_deg), and the row fails as not
+measured. A loop that starts below one and rises through it is still an error.
+
+## Sampled kT/C of the whole top plate
+
+The noise bench counted kT/C on the seven active elements only. The parked element's half
+units share the top plate and its switches, so the charge noise left when the sampling switch
+opens is kT Ctop a side and a phase, where Ctop also holds the parked element and the drains of
+both top-plate switches, while the signal charge is that of Cs. The bench now measures Ctop on
+a copy of one top plate (sixteen half units and two off switches of W = 2 um with their sources
+at VCMI), and the post script takes 4kT Ctop / (Cs^2 OSR). At ff and 70 C Ctop is 1.388 pF
+against Cs of 1.212 pF (8/7 of Cs and 0.2% of junctions), the kT/C term rises from 22.1 to
+23.7 uV, and the noise row from 40.1 to 41.0 uV against 50 uV (schematic,
+`signoff sim signoff/corvel.toml noise --corner ff`).
