@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases through it by hand. A second reading of the plan and the specification later added six
 cases (S1 to S6), which were then checked against the circuit by the shortest simulation that
-shows each. Cases of a later review (C) are added as they are fixed. The table keeps each
-failing case, its severity, the fix, and what covers it now.
+shows each. The table keeps each failing case, its severity, the fix, and what covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -114,11 +113,3 @@ failing case, its severity, the fix, and what covers it now.
      - blocks settling
      - The settling bench applies four element units in each direction and reports the slower.
      - settling
-   * - C2
-     - The sampled kT/C term counted the seven active elements only, while the parked
-       element's half units share the top plate and its switches, so the charge noise is
-       kT(Cs + Cpark) a side and a phase.
-     - minor
-     - The noise bench measures the whole top plate (one side's sixteen half units and the
-       top-plate switch drains) and the post script takes 4kT Ctop / (Cs^2 OSR).
-     - noise, and the tests of the sampled term
