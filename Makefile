@@ -45,7 +45,7 @@ speed: all
 # run goes on past a missed row, and the table marks every miss
 crossed: all
 	-signoff run signoff/crossed/corvel.toml --only spec -j 2 --out build/crossed
-	$(PYTHON) scripts/crossed_table.py signoff/crossed/corvel.toml build/crossed/spec/values.csv
+	$(PYTHON) scripts/crossed_table.py signoff/crossed/corvel.toml build/crossed
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Worst figure of each row at each corner of a configuration, from signoff's values.csv files."""
+"""Worst figure of each row at each corner of a configuration, from the output folders of signoff runs."""
 
 import csv
 import sys
@@ -13,6 +13,8 @@ def read_values(paths):
     """{(row, corner): [values]} from the values.csv of one or more runs."""
     values = {}
     for path in map(Path, paths):
+        if path.is_dir():
+            path = path / "spec" / "values.csv"
         if not path.is_file():
             raise DataError(f"{path}: no such file")
         with path.open(newline="") as file:
@@ -43,7 +45,13 @@ def limit_text(row):
     return " and ".join(part for part in parts if part)
 
 
-def table(config, values):
+def ran(folders, bench, corner):
+    """Whether any of the output folders holds a run of the bench at the corner."""
+    return any(entry.name == corner or entry.name.startswith(corner + "_")
+               for folder in folders for entry in (Path(folder) / "spec" / bench).glob("*") if entry.is_dir())
+
+
+def table(config, values, folders=None):
     corners = [corner["name"] for corner in config["corner"]]
     lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " |", "|---|---|---|" + "---|" * len(corners)]
     misses = []
@@ -54,6 +62,9 @@ def table(config, values):
                 cells.append("")
                 continue
             numbers = values.get((row["name"], corner))
+            if not numbers and folders is not None and not ran(folders, row["figure"].split(".")[0], corner):
+                cells.append("not run")
+                continue
             if not numbers:
                 cells.append("no value")
                 misses.append(f"{row['name']} at {corner}: no value")
@@ -70,9 +81,9 @@ def table(config, values):
 
 def main(argv):
     if len(argv) < 2:
-        raise DataError("usage: crossed_table.py CONFIG VALUES.csv [VALUES.csv ...]")
+        raise DataError("usage: crossed_table.py CONFIG FOLDER [FOLDER ...]")
     config = tomllib.loads(Path(argv[0]).read_text())
-    lines, misses = table(config, read_values(argv[1:]))
+    lines, misses = table(config, read_values(argv[1:]), argv[1:])
     print("\n".join(lines))
     print()
     print("\n".join(f"- {miss}" for miss in misses) if misses else "No row is missed.")

@@ -10,7 +10,8 @@ from spicedata import DataError  # noqa: E402
 
 CONFIG = {
     "corner": [{"name": "slow"}, {"name": "fast"}],
-    "spec": [{"name": "pm", "min": 55, "unit": "deg"}, {"name": "noise", "max": 50, "unit": "uV", "corners": ["fast"]}],
+    "spec": [{"name": "pm", "figure": "pm.margin", "min": 55, "unit": "deg"},
+             {"name": "noise", "figure": "noise.vn", "max": 50, "unit": "uV", "corners": ["fast"]}],
 }
 
 
@@ -33,6 +34,14 @@ def test_table_marks_misses_and_missing_runs(case):
     assert misses == ["pm at slow: 50 deg, limit at least 55"]
     lines, misses = table(CONFIG, read_values([write(case, [("pm", "slow", 60)])]))
     assert misses == ["pm at fast: no value", "noise at fast: no value"]
+
+
+def test_a_corner_without_a_run_is_not_run(case):
+    (case / "spec" / "pm" / "slow_temp_0").mkdir(parents=True)
+    path = write(case / "spec", [("pm", "slow", 60)])
+    lines, misses = table(CONFIG, read_values([case]), [case])
+    assert lines[2].endswith("| 60 | not run |")
+    assert misses == []
 
 
 def test_missing_and_garbled_input_fails(case):
