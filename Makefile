@@ -7,7 +7,7 @@ RTL := $(wildcard rtl/*.sv)
 
 SIGNOFF := signoff sim signoff/corvel.toml
 
-.PHONY: all netlists rtl test typ speed solver-study layout picture corners corners-record pex clean
+.PHONY: all netlists rtl test typ speed solver-study layout picture corners corners-record pex crossed clean
 
 all: netlists rtl layout
 
@@ -99,6 +99,12 @@ pex: all
 		--command "signoff sim signoff/corvel.toml settling dc" && echo && \
 	 $(PYTHON) scripts/corner_record.py build/pex_schematic/spec --level 2 --title "Settling on the schematic" \
 		--command "signoff sim signoff/corvel.toml settling --schematic") >doc/pex.md
+
+# crossed corners inside the specified ranges, outside CI and without the locked limits; the
+# run goes on past a missed row, and the table marks every miss
+crossed: all
+	-signoff run signoff/crossed/corvel.toml --only spec -j 2 --out build/crossed
+	$(PYTHON) scripts/crossed_table.py signoff/crossed/corvel.toml build/crossed
 
 clean:
 	rm -rf build
