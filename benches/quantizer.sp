@@ -1,10 +1,11 @@
-quantizer trip points referred to Y, with the clock generator
+quantizer trip points referred to Y by bisection, with the clock generator
 .include ../spice/quantizer.spice
 
 .param per = 7.8125u
 .param eu = {0.8 / 7}
-.param steps = 41
-.param span = 1
+.param tests = 5
+.param reach = 1
+.param warmup = 2
 
 * supplies, measured apart
 vddq vddq 0 {vdd}
@@ -35,13 +36,42 @@ xl6 PHI2_B phaseload
 xl7 PHI2E phaseload
 xl8 PHI2E_B phaseload
 
-* y steps through a window of each threshold in turn, changing in the middle of phi2;
-* cycle n sets threshold j = n mod 7 and step i = n div 7
+* y searches each threshold in turn by bisection, tests decisions a threshold. The state s(j) of
+* threshold j (eu) moves by reach / 2^(k+1) against decision k within a window of phi2, and y
+* moves on to the next threshold in the middle of phi2. The counters are node voltages that the
+* solver sets only within its tolerance, so each is read with half a count of margin.
 vcal CAL_SHORT 0 0
 bcycle cycle 0 v = floor((time - 200n - 0.75 * per) / per) + 1
-bstep ystep 0 v = max(v(cycle), 0)
-by y 0 v = (2 * (v(ystep) - 7 * floor(v(ystep) / 7)) - 6
-+ + (floor(v(ystep) / 7) / (steps - 1) - 0.5) * span) * eu
+bgroup group 0 v = min(max(floor((v(cycle) - warmup + 0.5) / tests), 0), 6)
+bactive active 0 v = (v(cycle) > warmup - 0.5) * (v(cycle) < warmup + 7 * tests - 0.5)
+bsize size 0 v = reach * pow(2, -(v(cycle) - warmup - tests * v(group) + 1))
+vwindow window 0 pulse(0 1 {200n + 0.58 * per} 200n 200n {0.1 * per - 200n} {per})
+
+bmove0 0 s0 i = v(window) * v(active) * (abs(v(group) - 0) < 0.5) * v(size) * (1 - 2 * v(COMP0) / vdd) / (0.1 * per)
+bmove1 0 s1 i = v(window) * v(active) * (abs(v(group) - 1) < 0.5) * v(size) * (1 - 2 * v(COMP1) / vdd) / (0.1 * per)
+bmove2 0 s2 i = v(window) * v(active) * (abs(v(group) - 2) < 0.5) * v(size) * (1 - 2 * v(COMP2) / vdd) / (0.1 * per)
+bmove3 0 s3 i = v(window) * v(active) * (abs(v(group) - 3) < 0.5) * v(size) * (1 - 2 * v(COMP3) / vdd) / (0.1 * per)
+bmove4 0 s4 i = v(window) * v(active) * (abs(v(group) - 4) < 0.5) * v(size) * (1 - 2 * v(COMP4) / vdd) / (0.1 * per)
+bmove5 0 s5 i = v(window) * v(active) * (abs(v(group) - 5) < 0.5) * v(size) * (1 - 2 * v(COMP5) / vdd) / (0.1 * per)
+bmove6 0 s6 i = v(window) * v(active) * (abs(v(group) - 6) < 0.5) * v(size) * (1 - 2 * v(COMP6) / vdd) / (0.1 * per)
+
+cstate0 s0 0 1
+rstate0 s0 0 1e12
+cstate1 s1 0 1
+rstate1 s1 0 1e12
+cstate2 s2 0 1
+rstate2 s2 0 1e12
+cstate3 s3 0 1
+rstate3 s3 0 1e12
+cstate4 s4 0 1
+rstate4 s4 0 1e12
+cstate5 s5 0 1
+rstate5 s5 0 1e12
+cstate6 s6 0 1
+rstate6 s6 0 1e12
+by y 0 v = (2 * v(group) - 6 + (abs(v(group)) < 0.5) * v(s0) + (abs(v(group) - 1) < 0.5) * v(s1)
++ + (abs(v(group) - 2) < 0.5) * v(s2) + (abs(v(group) - 3) < 0.5) * v(s3) + (abs(v(group) - 4) < 0.5) * v(s4)
++ + (abs(v(group) - 5) < 0.5) * v(s5) + (abs(v(group) - 6) < 0.5) * v(s6)) * eu
 
 * u, i1 and i2 carry 0.5, 0.2 and 0.1 of y, so y = u + 2 i1 + i2
 bup up 0 v = 0.9 + 0.25 * v(y)
@@ -101,9 +131,9 @@ xin6 COMP6 vddq logicin
 .option method=gear
 
 * batch mode runs a dot analysis once more after the control block, so the
-* transient is started here, over 7 * steps + 3 cycles of per / 40 steps
+* transient is started here, and it ends 0.25 of a period after the last decision
 .control
-tran 195.3125n 2265.625u
+tran 195.3125n 287.5u
 let sumdiff = v(xq.SUMP) - v(xq.SUMN)
 wrdata quantizer.txt v(CLK) v(y) sumdiff v(COMP0) v(COMP1) v(COMP2) v(COMP3) v(COMP4) v(COMP5) v(COMP6)
 quit

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trip points of the quantizer referred to Y, from the table that benches/quantizer.sp writes."""
+"""Trip points of the quantizer referred to Y, from the table that the quantizer benches write."""
 
 import os
 import sys
@@ -14,6 +14,7 @@ EU = 0.8 / 7
 LATCHES = 7
 NAMES = ["clk", "y", "sumdiff"] + [f"comp{j}" for j in range(LATCHES)]
 WARMUP = 2
+IDEAL = 2.0 * np.arange(LATCHES) - 6
 
 
 def falling_edges(time, clock):
@@ -50,38 +51,44 @@ def decisions(columns):
 
 
 def trip_point(y, decided):
-    """The Y that best splits the lows from the highs, midway between the two decisions at the split."""
+    """The Y that best splits the lows from the highs, midway between the two decisions at the split.
+
+    Returns the trip point and the distance between those two decisions, which bounds its error.
+    """
     order = np.argsort(y, kind="stable")
     ys, high = y[order], decided[order].astype(int)
     if high.all() or not high.any():
-        raise DataError("the latch never changed its decision over the sweep")
+        raise DataError("the latch never changed its decision over the run")
     # errors when the split lies below index k: highs below it plus lows above it
     wrong = np.concatenate(([0], np.cumsum(high))) + np.concatenate((np.cumsum((1 - high)[::-1])[::-1], [0]))
     k = int(np.argmin(wrong[1:-1])) + 1
-    return 0.5 * (ys[k - 1] + ys[k])
+    return 0.5 * (ys[k - 1] + ys[k]), ys[k] - ys[k - 1]
 
 
 def measure(columns):
+    """Trip points (eu), their brackets (eu), the summing gain and the count of bubbled decisions."""
     y, node, comps = decisions(columns)
-    trips = []
+    trips, brackets = [], []
     for j in range(LATCHES):
         try:
-            trips.append(trip_point(y, comps[j]))
+            trip, bracket = trip_point(y, comps[j])
         except DataError as error:
             raise DataError(f"latch {j}: {error}") from None
-    ideal = 2.0 * np.arange(LATCHES) - 6
-    errors = np.array(trips) - ideal
+        trips.append(trip)
+        brackets.append(bracket)
     slope = np.polyfit(y * EU, node, 1)[0]
     bubbles = int(np.sum(np.any(comps[1:] & ~comps[:-1], axis=0)))
-    return trips, errors, slope / 0.25, bubbles
+    return np.array(trips), np.array(brackets), slope / 0.25, bubbles
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        trips, errors, gain, bubbles = measure(read_wrdata(folder / "quantizer.txt", NAMES))
-        lines = [figure(f"trip{j}_eu", trip) for j, trip in enumerate(trips)]
+        trips, brackets, gain, bubbles = measure(read_wrdata(folder / "quantizer.txt", NAMES))
+        errors = trips - IDEAL
+        lines = [figure(f"trip{j}_eu", error) for j, error in enumerate(errors)]
         lines.append(figure("trip_error_eu", float(np.max(np.abs(errors)))))
+        lines.append(figure("trip_bracket_eu", float(np.max(brackets))))
         lines.append(figure("sum_gain", gain))
         lines.append(figure("bubbles", bubbles))
     except DataError as error:

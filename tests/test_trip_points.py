@@ -9,21 +9,43 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import trip_points  # noqa: E402
 from spicedata import DataError, read_wrdata  # noqa: E402
+from conftest import run_post  # noqa: E402
 
 EU = 0.8 / 7
 STEPS = 11
+TESTS = 7
 
 
-def table(path, trips, gain=0.8, inverted=()):
+def sweep_levels():
+    """Y (eu) of each decision of a sweep of STEPS points a threshold, thresholds interleaved."""
+    step = np.arange(7 * STEPS)
+    return 2.0 * (step % 7) - 6 + ((step // 7) / (STEPS - 1) - 0.5)
+
+
+def search_levels(trips, reach=1.0):
+    """Y (eu) of each decision of a bisection of TESTS decisions a threshold, as the search bench runs it."""
+    levels = []
+    for j, trip in enumerate(trips):
+        state = 0.0
+        for k in range(TESTS):
+            level = 2.0 * j - 6 + state
+            levels.append(level)
+            state += reach * 2.0 ** -(k + 1) * (-1 if level > trip else 1)
+    levels.append(2.0 * 6 - 6 + state)
+    return np.array(levels)
+
+
+def table(path, trips, gain=0.8, inverted=(), levels=None):
     """A bench table with the given trip points (eu) and node gain, sampled 40 times a cycle."""
+    levels = sweep_levels() if levels is None else levels
     period = 1e-6
-    cycles = trip_points.WARMUP + 7 * STEPS + 1
+    cycles = trip_points.WARMUP + len(levels) + 1
     time = np.arange(cycles * 40) * period / 40
 
     def y_at(moment):
         # y for decision n is set in the middle of phi2 of cycle n - 1
         step = np.maximum(np.floor(moment / period - 0.75).astype(int) + 1 - trip_points.WARMUP, 0)
-        return 2.0 * (step % 7) - 6 + ((step // 7) / (STEPS - 1) - 0.5)
+        return levels[np.minimum(step, len(levels) - 1)]
 
     y = y_at(time)
     clock = np.where((time % period) / period < 0.5, 1.8, 0.0)
@@ -41,7 +63,8 @@ def table(path, trips, gain=0.8, inverted=()):
 
 
 def measured(path):
-    return trip_points.measure(read_wrdata(path, trip_points.NAMES))
+    trips, brackets, gain, bubbles = trip_points.measure(read_wrdata(path, trip_points.NAMES))
+    return trips, trips - trip_points.IDEAL, gain, bubbles
 
 
 def test_known_trip_points(tmp_path):
@@ -51,6 +74,36 @@ def test_known_trip_points(tmp_path):
     assert gain == pytest.approx(0.8, rel=1e-3)
     assert bubbles == 0
     assert np.max(np.abs(errors)) == pytest.approx(0.23, abs=0.051)
+
+
+def test_search_finds_trip_points_finely(tmp_path):
+    trips = [-6.31, -4.12, -1.83, 0.23, 2.0, 4.47, 5.71]
+    path = table(tmp_path / "quantizer.txt", trips, levels=search_levels(trips))
+    found, brackets, gain, bubbles = trip_points.measure(read_wrdata(path, trip_points.NAMES))
+    assert found == pytest.approx(trips, abs=0.008)
+    assert np.max(brackets) <= 2.0 ** -(TESTS - 1) + 1e-9
+    assert gain == pytest.approx(0.8, rel=1e-3)
+    assert bubbles == 0
+
+
+def test_search_out_of_reach_shows_coarse_bracket(tmp_path):
+    trips = [-6.0, -4.0, -2.0, 1.2, 2.0, 4.0, 6.0]
+    path = table(tmp_path / "quantizer.txt", trips, levels=search_levels(trips))
+    found, brackets, _, _ = trip_points.measure(read_wrdata(path, trip_points.NAMES))
+    assert found[3] > 0.98
+    assert brackets[3] > 0.5
+
+
+def test_figures_are_distances_from_ideal(case):
+    trips = [-6.31, -4.0, -2.0, 0.0, 2.0, 4.0, 6.17]
+    table(case / "quantizer.txt", trips, levels=search_levels(trips))
+    run = run_post("trip_points.py", case)
+    assert run.returncode == 0, run.stderr
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(printed["trip0_eu"]) == pytest.approx(-0.31, abs=0.008)
+    assert float(printed["trip6_eu"]) == pytest.approx(0.17, abs=0.008)
+    assert float(printed["trip_error_eu"]) == pytest.approx(0.31, abs=0.008)
+    assert float(printed["trip_bracket_eu"]) < 0.02
 
 
 @pytest.mark.parametrize("trips, worst", [

@@ -1,0 +1,40 @@
+"""Writes mismatch_runs/: two parts of a make mc run, as signoff sim leaves them.
+
+The psrr part holds three samples at tt and ss, with psrr_1m of ss sample 2 below its limit.
+The quantizer part holds three samples at tt, ss and ff, and ff sample 3 gave no figure.
+"""
+
+from pathlib import Path
+
+FOLDER = Path(__file__).parent / "mismatch_runs"
+
+PSRR = {
+    ("tt", 1): (70.0, 50.0), ("tt", 2): (66.0, 46.0), ("tt", 3): (68.0, 48.0),
+    ("ss", 1): (61.0, 40.0), ("ss", 2): (59.0, 33.5), ("ss", 3): (57.0, 36.5),
+}
+QUANTIZER = {
+    ("tt", 1): (0.10, 0.05), ("tt", 2): (0.14, -0.05), ("tt", 3): (0.12, 0.0),
+    ("ss", 1): (0.20, 0.10), ("ss", 2): (0.25, -0.10), ("ss", 3): (0.16, 0.30),
+    ("ff", 1): (0.22, 0.02), ("ff", 2): (0.18, 0.04),
+}
+
+
+def write_part(name, command, rows, verdicts):
+    part = FOLDER / name
+    (part / "sim" / "spec").mkdir(parents=True, exist_ok=True)
+    (part / "command").write_text(command + "\n")
+    (part / "exit").write_text("0\n")
+    (part / "sim.log").write_text("".join(f"row {row}, {verdict}: 1 at tt\n" for row, verdict in verdicts.items()))
+    lines = ["row,where,value,unit,netlist"]
+    for row, unit, column, table in rows:
+        for (corner, sample), values in table.items():
+            lines.append(f"{row},{corner} sample {sample},{values[column]},{unit},schematic")
+    (part / "sim" / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+write_part("psrr", "signoff sim signoff/corvel.toml psrr --samples 3 -j 2 --out build/mc/psrr/sim",
+           [("psrr_1k", "dB", 0, PSRR), ("psrr_1m", "dB", 1, PSRR)],
+           {"psrr_1k": "met on the schematic", "psrr_1m": "missed on the schematic"})
+write_part("quantizer", "signoff sim signoff/corvel.toml quantizer --samples 3 -j 2 --out build/mc/quantizer/sim",
+           [("quantizer_trip", "eu", 0, QUANTIZER), ("trip0_sigma", "eu", 1, QUANTIZER)],
+           {"quantizer_trip": "met on the schematic", "trip0_sigma": "missed on the schematic"})
