@@ -134,6 +134,7 @@ xin6 COMP6 vddq logicin
 * transient is started here, and it ends 0.25 of a period after the last decision
 .control
 tran 195.3125n 287.5u
+rusage time
 let sumdiff = v(xq.SUMP) - v(xq.SUMN)
 wrdata quantizer.txt v(CLK) v(y) sumdiff v(COMP0) v(COMP1) v(COMP2) v(COMP3) v(COMP4) v(COMP5) v(COMP6)
 quit

@@ -86,7 +86,8 @@ shows each. The table keeps each failing case, its severity, the fix, and what c
        the node, and the ladder is scaled for the summing gain that the node really has
        (0.80). The quantizer bench measures the seven trip points of the transistor quantizer
        at every corner. The model must take those trip points, and is not built yet.
-     - quantizer_trip at every corner; model_sndr is not built yet
+     - quantizer_trip in 20 mismatch samples at every corner, with the spread of each trip
+       point (trip0_sigma to trip6_sigma); model_sndr is not built yet
    * - S3
      - The logic waits only 16 cycles after reset before its first accumulation, while the
        modulator may need up to 32 cycles to start, so a slow part can raise cal_fail.

@@ -68,6 +68,13 @@ and startup_cal benches at tt, printing their figures. `make test` runs the meas
 tests and the logic's test. CI (`.ci/run`) runs `make test` and then `signoff run` on every
 configuration in `signoff/`.
 
+`make mc` runs the mismatch records that are too long for CI (psrr and the quantizer at every
+corner, and the dc bench at +0.5 FS at tt) and writes them, misses included, to doc/mismatch.md.
+Its parts run `MC_JOBS` simulations at once, the machine's cores by default, and each can be run
+alone (`make mc-psrr`, `make mc-quantizer`, `make mc-dc`, then `make mc-record`).
+`make quantizer-sweep` runs the 41-step trip-point sweep that the quantizer bench was checked
+against.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -78,4 +85,5 @@ configuration in `signoff/`.
 | benches/ | ngspice decks, one a bench |
 | scripts/ | measurement code that the benches' post scripts run, with its tests in tests/ |
 | signoff/ | the configuration, the locked limits and the pending list |
+| mc/ | the configuration of the mismatch records that `make mc` runs and CI does not |
 | doc/ | design review table and design notes |

@@ -166,7 +166,7 @@ settled wrong within one 0.37 ns step of the quantizer bench, so that bench inte
 A fast StrongARM tail (1/0.5) with preamplifier outputs at 1.3 to 1.5 V collapsed its internal
 nodes in under 1 ns and decided wrongly with 11 mV at its input, so the tail is long (0.5/2).
 
-The quantizer bench (schematic, 41 steps a threshold, `signoff sim signoff/corvel.toml quantizer`)
+The 41-step sweep (schematic, `signoff sim signoff/corvel.toml quantizer_sweep`)
 gives trip errors of 0.04 eu at tt, 0.09 eu at ss and 0.19 eu at ff, and 0.23 eu in one
 mismatch sample at tt (plain ngspice with the tt_mm models, seed 1, 21 steps). The error at ff is
 almost all gain, because the preamplifiers' gate capacitance does not track the MIM capacitors
@@ -220,3 +220,50 @@ cores (that run had not finished when this was written), against
 the aim of 30 minutes and close to the 120 minutes that CI allows.
 On 2 cores it would take about three hours, more than CI allows, so the cost per cycle has to
 come down before the project runs on a smaller machine.
+
+## Trip points by bisection
+
+The quantizer bench finds each trip point by bisection, so that a mismatch sample costs about an
+eighth of the 41-step sweep. Y starts at the ideal threshold and moves against each decision of
+the latch under test by 0.5, 0.25, 0.125 and 0.0625 eu. Five decisions a threshold bracket the
+trip point within 0.0625 eu, and the figure, the middle of the bracket, lies within 0.031 eu of
+it. The search reaches 0.94 eu either side of the threshold. A trip point beyond that reach is
+placed between the decisions of the neighbouring thresholds, and its wide bracket shows in
+`trip_bracket_eu`. A run takes 2 warm-up cycles, 35 decisions and three quarters of a cycle,
+36.75 cycles against the sweep's 290.
+
+Each search keeps its state on a 1 F bench capacitor, which a behavioral current source charges
+within a window of phi2. The counters that select the threshold and the step are node voltages,
+and the first version read them with floor() directly. A count of 9 solved as 8.9999 then gave
+the previous threshold one more decision, so every count is now read with half a count of margin.
+
+The trip points of the two benches (schematic, nominal, `signoff sim signoff/corvel.toml
+quantizer` and `quantizer_sweep`), as distances from the ideal thresholds in eu:
+
+SWEEP_TABLE
+
+A cycle of this bench costs 5 to 10 CPU s, depending on the load of the machine. Over eight
+cycles at tt with nothing else changed, ngspice took 13,330 Newton iterations at 2,781
+timepoints, 24% of them rejected, nearly all at the clock and latch edges, where the seven
+comparators and their self-timed reset logic switch. A nominal run took 357 CPU s at tt,
+522 CPU s at ss and FF_CPU CPU s at ff on a loaded machine, so the bench misses the aim of one
+CPU minute a sample by a factor of five or more. Over the same eight cycles a maximum step of
+per/10 in place of per/40 saved 3% of the iterations, the clock generator replaced by its own
+output cells 3.5%, `bypass` nothing, and with KLU the run had reached only 0.76 us after two minutes. Only
+reltol = 3e-3 saved much (41% of the iterations). It was not taken, because a trip point must be
+resolved to about 0.7 mV at the summing node (0.03 eu at 22.9 mV/eu), which is below the
+voltage tolerance that it gives.
+
+## Cost of the settling bench
+
+The settling bench spent its time on its 2 ns maximum step. Its record held 11,989 timepoints
+over three cycles, nearly all at that step, and each took about 30 ms, because the bench holds
+both integrators, the DAC gating, the quantizer and the clock generator. Larger steps move the
+figure, so the step was only relaxed to 3 ns:
+
+SETTLE_TABLE
+
+Starting the record at the operating point and measuring the first two cycles (codes 2 and 6)
+would save a third of the run. It was tried at ss and 70 C with the 2 ns step and moved the
+figures to 1.0956 us (up) and 1.0650 us (down), because the slow part of the tail depends on
+the previous cycle, so the bench keeps its three cycles.
