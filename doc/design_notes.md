@@ -257,11 +257,24 @@ voltage tolerance that it gives.
 ## Cost of the settling bench
 
 The settling bench spent its time on its 2 ns maximum step. Its record held 11,989 timepoints
-over three cycles, nearly all at that step, and each took about 30 ms, because the bench holds
-both integrators, the DAC gating, the quantizer and the clock generator. Larger steps move the
-figure, so the step was only relaxed to 3 ns:
+over three cycles, nearly all at that step, and each cost about 30 ms, because the bench holds
+both integrators, the DAC gating, the quantizer and the clock generator. The figure turned out
+to depend on the step by up to 2% without a trend, so the 2 ns figure is no more accurate than
+those of coarser steps. The bench now runs with a 5 ns maximum step. The runs below are plain
+ngspice runs of the decks that `signoff sim signoff/corvel.toml settling` writes (schematic),
+with only the step changed, on a machine loaded by other runs:
 
-SETTLE_TABLE
+| Corner | Maximum step | t_settle_us | Timepoints | Newton iterations | CPU s |
+|---|---|---|---|---|---|
+| ss, 70 C | 1 ns | 1.0716 | 23,768 | 59,780 | 749 |
+| ss, 70 C | 2 ns (before) | 1.0900 | 11,967 | | 403 |
+| ss, 70 C | 3 ns | 1.0818 | 8,165 | 22,757 | 333 |
+| ss, 70 C | 5 ns (now) | 1.0592 | 4,934 | | 325 |
+| tt, 70 C | 2 ns (before) | 0.9742 | 11,989 | | 406 |
+| tt, 70 C | 5 ns (now) | 0.9648 | 5,011 | 16,094 | 174 |
+| tt, 70 C | 10 ns | 0.9616 | 2,716 | 10,879 | 109 |
+
+SETTLE_SIGNOFF
 
 Starting the record at the operating point and measuring the first two cycles (codes 2 and 6)
 would save a third of the run. It was tried at ss and 70 C with the 2 ns step and moved the
