@@ -36,9 +36,9 @@ xlogic clk rst_n cal_start comp0 comp1 comp2 comp3 comp4 comp5 comp6
 + code0 code1 code2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 vdd 0 logic_normal
 
 * solver settings, each checked against the kit's default on the dc window (design notes);
-* the latches' state nodes carry a few femtocoulombs, so chgtol is set below them and abstol
-* stays at its default; looser values let one long step settle a latch in its other state
-.options klu reltol=3e-3 chgtol=1e-16
+* abstol stays at its default, because a looser one lets a long step settle a latch's state
+* node in its other state (design notes, bubbled codes)
+.options klu reltol=3e-3 bypass=1
 .tran {period} {tstop}
 
 * power while converting, over the mean-code window

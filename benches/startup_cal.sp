@@ -43,9 +43,9 @@ xextran xdut.xint1.xcore.xdac.botn0 xdut.xint1.xcore.xdac.topn sky130_fd_pr__cap
 .meas tran known_error_eu param='(extra_side + sw_cap_mim_dw * 1e6) ** 2 / (2 * (half_side + sw_cap_mim_dw * 1e6) ** 2)'
 
 * solver settings, each checked against the kit's default on the dc window (design notes);
-* the latches' state nodes carry a few femtocoulombs, so chgtol is set below them and abstol
-* stays at its default; looser values let one long step settle a latch in its other state
-.options klu reltol=3e-3 chgtol=1e-16
+* abstol stays at its default, because a looser one lets a long step settle a latch's state
+* node in its other state (design notes, bubbled codes)
+.options klu reltol=3e-3 bypass=1
 .tran {period} {tstop}
 
 .control

@@ -28,7 +28,7 @@ EU_VOLTS = 0.8 / 7
 SETTINGS = [
     ("xtrtol", "set xtrtol=7", None),
     ("reltol", "reltol=3e-3", "reltol=1e-3"),
-    ("chgtol", "chgtol=1e-16", "chgtol=1e-14"),
+    ("bypass", "bypass=1", "bypass=0"),
     ("klu", "klu", "sparse"),
 ]
 

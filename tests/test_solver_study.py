@@ -11,7 +11,7 @@ DECK = """title
 .param settle=32
 .param window=256
 .param dc_input=0.5
-.options klu reltol=3e-3 chgtol=1e-16
+.options klu reltol=3e-3 bypass=1
 .tran 1u 10u
 .control
 set xtrtol=7
@@ -36,7 +36,7 @@ def test_each_setting_goes_back_to_its_default():
     assert "reltol=3e-3" not in options(solver_study.variant_deck(DECK, "reltol"))
     assert options(solver_study.variant_deck(DECK, "klu"))[0] == "reltol=3e-3"
     assert "sparse" in options(solver_study.variant_deck(DECK, "klu"))
-    assert options(solver_study.variant_deck(DECK, "chgtol"))[-1] == "chgtol=1e-14"
+    assert options(solver_study.variant_deck(DECK, "bypass"))[-1] == "bypass=0"
     for name, _, _ in solver_study.SETTINGS:
         if name != "xtrtol":
             assert "set xtrtol=7" in solver_study.variant_deck(DECK, name)
@@ -44,7 +44,7 @@ def test_each_setting_goes_back_to_its_default():
 
 def test_a_setting_the_deck_lacks_fails():
     with pytest.raises(DataError):
-        solver_study.variant_deck(DECK.replace(" chgtol=1e-16", ""), "chgtol")
+        solver_study.variant_deck(DECK.replace(" bypass=1", ""), "bypass")
     with pytest.raises(DataError):
         solver_study.variant_deck(DECK.replace("set xtrtol=7\n", ""), "xtrtol")
 
