@@ -131,7 +131,7 @@ mc-psrr: all
 	$(call mc_part,psrr,signoff/corvel.toml psrr --samples $(MC_PSRR_SAMPLES))
 
 mc-quantizer: all
-	$(call mc_part,quantizer,signoff/corvel.toml quantizer --samples $(MC_QUANTIZER_SAMPLES))
+	$(call mc_part,quantizer,mc/corvel_mc.toml quantizer --samples $(MC_QUANTIZER_SAMPLES))
 
 mc-dc: all
 	$(call mc_part,dc,mc/corvel_mc.toml dc --corner tt --at dc_input=0.5 --samples $(MC_DC_SAMPLES) $(MC_DC_AT))
