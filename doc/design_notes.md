@@ -261,3 +261,11 @@ at VCMI), and the post script takes 4kT Ctop / (Cs^2 OSR). At ff and 70 C Ctop i
 against Cs of 1.212 pF (8/7 of Cs and 0.2% of junctions), the kT/C term rises from 22.1 to
 23.7 uV, and the noise row from 40.1 to 41.0 uV against 50 uV (schematic,
 `signoff sim signoff/corvel.toml noise --corner ff`).
+
+## Crossed corners
+
+At fs, 1.7 V and 0 C the whole modulator gave one bubbled thermometer code (1111010, comparator
+5 high above a low comparator 4) in the 32-cycle window of the dc deck at +0.5 FS (schematic,
+`signoff sim signoff/crossed/corvel.toml dc --corner fs_1v7_0c`). The logic counts ones, so
+the mean code stayed exact. The cause is not found, and the row stands in signoff/pending with
+the other crossed-corner runs still to be made (doc/crossed_corners.md).

@@ -1,0 +1,106 @@
+# Crossed corners
+
+The locked corners pair slow transistors with the low supply, the cold end and high resistors
+and capacitors (ss), and fast transistors with the high supply, the hot end and low ones (ff).
+The specification allows any supply from 1.7 to 1.9 V and any temperature from 0 to 70 C, so
+the crossed corners take the other pairings. They are run outside CI from
+`signoff/crossed/corvel.toml`, which repeats the limits of the locked rows but does not include
+the locked limits file, so no row there gates a release. `make crossed` runs the whole set on
+two cores and prints the table below with `scripts/crossed_table.py`.
+
+## Corners
+
+| Corner | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_1v9_0c | ss | 1.9 V | 0 C | high |
+| ff_1v7_70c | ff | 1.7 V | 70 C | low |
+| ss_rc_low | ss | 1.7 V | 0 C | low |
+| ff_rc_high | ff | 1.9 V | 70 C | high |
+| sf_1v7_0c | sf | 1.7 V | 0 C | nominal |
+| sf_1v9_70c | sf | 1.9 V | 70 C | nominal |
+| fs_1v7_0c | fs | 1.7 V | 0 C | nominal |
+| fs_1v9_70c | fs | 1.9 V | 70 C | nominal |
+
+## Benches
+
+Each block's shortest bench runs once at each corner where it applies. loop_ota measures both
+OTAs in their integrators, differential and common mode, with each phase held, at all eight
+corners, because the CMFB's transmission gates and the OTA's two device types move apart at the
+skewed ones. The quantizer bench and the whole-modulator dc deck hold the comparators, so they
+belong at the skewed corners too. The first integrator's settling, noise and PSRR follow the
+speed of one device type and the capacitors, so they run at the four corners of equal skew,
+PSRR with the nominal sample only.
+
+The quantizer deck fixes its transient length in its control block, so it takes no shorter
+step count and runs its full 41 steps a threshold. The dc deck runs at +0.5 FS with 32 cycles
+to settle and a 32-cycle weighted mean (`settle = 32` and `window = 32` in the rows), in place
+of the 256 cycles of the locked row.
+
+## Results
+
+All figures are from the schematic netlists, since no layout is extracted. Each cell holds the
+worst value of the row at that corner (the least for a lower limit, the greatest for an upper
+one). A blank cell is a corner that the row does not cover, and "not run" a run that was left
+out of this set.
+
+| Row | Limit | Unit | ss_1v9_0c | ff_1v7_70c | ss_rc_low | ff_rc_high | sf_1v7_0c | sf_1v9_70c | fs_1v7_0c | fs_1v9_70c |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pm_dm | at least 55 | deg | 83.45 | 80.6 | 86.11 | 81.2 | 82.53 | 80.94 | 83.36 | 82.01 |
+| pm_cm | at least 55 | deg | 79.59 | 79.18 | 80.85 | 79.51 | 79.76 | 79.43 | 79.8 | 79.56 |
+| settling | at most 1.5 | us | 0.9806 | 0.8792 | 0.8006 | 1.097 |  |  |  |  |
+| noise | at most 50 | uV | 30.83 | 40.97 | 36.03 | 35.12 |  |  |  |  |
+| psrr_1k | at least 55 | dB | 107.4 | 120.2 | 114.2 | 113.7 |  |  |  |  |
+| psrr_1m | at least 35 | dB | 51.75 | 64.84 | 57.96 | 59.07 |  |  |  |  |
+| quantizer_trip | at most 0.3 | eu | not run | not run | not run | not run | no value | not run | not run | not run |
+| clock_gap | at least 20 | ns | not run | not run | not run | not run | no value | not run | not run | not run |
+| clock_gap_back | at least 20 | ns | not run | not run | not run | not run | no value | not run | not run | not run |
+| mean_code | at most 1.5 | %FS | 0 | 0.1116 | not run | not run | 0 | not run | 0 | not run |
+| startup | at most 32 | cycles | 12 | 13 | not run | not run | 13 | not run | 12 | not run |
+| thermometer_dc | at most 0 | samples | 0 | 0 | not run | not run | 0 | not run | **1 (miss)** | not run |
+
+- quantizer_trip at sf_1v7_0c: no value
+- clock_gap at sf_1v7_0c: no value
+- clock_gap_back at sf_1v7_0c: no value
+- thermometer_dc at fs_1v7_0c: 1 samples, limit at most 0
+
+## Findings
+
+One row is missed. At fs_1v7_0c one sample of the 32-cycle window gave the thermometer code
+1111010 (comparators 0 to 6), with comparator 5 high above a low comparator 4, while the
+logic's count of ones kept the mean code exact. Its cause is not found. The same kind of
+bubble stands open at the locked ss corner in the sine run, and the quantizer bench has not yet
+been run at the skewed corners, where the offsets of the preamplifiers and the StrongARM
+latches would show. The next step is that bench at fs_1v7_0c and sf_1v7_0c, to see whether
+comparator 5's trip point moves there or whether the bubble comes from a latch deciding late
+in the whole modulator.
+
+Every other row is met where it was run. The worst common-mode margin is 79.2
+degrees and the worst differential margin 80.6 degrees, both at ff_1v7_70c, against 78.6 and
+79.9 degrees at the locked corners. Settling is slowest at ff_rc_high (1.10 us), where the high
+capacitors load an OTA that the hot end has slowed, and stays within the 1.5 us limit. The
+noise is highest at ff_1v7_70c (41.0 uV), as at the locked ff corner, because it follows the
+capacitors and the temperature and hardly the supply. PSRR here is the nominal sample only,
+so it reads far above the mismatch rows (107 dB at 1 kHz and 51.8 dB at 1 MHz at worst) and says
+nothing about them. The whole modulator starts within 13 cycles and converts +0.5 FS with no
+bubbled code at three of the four corners that were run, with a mean code error of at most
+0.11 %FS.
+
+The quantizer bench at sf_1v7_0c ran past the 60-minute time-out of its bench entry while the
+machine was shared, so it gave no value. That is a limit of the run, not a miss of the
+circuit. The crossed configuration now gives the quantizer 150 minutes and the dc deck 120.
+The quantizer at all eight corners and the dc deck at ss_rc_low, ff_rc_high, sf_1v9_70c and
+fs_1v9_70c are still to be run. Both the miss and the runs still to be made stand in
+signoff/pending.
+
+## Runs
+
+The figures come from these runs on the same schematic netlists, each on one core, with the
+table printed by the last command:
+
+    signoff sim signoff/crossed/corvel.toml loop_ota settling psrr -j 1 --out build/crossed_a
+    signoff sim signoff/crossed/corvel.toml noise -j 1 --out build/crossed_c
+    signoff sim signoff/crossed/corvel.toml quantizer --corner sf_1v7_0c -j 1 --out build/crossed_q
+    signoff sim signoff/crossed/corvel.toml dc --corner ss_1v9_0c,ff_1v7_70c,sf_1v7_0c,fs_1v7_0c -j 1 --out build/crossed_dc
+    python3 scripts/crossed_table.py signoff/crossed/corvel.toml build/crossed_a build/crossed_c build/crossed_q build/crossed_dc
+
+`make crossed` makes the same runs at every corner in one `signoff run`, and was not run whole.
