@@ -69,14 +69,14 @@ One row is missed. At fs_1v7_0c one sample of the 32-cycle window gave the therm
 1111010 (comparators 0 to 6), with comparator 5 high above a low comparator 4, while the
 logic's count of ones kept the mean code exact. Its cause is not found. The same kind of
 bubble stands open at the locked ss corner in the sine run, and the quantizer bench has not yet
-been run at the skewed corners, where the offsets of the preamplifiers and the StrongARM
+given a figure at the skewed corners, where the offsets of the preamplifiers and the StrongARM
 latches would show. The next step is that bench at fs_1v7_0c and sf_1v7_0c, to see whether
 comparator 5's trip point moves there or whether the bubble comes from a latch deciding late
 in the whole modulator.
 
-Every other row is met where it was run. The worst common-mode margin is 79.2
-degrees and the worst differential margin 80.6 degrees, both at ff_1v7_70c, against 78.6 and
-79.9 degrees at the locked corners. Settling is slowest at ff_rc_high (1.10 us), where the high
+Every other row is met where it was run. The worst common-mode margin is 79.2 degrees and the
+worst differential margin 80.6 degrees, both at ff_1v7_70c, against 78.6 and 79.9 degrees at
+the locked corners. Settling is slowest at ff_rc_high (1.10 us), where the high
 capacitors load an OTA that the hot end has slowed, and stays within the 1.5 us limit. The
 noise is highest at ff_1v7_70c (41.0 uV), as at the locked ff corner, because it follows the
 capacitors and the temperature and hardly the supply. PSRR here is the nominal sample only,
