@@ -481,3 +481,11 @@ Starting the record at the operating point and measuring the first two cycles (c
 would save a third of the run. It was tried at ss and 70 C with the 2 ns step and moved the
 figures to 1.0956 us (up) and 1.0650 us (down), because the slow part of the tail depends on
 the previous cycle, so the bench keeps its three cycles.
+
+## Crossed corners
+
+At fs, 1.7 V and 0 C the whole modulator gave one bubbled thermometer code (1111010, comparator
+5 high above a low comparator 4) in the 32-cycle window of the dc deck at +0.5 FS (schematic,
+`signoff sim signoff/crossed/corvel.toml dc --corner fs_1v7_0c`). The logic counts ones, so
+the mean code stayed exact. The cause is not found, and the row stands in signoff/pending with
+the other crossed-corner runs still to be made (doc/crossed_corners.md).
