@@ -213,30 +213,33 @@ time by less than the spread between runs.
 
 ### Solver settings tried
 
-Each attempt ran the same 23-cycle window at tt and +0.5 FS, and its codes were read for
-bubbles as well as its time. Runs that share a line ran side by side.
+Each attempt ran a 23-cycle window at tt and +0.5 FS on the schematic, and its codes were read
+for bubbles as well as its time. The times are against the first deck's 256 CPU s for the same
+window at the start of the work. Other simulations shared the machine throughout, so they are
+good to about 20%.
 
 | Attempt | Settings beyond the first deck's | Time | Codes |
 |---|---|---|---|
 | 1 | xtrtol = 7 (trtol back to its default) | 1.9 times faster | clean |
 | 1 | and bypass = 1 | 2.4 times | clean |
-| 1 | and xmu = 0.45 | 2.9 times (3.6 times in `make speed`) | every sample bubbled, codes stuck at 3 and 4 |
-| 1 | itl4 = 30, gear, saving fewer vectors | no gain (gear 1.7 times slower) | |
-| 2 | xtrtol = 7, bypass, chgtol = 1e-16 | about 1.4 times faster | clean |
+| 1 | and xmu = 0.45 | 2.9 times (3.6 times beside the first deck in `make speed`) | every sample bubbled, codes stuck at 3 and 4 |
+| 1 | itl4 = 30, gear, saving fewer vectors, chgtol = 1e-13 | no gain, or slower (gear 1.7 times) | |
+| 2 | xtrtol = 7, bypass, chgtol = 1e-16 | about 1.2 times faster | clean |
 | 2 | the same with xmu = 0.45 | | one bubble |
-| 2 | the same with gear, or with a forced 0.1 ns step through each decision | slower than attempt 1's second line | clean |
-| 3 | xtrtol = 7, bypass, abstol and vntol back to the kit's defaults | see below | clean |
+| 2 | the same with gear, or with a step forced to 0.1 ns through each decision | slower than the first deck | clean |
+| 3 | xtrtol = 7, bypass, abstol and vntol back to the kit's defaults | 1.5 times | clean in 18 cycles |
 
-The first attempt was fast and wrong. Its codes were read only after the speed had been
-measured, and they show that a looser step control lets the comparators settle in the wrong
-state (the section on bubbled codes below). Attempt 3 keeps the kit's defaults for every
-tolerance but reltol, and restores the default trtol of 7 that the XSPICE bridges had lowered
-to 1, because the state nodes of the latches need the default absolute current tolerance in
-the truncation-error test.
+The first attempt was fast and wrong. Its codes were read only after its speed had been
+measured, and they show that a looser step control lets the comparators' latches settle in the
+wrong state (the section on bubbled codes below). The second attempt fixed that in short windows
+but cost about twice the third on the same 83-cycle window (11.7 against 5.6 CPU s a cycle under
+the same load, and 13.9 without bypass), which CI on this machine cannot take. The decks use the
+third: `.options klu reltol=3e-3 bypass=1` and `set xtrtol=7`, with abstol, vntol and chgtol at
+the kit's defaults. Its bubble rate over whole runs is the one that CI reports in
+thermometer_dc and thermometer_sine.
 
-The final decks use `.options klu reltol=3e-3 bypass=1` and `set xtrtol=7`.
-`make solver-study` puts each of the four back to the kit's default in turn on one window of
-64 cycles at tt and records the moves in the table below.
+`make solver-study` puts each of the four settings back to the kit's default in turn on one
+window of 64 cycles at tt, with 16 cycles of settling, and prints the moves:
 
 SOLVER_STUDY_TABLE
 
