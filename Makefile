@@ -7,7 +7,7 @@ RTL := $(wildcard rtl/*.sv)
 
 SIGNOFF := signoff sim signoff/corvel.toml
 
-.PHONY: all netlists rtl test typ speed solver-study layout picture corners corners-record pex crossed quantizer-sweep mc mc-psrr mc-quantizer mc-dc mc-record clean
+.PHONY: all netlists rtl test typ speed solver-study layout picture corners corners-record pex pex-record crossed quantizer-sweep mc mc-psrr mc-quantizer mc-dc mc-record clean
 
 all: netlists rtl layout
 
@@ -87,57 +87,25 @@ corners-record:
 		--command "signoff run signoff/corvel.toml" >doc/corners.md
 
 # the drawn DAC core alone, then the benches that load it on its extracted array, and settling
-# once more on the schematic for the move that the drawn array makes
+# once more on the schematic for the move that the drawn array makes; pex-record alone writes the
+# record from other runs' spec folders
+PEX_DAC_SPEC ?= build/signoff/dac/spec
+PEX_SPEC ?= build/pex/spec
+PEX_SCHEMATIC_SPEC ?= build/pex_schematic/spec
 pex: all
 	signoff run signoff/dac.toml -j $(JOBS)
 	-$(SIGNOFF) settling dc --out build/pex -j $(JOBS)
 	-$(SIGNOFF) settling --schematic --out build/pex_schematic -j $(JOBS)
+	$(MAKE) pex-record
+
+pex-record:
 	(echo "# The DAC core extracted"; echo; \
-	 $(PYTHON) scripts/corner_record.py build/signoff/dac/spec --level 2 --title "The drawn cell alone" \
+	 $(PYTHON) scripts/corner_record.py $(PEX_DAC_SPEC) --level 2 --title "The drawn cell alone" \
 		--command "signoff run signoff/dac.toml" && echo && \
-	 $(PYTHON) scripts/corner_record.py build/pex/spec --level 2 --title "Benches on the extracted array" \
-		--command "signoff sim signoff/corvel.toml settling dc" && echo && \
-	 $(PYTHON) scripts/corner_record.py build/pex_schematic/spec --level 2 --title "Settling on the schematic" \
+	 $(PYTHON) scripts/corner_record.py $(PEX_SPEC) --level 2 --title "Benches on the extracted array" \
+		--command "signoff run signoff/corvel.toml" && echo && \
+	 $(PYTHON) scripts/corner_record.py $(PEX_SCHEMATIC_SPEC) --level 2 --title "Settling on the schematic" \
 		--command "signoff sim signoff/corvel.toml settling --schematic") >doc/pex.md
-
-# crossed corners inside the specified ranges, outside CI and without the locked limits; the
-# run goes on past a missed row, and the table marks every miss
-crossed: all
-	-signoff run signoff/crossed/corvel.toml --only spec -j 2 --out build/crossed
-	$(PYTHON) scripts/crossed_table.py signoff/crossed/corvel.toml build/crossed
-
-# the 41-step trip-point sweep that the bisection bench was checked against, about eight times longer
-quantizer-sweep: all
-	$(SIGNOFF) quantizer_sweep --corner tt,ss,ff -j 2 --out build/quantizer_sweep
-
-# mismatch records too long for CI, written to doc/mismatch.md with their misses
-MC_JOBS ?= $(shell nproc)
-MC_PSRR_SAMPLES ?= 40
-MC_QUANTIZER_SAMPLES ?= 24
-MC_DC_SAMPLES ?= 10
-MC_DC_AT ?=
-
-# a part that fails still leaves its log and exit status, which the record reports
-define mc_part
-	@rm -rf build/mc/$(1) && mkdir -p build/mc/$(1)
-	echo 'signoff sim $(2) -j $(MC_JOBS) --out build/mc/$(1)/sim' >build/mc/$(1)/command
-	signoff sim $(2) -j $(MC_JOBS) --out build/mc/$(1)/sim >build/mc/$(1)/sim.log 2>&1; echo $$? >build/mc/$(1)/exit
-endef
-
-mc: mc-psrr mc-quantizer mc-dc
-	$(MAKE) mc-record
-
-mc-psrr: all
-	$(call mc_part,psrr,signoff/corvel.toml psrr --samples $(MC_PSRR_SAMPLES))
-
-mc-quantizer: all
-	$(call mc_part,quantizer,mc/corvel_mc.toml quantizer --samples $(MC_QUANTIZER_SAMPLES))
-
-mc-dc: all
-	$(call mc_part,dc,mc/corvel_mc.toml dc --corner tt --at dc_input=0.5 --samples $(MC_DC_SAMPLES) $(MC_DC_AT))
-
-mc-record:
-	$(PYTHON) scripts/mismatch_record.py build/mc doc/mismatch.md
 
 clean:
 	rm -rf build

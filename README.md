@@ -20,43 +20,29 @@ matching runs in normal operation. Full scale is 1.6 V peak to peak differential
 
 ## Results
 
-All figures below are from transistor-level schematic netlists (only the element_error row is from an extracted layout),
-simulated by `signoff sim signoff/corvel.toml BENCH` at each corner on the tree as committed on
-2026-12-19. Rows marked CI run come from the clean-clone run of `.ci/run` started at the end of
-the session; the others from `signoff sim` runs of the same benches on the same netlists. The worst corner is given. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, high
-resistors and capacitors) and ff (1.9 V, 70 C, low resistors and capacitors).
+The figures come from the clean-clone run of `.ci/run` (`signoff run signoff/corvel.toml` and
+`signoff run signoff/dac.toml`) on the tree as committed, recorded in doc/corners.md. The DAC
+core is drawn, and every bench that holds the first integrator simulates its extracted array
+(extracted DAC in the table below). Every other block is a transistor-level schematic. The worst
+corner is given. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, high resistors and
+capacitors) and ff (1.9 V, 70 C, low resistors and capacitors).
 
-| Row | Figure | Limit | Worst corner | Bench and run |
-|---|---|---|---|---|
-| mean_code | 0.014 %FS | at most 1.5 | ff | dc at +0.5 FS, tt ss ff |
-| startup | 13 cycles | at most 32 | ff | dc at +0.5 FS, tt ss ff |
-| power | 52.1 uW | at most 120 | tt | dc at +0.5 FS, tt |
-| function | 0.081 %FS | at most 1.0 | ff | sine, tt ss ff |
-| function_tt | 0.69 %FS | at most 1.5 | tt | startup_cal, tt |
-| cal_estimate (project) | 0.0016 eu (estimate 0.0977 eu of 0.0993 eu built in) | at most 0.01 | tt | startup_cal, tt |
-| cal_fail (project) | 0 | 0 | tt | startup_cal, tt |
-| settling | 1.076 us | at most 1.5 | ss, 70 C | settling, tt ss ff at 0 C and 70 C (CI run) |
-| pm_dm | 79.9 deg | at least 55 | ff, 0 C | loop_ota, eight loops, tt ss ff at 0 C and 70 C (CI run) |
-| pm_cm | 78.6 deg | at least 55 | ff, 0 C | loop_ota, eight loops, tt ss ff at 0 C and 70 C (CI run) |
-| noise | 41.0 uV | at most 50 | ff, 70 C | noise, .noise estimate with kT/C of the whole top plate, ff at 70 C (signoff sim after the top-plate change; the CI run gave 40.1 uV before it) |
-| quantizer_trip (project) | 0.19 eu | at most 0.3 | ff | quantizer, tt ss ff |
-| thermometer_sine (project) | 1 sample | 0 | ss | sine, tt ss ff: unmet, see signoff/pending |
-| element_error (dac) | 0.0045 % | at most 0.1 | ff | dac_elements on the extracted array, tt ss ff |
-| psrr_1k | 66.9 dB | at least 55 | ff, sample 18 | psrr, 20 mismatch samples at each of tt ss ff (CI run) |
-| psrr_1m | 42.4 dB | at least 35 (stretch 45, missed) | ss, sample 9 | psrr, 20 mismatch samples at each of tt ss ff (CI run) |
+RESULTS_TABLE
 
 The model rows (sndr, cal_gain, model_agreement) and the logic rows (logic_bench, logic_reset,
 flow_setup, flow_hold, flow_violations) have no figure yet, because the model, the logic's own
-bench and its flow are not built.
+bench and its flow are not built. Rows not yet met, and parts not yet built, are listed with
+their reasons in `signoff/pending`.
 
-The DAC core is drawn (`make layout`, below) and every modulator bench simulates its
-extracted array. The other blocks are still schematics. The figures of the table above other
-than element_error were made before the array was drawn. The settling bench at tt gives
-0.998 us at 70 C with the extracted array, against 0.985 us on the schematic.
+### What the drawn DAC moved
+
+PEX_MOVES
 
 ![DAC core layout](doc/dac_layout.png)
 
-Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`.
+### Cost of a simulated cycle
+
+SPEED_README
 
 ## Setting up
 
@@ -75,6 +61,14 @@ On a fresh machine, two commands convert at the typical corner and run the tests
 and startup_cal benches at tt, printing their figures. `make test` runs the measurement code's
 tests and the logic's test. CI (`.ci/run`) runs `make test` and then `signoff run` on every
 configuration in `signoff/`.
+
+`make speed` runs the dc deck at tt over 23 cycles beside the deck of the first circuit and
+prints the CPU seconds a cycle of both. `make solver-study` puts each solver setting of the
+whole-modulator decks back to the kit's default in turn. `make corners` runs every bench at every
+corner as CI does and writes doc/corners.md, and `make pex` runs the drawn DAC core's own
+configuration and the benches that load it and writes doc/pex.md. `make layout` draws the DAC
+core and `make picture` its picture. `make crossed` runs the shortest benches at the crossed
+corners of doc/crossed_corners.md, outside CI.
 
 `make mc` runs the mismatch records that are too long for CI (psrr and the quantizer at every
 corner, and the dc bench at +0.5 FS at tt) and writes them, misses included, to doc/mismatch.md.
