@@ -38,7 +38,7 @@ xlogic clk rst_n cal_start comp0 comp1 comp2 comp3 comp4 comp5 comp6
 * solver settings, each checked against the kit's default on the dc window (design notes);
 * abstol stays at its default, because a looser one lets a long step settle a latch's state
 * node in its other state (design notes, bubbled codes)
-.options klu reltol=3e-3 bypass=1
+.options klu reltol=3e-3
 .tran {period} {tstop}
 
 * power while converting, over the mean-code window

@@ -45,7 +45,7 @@ xextran xdut.xint1.xcore.xdac.botn0 xdut.xint1.xcore.xdac.topn sky130_fd_pr__cap
 * solver settings, each checked against the kit's default on the dc window (design notes);
 * abstol stays at its default, because a looser one lets a long step settle a latch's state
 * node in its other state (design notes, bubbled codes)
-.options klu reltol=3e-3 bypass=1
+.options klu reltol=3e-3
 .tran {period} {tstop}
 
 .control
