@@ -47,7 +47,7 @@ quantizer-sweep: all
 
 # mismatch records too long for CI, written to doc/mismatch.md with their misses
 MC_JOBS ?= $(shell nproc)
-MC_PSRR_SAMPLES ?= 40
+MC_PSRR_SAMPLES ?= 30
 MC_QUANTIZER_SAMPLES ?= 24
 MC_DC_SAMPLES ?= 10
 MC_DC_AT ?=

@@ -148,6 +148,11 @@ def part_section(name, folder, rows):
     else:
         lines.append("No sample misses a row that gates.")
     lines.append("")
+    others = sorted(row for row in verdicts if row not in values)
+    if others:
+        lines.append("signoff's verdicts on the other rows of the same run: "
+                     + ", ".join(f"{row} {verdicts[row]}" for row in others) + ".")
+        lines.append("")
     if failed:
         runs = sorted({(corner, sample) for _, corner, sample in failed})
         lines.append("Runs that gave no figure: " + ", ".join(f"{corner} sample {sample}" for corner, sample in runs) + ".")

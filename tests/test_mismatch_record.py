@@ -92,3 +92,8 @@ def test_command_without_count_fails(tmp_path, capsys, command):
     status, _, error = record(runs, tmp_path, capsys)
     assert status == 1
     assert "--samples" in error
+
+
+def test_rows_without_samples_keep_their_verdict(tmp_path, capsys):
+    text = record(RUNS, tmp_path, capsys)[1]
+    assert "signoff's verdicts on the other rows of the same run: noise not measured." in text

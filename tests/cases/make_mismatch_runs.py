@@ -1,6 +1,7 @@
 """Writes mismatch_runs/: two parts of a make mc run, as signoff sim leaves them.
 
-The psrr part holds three samples at tt and ss, with psrr_1m of ss sample 2 below its limit.
+The psrr part holds three samples at tt and ss, with psrr_1m of ss sample 2 below its limit, and
+signoff's verdict on a row without samples.
 The quantizer part holds three samples at tt, ss and ff, and ff sample 3 gave no figure.
 """
 
@@ -34,7 +35,8 @@ def write_part(name, command, rows, verdicts):
 
 write_part("psrr", "signoff sim signoff/corvel.toml psrr --samples 3 -j 2 --out build/mc/psrr/sim",
            [("psrr_1k", "dB", 0, PSRR), ("psrr_1m", "dB", 1, PSRR)],
-           {"psrr_1k": "met on the schematic", "psrr_1m": "missed on the schematic"})
+           {"psrr_1k": "met on the schematic", "psrr_1m": "missed on the schematic",
+            "noise": "not measured"})
 write_part("quantizer", "signoff sim signoff/corvel.toml quantizer --samples 3 -j 2 --out build/mc/quantizer/sim",
            [("quantizer_trip", "eu", 0, QUANTIZER), ("trip0_sigma", "eu", 1, QUANTIZER)],
            {"quantizer_trip": "met on the schematic", "trip0_sigma": "missed on the schematic"})

@@ -243,7 +243,7 @@ quantizer` and `quantizer_sweep`), as distances from the ideal thresholds in eu:
 SWEEP_TABLE
 
 A cycle of this bench costs 5 to 10 CPU s, depending on the load of the machine. Over eight
-cycles at tt with nothing else changed, ngspice took 13,330 Newton iterations at 2,781
+cycles at tt (plain ngspice runs of the deck), ngspice took 13,330 Newton iterations at 2,781
 timepoints, 24% of them rejected, nearly all at the clock and latch edges, where the seven
 comparators and their self-timed reset logic switch. A nominal run took 357 CPU s at tt,
 522 CPU s at ss and FF_CPU CPU s at ff on a loaded machine, so the bench misses the aim of one
@@ -258,25 +258,38 @@ voltage tolerance that it gives.
 
 The settling bench spent its time on its 2 ns maximum step. Its record held 11,989 timepoints
 over three cycles, nearly all at that step, and each cost about 30 ms, because the bench holds
-both integrators, the DAC gating, the quantizer and the clock generator. The figure turned out
-to depend on the step by up to 2% without a trend, so the 2 ns figure is no more accurate than
-those of coarser steps. The bench now runs with a 5 ns maximum step. The runs below are plain
-ngspice runs of the decks that `signoff sim signoff/corvel.toml settling` writes (schematic),
-with only the step changed, on a machine loaded by other runs:
+both integrators, the DAC gating, the quantizer and the clock generator. The bench now runs with
+a 5 ns maximum step, which leaves 4,934 to 5,011 timepoints. The figures before and after
+(schematic, `signoff sim signoff/corvel.toml settling`, and the same deck with only the step
+changed, on a machine loaded by other runs):
 
-| Corner | Maximum step | t_settle_us | Timepoints | Newton iterations | CPU s |
-|---|---|---|---|---|---|
-| ss, 70 C | 1 ns | 1.0716 | 23,768 | 59,780 | 749 |
-| ss, 70 C | 2 ns (before) | 1.0900 | 11,967 | | 403 |
-| ss, 70 C | 3 ns | 1.0818 | 8,165 | 22,757 | 333 |
-| ss, 70 C | 5 ns (now) | 1.0592 | 4,934 | | 325 |
-| tt, 70 C | 2 ns (before) | 0.9742 | 11,989 | | 406 |
-| tt, 70 C | 5 ns (now) | 0.9648 | 5,011 | 16,094 | 174 |
-| tt, 70 C | 10 ns | 0.9616 | 2,716 | 10,879 | 109 |
+| Corner | t_settle_us at 2 ns | CPU s | t_settle_us at 5 ns | CPU s |
+|---|---|---|---|---|
+| tt, 0 C | 0.8769 | 406 | 0.8625 | 313 |
+| tt, 70 C | 0.9742 | 406 | 0.9575 | 306 |
+| ss, 70 C | 1.0755 | 626 | 1.0592 | 325 |
 
-SETTLE_SIGNOFF
+The 5 ns figures read 1.5 to 1.7% lower. That is within the scatter of the figure over the step
+itself: in runs of the ss, 70 C deck without signoff's start-up file, steps of 1, 2 and 3 ns
+gave 1.0716, 1.0900 and 1.0818 us, so the 1 ns figure lies closer to the 5 ns one than to the
+2 ns one. Without that file too, a step of 10 ns at tt and 70 C read 0.3% below one of 5 ns.
 
 Starting the record at the operating point and measuring the first two cycles (codes 2 and 6)
 would save a third of the run. It was tried at ss and 70 C with the 2 ns step and moved the
-figures to 1.0956 us (up) and 1.0650 us (down), because the slow part of the tail depends on
-the previous cycle, so the bench keeps its three cycles.
+figures to 1.0956 us (up) and 1.0650 us (down), against 1.0858 and 1.0900 us from the third
+cycle in the same setting, because the slow part of the tail depends on the previous cycle, so
+the bench keeps its three cycles.
+
+## Mismatch records
+
+`make mc` runs the records that are too long for CI and writes doc/mismatch.md, misses included,
+by scripts/mismatch_record.py. Sample n of a record is mismatch seed n, so the first 20 samples
+of the psrr and quantizer records are the ones that CI runs. The dc record takes its rows with
+samples from mc/corvel_mc.toml, which CI does not read, because `--samples` acts only on rows
+that have samples. signoff takes no fewer than two samples.
+
+The counts are set by cost. A psrr run takes about 45 CPU s, a quantizer sample 6 to 9 CPU min
+and a dc run of 291 cycles about 40 CPU min on a loaded machine. The defaults (30 psrr seeds and
+24 quantizer seeds at each corner, 10 dc seeds at tt) therefore cost about 70, 500 and 440 CPU
+min, far more than the hour at two runs at once that was aimed at. The quantizer bench sets the
+length of the whole record.
