@@ -240,13 +240,29 @@ the previous threshold one more decision, so every count is now read with half a
 The trip points of the two benches (schematic, nominal, `signoff sim signoff/corvel.toml
 quantizer` and `quantizer_sweep`), as distances from the ideal thresholds in eu:
 
-SWEEP_TABLE
+| Trip point | tt, 7 tests | tt | ss | ff | ff, sweep |
+|---|---|---|---|---|---|
+| 0 | -0.035 | -0.031 | +0.093 | -0.218 | FF0 |
+| 1 | -0.035 | -0.030 | +0.092 | -0.155 | FF1 |
+| 2 | -0.020 | -0.030 | +0.031 | -0.092 | FF2 |
+| 3 | -0.004 | +0.030 | +0.030 | -0.030 | FF3 |
+| 4 | +0.020 | +0.031 | -0.031 | +0.092 | FF4 |
+| 5 | +0.035 | +0.030 | -0.031 | +0.155 | FF5 |
+| 6 | +0.035 | +0.030 | -0.094 | +0.217 | FF6 |
+| summing gain | 0.796 | 0.796 | 0.814 | 0.776 | FFG |
+
+The column of 7 tests comes from a first version with seven decisions a threshold, which
+brackets each trip point within 0.016 eu, and every 5-test bracket holds its trip point. The
+sweep at tt ran past its 60-minute limit under signoff on the loaded machine, so the sweep was
+run at ff only, as plain ngspice with signoff's start-up file. Earlier sweeps gave largest errors
+of 0.04 eu at tt, 0.09 eu at ss and 0.19 eu at ff, against 0.031, 0.094 and 0.218 eu here,
+each within the 0.031 eu of the bracket.
 
 A cycle of this bench costs 5 to 10 CPU s, depending on the load of the machine. Over eight
 cycles at tt (plain ngspice runs of the deck), ngspice took 13,330 Newton iterations at 2,781
 timepoints, 24% of them rejected, nearly all at the clock and latch edges, where the seven
 comparators and their self-timed reset logic switch. A nominal run took 357 CPU s at tt,
-522 CPU s at ss and FF_CPU CPU s at ff on a loaded machine, so the bench misses the aim of one
+522 CPU s at ss and 421 CPU s at ff on a loaded machine, so the bench misses the aim of one
 CPU minute a sample by a factor of five or more. Over the same eight cycles a maximum step of
 per/10 in place of per/40 saved 3% of the iterations, the clock generator replaced by its own
 output cells 3.5%, `bypass` nothing, and with KLU the run had reached only 0.76 us after two minutes. Only
@@ -293,3 +309,9 @@ and a dc run of 291 cycles about 40 CPU min on a loaded machine. The defaults (3
 24 quantizer seeds at each corner, 10 dc seeds at tt) therefore cost about 70, 500 and 440 CPU
 min, far more than the hour at two runs at once that was aimed at. The quantizer bench sets the
 length of the whole record.
+
+The dc path was tried at tt with two seeds over a 16-cycle window (`make mc-dc MC_DC_SAMPLES=2
+MC_DC_AT="--at settle=4 --at window=16"`). The samples gave mean code errors of 0 and 1.34 %FS
+over that short window, start-up in 12 and 15 cycles, and one bubbled decision each, where the
+nominal run of the same window gave none. With the bubble of the sine run at ss, this points at
+a comparator that decides against its neighbours under mismatch. The cause is not found yet.
