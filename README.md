@@ -35,11 +35,11 @@ resistors and capacitors) and ff (1.9 V, 70 C, low resistors and capacitors).
 | function_tt | 0.69 %FS | at most 1.5 | tt | startup_cal, tt |
 | cal_estimate (project) | 0.0016 eu (estimate 0.0977 eu of 0.0993 eu built in) | at most 0.01 | tt | startup_cal, tt |
 | cal_fail (project) | 0 | 0 | tt | startup_cal, tt |
-| settling | 1.076 us | at most 1.5 | ss, 70 C | settling, tt ss ff at 0 C and 70 C (CI run) |
+| settling | 1.059 us | at most 1.5 | ss, 70 C | settling at a 5 ns step, ss at 70 C and tt at 0 C and 70 C (1.076 us at ss, 70 C in the CI run of the 2 ns bench) |
 | pm_dm | 79.9 deg | at least 55 | ff, 0 C | loop_ota, eight loops, tt ss ff at 0 C and 70 C (CI run) |
 | pm_cm | 78.6 deg | at least 55 | ff, 0 C | loop_ota, eight loops, tt ss ff at 0 C and 70 C (CI run) |
 | noise | 40.1 uV | at most 50 | ff, 70 C | noise, .noise estimate with kT/C, tt ss ff at 70 C (CI run) |
-| quantizer_trip (project) | 0.19 eu | at most 0.3 | ff | quantizer, tt ss ff |
+| quantizer_trip (project) | 0.22 eu without mismatch | at most 0.3 in each of 20 mismatch samples | ff | quantizer by bisection, tt ss ff without mismatch; the mismatch samples are not run yet |
 | thermometer_sine (project) | 1 sample | 0 | ss | sine, tt ss ff: unmet, see signoff/pending |
 | psrr_1k | 66.9 dB | at least 55 | ff, sample 18 | psrr, 20 mismatch samples at each of tt ss ff (CI run) |
 | psrr_1m | 42.4 dB | at least 35 (stretch 45, missed) | ss, sample 9 | psrr, 20 mismatch samples at each of tt ss ff (CI run) |
