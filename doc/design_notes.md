@@ -242,21 +242,23 @@ quantizer` and `quantizer_sweep`), as distances from the ideal thresholds in eu:
 
 | Trip point | tt, 7 tests | tt | ss | ff | ff, sweep |
 |---|---|---|---|---|---|
-| 0 | -0.035 | -0.031 | +0.093 | -0.218 | FF0 |
-| 1 | -0.035 | -0.030 | +0.092 | -0.155 | FF1 |
-| 2 | -0.020 | -0.030 | +0.031 | -0.092 | FF2 |
-| 3 | -0.004 | +0.030 | +0.030 | -0.030 | FF3 |
-| 4 | +0.020 | +0.031 | -0.031 | +0.092 | FF4 |
-| 5 | +0.035 | +0.030 | -0.031 | +0.155 | FF5 |
-| 6 | +0.035 | +0.030 | -0.094 | +0.217 | FF6 |
-| summing gain | 0.796 | 0.796 | 0.814 | 0.776 | FFG |
+| 0 | -0.035 | -0.031 | +0.093 | -0.218 | -0.188 |
+| 1 | -0.035 | -0.030 | +0.092 | -0.155 | -0.138 |
+| 2 | -0.020 | -0.030 | +0.031 | -0.092 | -0.063 |
+| 3 | -0.004 | +0.030 | +0.030 | -0.030 | +0.013 |
+| 4 | +0.020 | +0.031 | -0.031 | +0.092 | +0.063 |
+| 5 | +0.035 | +0.030 | -0.031 | +0.155 | +0.138 |
+| 6 | +0.035 | +0.030 | -0.094 | +0.217 | +0.188 |
+| summing gain | 0.796 | 0.796 | 0.814 | 0.776 | 0.775 |
 
 The column of 7 tests comes from a first version with seven decisions a threshold, which
 brackets each trip point within 0.016 eu, and every 5-test bracket holds its trip point. The
 sweep at tt ran past its 60-minute limit under signoff on the loaded machine, so the sweep was
-run at ff only, as plain ngspice with signoff's start-up file. Earlier sweeps gave largest errors
-of 0.04 eu at tt, 0.09 eu at ss and 0.19 eu at ff, against 0.031, 0.094 and 0.218 eu here,
-each within the 0.031 eu of the bracket.
+run at ff only, as plain ngspice with signoff's start-up file (3,523 CPU s, against 421 CPU s for the bisection at ff). Its steps are
+0.025 eu apart, so its figures lie within 0.0125 eu of the trip points. Every bracket of the two
+benches overlaps, but at ff each bisection bracket lies at the outer edge of the sweep's, so the
+largest error reads 0.218 eu against 0.188 eu. Earlier sweeps gave largest errors of 0.04 eu at
+tt and 0.09 eu at ss, against 0.031 and 0.094 eu here.
 
 A cycle of this bench costs 5 to 10 CPU s, depending on the load of the machine. Over eight
 cycles at tt (plain ngspice runs of the deck), ngspice took 13,330 Newton iterations at 2,781
