@@ -82,6 +82,13 @@ corners: all
 	-signoff run signoff/corvel.toml --only spec -j $(JOBS)
 	$(MAKE) corners-record
 
+# mismatch records too long for CI, written to doc/mismatch.md with their misses
+MC_JOBS ?= $(shell nproc)
+MC_PSRR_SAMPLES ?= 30
+MC_QUANTIZER_SAMPLES ?= 24
+MC_DC_SAMPLES ?= 10
+MC_DC_AT ?=
+
 corners-record:
 	$(PYTHON) scripts/corner_record.py $(CORNERS_SPEC) --title "Corvel at every corner" \
 		--command "signoff run signoff/corvel.toml" >doc/corners.md
