@@ -82,13 +82,6 @@ corners: all
 	-signoff run signoff/corvel.toml --only spec -j $(JOBS)
 	$(MAKE) corners-record
 
-# mismatch records too long for CI, written to doc/mismatch.md with their misses
-MC_JOBS ?= $(shell nproc)
-MC_PSRR_SAMPLES ?= 30
-MC_QUANTIZER_SAMPLES ?= 24
-MC_DC_SAMPLES ?= 10
-MC_DC_AT ?=
-
 corners-record:
 	$(PYTHON) scripts/corner_record.py $(CORNERS_SPEC) --title "Corvel at every corner" \
 		--command "signoff run signoff/corvel.toml" >doc/corners.md
@@ -113,6 +106,39 @@ pex-record:
 		--command "signoff run signoff/corvel.toml" && echo && \
 	 $(PYTHON) scripts/corner_record.py $(PEX_SCHEMATIC_SPEC) --level 2 --title "Settling on the schematic" \
 		--command "signoff sim signoff/corvel.toml settling --schematic") >doc/pex.md
+
+# the 41-step trip-point sweep that the bisection bench was checked against, about eight times longer
+quantizer-sweep: all
+	$(SIGNOFF) quantizer_sweep --corner tt,ss,ff -j 2 --out build/quantizer_sweep
+
+# mismatch records too long for CI, written to doc/mismatch.md with their misses
+MC_JOBS ?= $(shell nproc)
+MC_PSRR_SAMPLES ?= 30
+MC_QUANTIZER_SAMPLES ?= 24
+MC_DC_SAMPLES ?= 10
+MC_DC_AT ?=
+
+# a part that fails still leaves its log and exit status, which the record reports
+define mc_part
+	@rm -rf build/mc/$(1) && mkdir -p build/mc/$(1)
+	echo 'signoff sim $(2) -j $(MC_JOBS) --out build/mc/$(1)/sim' >build/mc/$(1)/command
+	signoff sim $(2) -j $(MC_JOBS) --out build/mc/$(1)/sim >build/mc/$(1)/sim.log 2>&1; echo $$? >build/mc/$(1)/exit
+endef
+
+mc: mc-psrr mc-quantizer mc-dc
+	$(MAKE) mc-record
+
+mc-psrr: all
+	$(call mc_part,psrr,signoff/corvel.toml psrr --samples $(MC_PSRR_SAMPLES))
+
+mc-quantizer: all
+	$(call mc_part,quantizer,mc/corvel_mc.toml quantizer --samples $(MC_QUANTIZER_SAMPLES))
+
+mc-dc: all
+	$(call mc_part,dc,mc/corvel_mc.toml dc --corner tt --at dc_input=0.5 --samples $(MC_DC_SAMPLES) $(MC_DC_AT))
+
+mc-record:
+	$(PYTHON) scripts/mismatch_record.py build/mc doc/mismatch.md
 
 clean:
 	rm -rf build
