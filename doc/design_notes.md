@@ -258,12 +258,19 @@ of a 64-cycle window depends on it.
 
 Putting back reltol or bypass moved the 64-cycle mean code by 0.14 %FS, just over a tenth of
 its margin, so by the rule these two settings should not be used. Both moves end on the same
-figure, 0.028 %FS, and the deck as it is carries one bubbled sample more than the reltol run.
+figure, 0.028 %FS, and the deck with both carries one bubbled sample more than the reltol run.
 Such a sample is a quantization error of two or more element units, which the 64-cycle triangle
 does not average out, and it is the artifact of the section on bubbled codes rather than a
-drift of the loop. The two settings stay, because without them a cycle costs 1.3 to 1.9 times
-as much and a CI run would not finish in time on this machine, and the miss is listed in
-signoff/pending.
+drift of the loop.
+
+The clean-clone run of .ci/run on the decks with bypass then showed what the bubbles can do.
+At ss and -0.5 FS the codes stuck at 0 from cycle 110 to the end of the record (mean code
+-6.51 eu against -3.5), and at ff the sine run stuck at 0 for about 50 cycles, which put its
+tracking error at 57 %FS against the limit of 1. A burst of wrong decisions overloads the second
+integrator, and the loop stays saturated. The run was stopped there, and bypass was dropped from
+the decks. reltol = 3e-3 stays, because with reltol = 1e-3 a cycle costs 1.9 times as much and
+CI would not finish in time on this machine, and its move in the study is listed in
+signoff/pending. The runs of the decks without bypass are in the section on bubbled codes.
 
 ### What bounds it
 
