@@ -120,9 +120,10 @@ failing case, its severity, the fix, and what covers it now.
        about 90 minutes on 8 cores and a slower machine of the same kind ran past its limits.
        Every XSPICE device had set trtol to 1 for the whole circuit.
      - endangers CI, blocks a 2-core machine
-     - xtrtol puts trtol back to its default of 7, bypass skips devices whose terminals did not
-       move, and xmu = 0.45 damps the trapezoidal ringing at the latch edges. Each setting was
-       run against the kit's default on one dc window.
+     - xtrtol puts trtol back to its default of 7, and abstol, vntol and chgtol go back to the
+       kit's defaults. Three attempts are recorded in the design notes. Looser step control
+       was faster but let the comparators' latches settle in the wrong state, so the budget of
+       2.0 CPU s is not met, and the notes say what bounds it.
      - ``make speed`` (beside the deck before the change), ``make solver-study``, the stage
        times that .ci/run prints
    * - C2
@@ -135,7 +136,10 @@ failing case, its severity, the fix, and what covers it now.
      - Bubbled thermometer codes in steady state at tt and ss in the dc runs, with two or more
        comparators wrong at once.
      - high
-     - See the design notes on bubbled codes.
+     - The cause is the solver's: a long step across a phase edge lets a holding set-reset or
+       self-timed latch settle in its other state (traces in the design notes). Tighter step
+       control lowers the rate at two to three times the cost. The fix in the quantizer is not
+       made yet, and both rows stand in signoff/pending.
      - thermometer_dc at -0.5, 0 and +0.5 FS at every corner, thermometer_sine
    * - C4
      - The whole-modulator decks relaxed reltol, vntol and abstol with no recorded effect on the
