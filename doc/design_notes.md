@@ -274,7 +274,24 @@ signoff/pending. The runs of the decks without bypass are in the section on bubb
 
 ### What bounds it
 
-SPEED_FIGURES
+`make speed` on the decks as committed gave 10.19 CPU s a cycle against 21.59 for the deck of the
+first circuit, run beside it over the same 23 cycles, a factor of 2.12 (schematic with the
+extracted DAC against the first circuit's schematic, tt, +0.5 FS). About ten other simulations
+shared the eight cores during the run, so both figures are high, and this machine ran the first
+deck at 11.2 CPU s a cycle alone at the start of the work, against 5.4 where it was first
+measured. Scaled by that, the decks cost about 4.6 CPU s a cycle here alone and 2.2 on the first
+machine. The budget of 2.0 CPU s and the factor of 2.7 are both missed after the three attempts
+above.
+
+What bounds the cost is the comparators' state. Half of a cycle's Newton iterations fall in the
+few nanoseconds of the decisions, and the set-reset and self-timed latches hold their state only
+while the step control follows them across the phase edges. Every looser setting that was tried
+(trtol 7 with the relaxed abstol, bypass, xmu, a larger chgtol) let long steps settle a latch in
+its other state, and at ss and ff the wrong decisions overloaded the loop. A tighter chgtol
+(1e-16) holds them better but costs as much as the first deck. What would bring the cost down is
+in the circuit: latches whose state nodes hold through a long step (larger state capacitance or
+a static keeper in place of the cross-coupled NOR pair in the self-timed reset), and fewer
+devices at the decision edges, after which the looser settings can be tried again.
 
 ## The exchange on transistors
 
