@@ -278,8 +278,8 @@ signoff/pending. The runs of the decks without bypass are in the section on bubb
 first circuit, run beside it over the same 23 cycles, a factor of 2.12 (schematic with the
 extracted DAC against the first circuit's schematic, tt, +0.5 FS). About ten other simulations
 shared the eight cores during the run, so both figures are high, and this machine ran the first
-deck at 11.2 CPU s a cycle alone at the start of the work, against 5.4 where it was first
-measured. Scaled by that, the decks cost about 4.6 CPU s a cycle here alone and 2.2 on the first
+deck at 11.2 CPU s a cycle with little else running at the start of the work, against 5.4 where it was first
+measured. Scaled by the factor, the decks cost about 5.3 CPU s a cycle here and 2.5 on the first
 machine. The budget of 2.0 CPU s and the factor of 2.7 are both missed after the three attempts
 above.
 
