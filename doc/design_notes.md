@@ -307,16 +307,19 @@ DAC's error term, as it should, and leaves that gain error, which is no loss of 
 
 ## CI time
 
-A whole CI run simulates about 3,650 clock cycles of the whole modulator: the dc deck at three
-inputs and three corners (the inputs -0.5 and 0 serve only the agreement row of the model, which
-is not built yet), the sine deck at three corners and the start-up deck once. At 5.4 CPU s a
-cycle that is about 5.5 CPU hours. With eight runs at once a cycle costs about 7.9 CPU s (the
-dc runs of the clean-clone CI run took 2,260 to 2,390 CPU s for 291 cycles), and the start-up
-run, the longest, is scheduled last, so a whole run is expected to take about 90 minutes on 8
-cores (that run had not finished when this was written), against
-the aim of 30 minutes and close to the 120 minutes that CI allows.
-On 2 cores it would take about three hours, more than CI allows, so the cost per cycle has to
-come down before the project runs on a smaller machine.
+.ci/run prints the elapsed time of each stage. A CI run simulates about 3,660 clock cycles of the
+whole modulator: the dc deck at three inputs and three corners, the sine deck at three corners
+and the start-up deck once. At the 10.2 CPU s a cycle that `make speed` measured on a shared
+machine that is about 37,000 CPU s, and the other benches add about 9,000 (60 psrr samples of
+about 50 s, six settling runs, twelve loop_ota runs with those of the planted CMFB fault, three
+noise and three quantizer runs, and the DAC's own configuration in about a minute). The sum, about
+13 CPU hours, is about 95 minutes on 8 cores, of which the start-up run alone (about 370 cycles)
+takes about an hour on one core, and about 6.5 hours on 2 cores, which CI does not allow. These
+are estimates. The clean-clone runs made in this work were stopped before their end: the first
+on decks with bypass after 45 minutes, when its dc runs had taken 2,284 to 2,448 CPU s for
+291 cycles with about twelve simulations sharing the eight cores, and no clean-clone run was
+made on the decks as committed. The quantizer's 60 mismatch samples were moved to `make mc`,
+because at 6 to 9 CPU minutes a sample they would have added about six CPU hours.
 
 ## DAC core layout
 
