@@ -11,10 +11,9 @@ DECK = """title
 .param settle=32
 .param window=256
 .param dc_input=0.5
-.options klu reltol=3e-3 bypass=1
+.options klu reltol=3e-3 vntol=1e-5 abstol=1e-10
 .tran 1u 10u
 .control
-set xtrtol=7
 run
 rusage time
 linearize comp0
@@ -31,22 +30,17 @@ def options(text):
 
 
 def test_each_setting_goes_back_to_its_default():
-    assert "set xtrtol=7" not in solver_study.variant_deck(DECK, "xtrtol")
+    assert "abstol=1e-12" in options(solver_study.variant_deck(DECK, "abstol"))
     assert "reltol=1e-3" in options(solver_study.variant_deck(DECK, "reltol"))
     assert "reltol=3e-3" not in options(solver_study.variant_deck(DECK, "reltol"))
     assert options(solver_study.variant_deck(DECK, "klu"))[0] == "reltol=3e-3"
     assert "sparse" in options(solver_study.variant_deck(DECK, "klu"))
-    assert options(solver_study.variant_deck(DECK, "bypass"))[-1] == "bypass=0"
-    for name, _, _ in solver_study.SETTINGS:
-        if name != "xtrtol":
-            assert "set xtrtol=7" in solver_study.variant_deck(DECK, name)
+    assert options(solver_study.variant_deck(DECK, "vntol"))[-1] == "vntol=1e-6"
 
 
 def test_a_setting_the_deck_lacks_fails():
     with pytest.raises(DataError):
-        solver_study.variant_deck(DECK.replace(" bypass=1", ""), "bypass")
-    with pytest.raises(DataError):
-        solver_study.variant_deck(DECK.replace("set xtrtol=7\n", ""), "xtrtol")
+        solver_study.variant_deck(DECK.replace(" vntol=1e-5", ""), "vntol")
 
 
 def test_window_overrides_every_copy_of_the_parameters():

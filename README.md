@@ -20,12 +20,15 @@ matching runs in normal operation. Full scale is 1.6 V peak to peak differential
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` (`signoff run signoff/corvel.toml` and
-`signoff run signoff/dac.toml`) on the tree as committed, recorded in doc/corners.md. The DAC
-core is drawn, and every bench that holds the first integrator simulates its extracted array
-(extracted DAC in the table below). Every other block is a transistor-level schematic. The worst
-corner is given. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, high resistors and
-capacitors) and ff (1.9 V, 70 C, low resistors and capacitors).
+The DAC core is drawn, and every bench that holds the first integrator simulates its extracted
+array (extracted DAC in the table). Every other block is a transistor-level schematic. Each figure
+names the run that made it. The runs marked "this work" were made with `signoff sim` on the tree
+as committed, on a machine that other simulations shared. The runs marked "first circuit" are
+from the clean-clone CI run of the first circuit, on the schematic DAC, and have not been made
+again on the extracted array. No clean-clone run of `.ci/run` was made on the tree as committed,
+so doc/corners.md and doc/pex.md, which `make corners-record` and `make pex-record` write from
+such a run, are not written yet. The worst corner is given. The corners are tt (1.8 V, 27 C), ss
+(1.7 V, 0 C, high resistors and capacitors) and ff (1.9 V, 70 C, low resistors and capacitors).
 
 RESULTS_TABLE
 
@@ -36,13 +39,23 @@ their reasons in `signoff/pending`.
 
 ### What the drawn DAC moved
 
-PEX_MOVES
+The drawn array gives each element 209.4 fF against 199.9 fF in the schematic at tt, because the
+extraction adds 9.4 fF from every bottom plate to its top plate, the same for every element
+(`signoff run signoff/dac.toml`). That raises the input and DAC weights together, so the step of
+the first integrator's output grew from 0.457 V to 0.478 V, and settling at tt moved from
+0.877 to 0.898 us at 0 C and from 0.985 to 0.998 us at 70 C (settling bench, schematic DAC with
+its estimated wire loads against the extracted array without them).
 
 ![DAC core layout](doc/dac_layout.png)
 
 ### Cost of a simulated cycle
 
-SPEED_README
+`make speed` runs the dc deck at tt over 23 cycles beside the deck of the first circuit. On the
+tree as committed it gave 10.19 CPU s a cycle against 21.59, a factor of 2.12, with other
+simulations sharing the machine. The budget of 2.0 CPU s a cycle (5.4 for the first deck on the
+machine where it was first measured) is not met. Looser step control was faster but let the
+comparators' latches settle in the wrong state, and doc/design_notes.md records the three
+attempts, the solver study and what bounds the cost.
 
 ## Setting up
 
