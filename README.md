@@ -30,7 +30,26 @@ so doc/corners.md and doc/pex.md, which `make corners-record` and `make pex-reco
 such a run, are not written yet. The worst corner is given. The corners are tt (1.8 V, 27 C), ss
 (1.7 V, 0 C, high resistors and capacitors) and ff (1.9 V, 70 C, low resistors and capacitors).
 
-RESULTS_TABLE
+| Row | Figure | Limit | Worst corner | Source | Run |
+|---|---|---|---|---|---|
+| mean_code | 0.014 %FS | at most 1.5 | ff | schematic DAC | dc at +0.5 FS, tt ss ff (first circuit) |
+| startup | 13 cycles | at most 32 | ff | schematic DAC | dc at +0.5 FS, tt ss ff (first circuit) |
+| power | 52.1 uW | at most 120 | tt | schematic DAC | dc at +0.5 FS, tt (first circuit) |
+| function | 0.081 %FS | at most 1.0 | ff | schematic DAC | sine, tt ss ff (first circuit) |
+| function_tt | 0.69 %FS | at most 1.5 | tt | schematic DAC | startup_cal, tt (first circuit) |
+| cal_estimate (project) | 0.0016 eu | at most 0.01 | tt | schematic DAC | startup_cal, tt (first circuit) |
+| cal_fail (project) | 0 | 0 | tt | schematic DAC | startup_cal, tt (first circuit) |
+| settling | 1.094 us | at most 1.5 | ss, 70 C | extracted DAC | settling at a 5 ns step, tt ss ff at 0 C and 70 C (this work) |
+| pm_dm | 79.8 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C (this work) |
+| pm_cm | 78.6 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C (this work) |
+| noise | 41.0 uV | at most 50 | ff, 70 C | extracted DAC | noise, .noise estimate with the kT/C of the whole top plate, tt ss ff at 70 C (this work) |
+| quantizer_trip (project) | 0.031 eu at tt | at most 0.3 | | schematic | quantizer by bisection, tt (this work); ss and ff in doc/design_notes.md |
+| clock_gap, clock_gap_back (project) | 31.9 ns | at least 20 | tt | schematic | quantizer, tt (this work) |
+| clock_early, clock_early_back (project) | 31.4 ns | at least 5 | tt | schematic | quantizer, tt (this work) |
+| thermometer_dc, thermometer_sine (project) | bubbled samples in the dc runs at tt and ss and the sine run at ss | 0 | ss | schematic DAC | dc and sine (first circuit): unmet, see signoff/pending |
+| element_error (dac) | 0.0045 % | at most 0.1 | ff | extracted layout | dac_elements, tt ss ff, `signoff run signoff/dac.toml`, SIGNOFF PASS (this work) |
+| psrr_1k | 66.9 dB | at least 55 | ff, sample 18 | schematic DAC | psrr, 20 mismatch samples at each of tt ss ff (first circuit) |
+| psrr_1m | 42.4 dB | at least 35 (stretch 45, missed) | ss, sample 9 | schematic DAC | psrr, 20 mismatch samples at each of tt ss ff (first circuit) |
 
 The model rows (sndr, cal_gain, model_agreement) and the logic rows (logic_bench, logic_reset,
 flow_setup, flow_hold, flow_violations) have no figure yet, because the model, the logic's own
