@@ -43,7 +43,7 @@ such a run, are not written yet. The worst corner is given. The corners are tt (
 | pm_dm | 79.8 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C (this work) |
 | pm_cm | 78.6 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C (this work) |
 | noise | 41.0 uV | at most 50 | ff, 70 C | extracted DAC | noise, .noise estimate with the kT/C of the whole top plate, tt ss ff at 70 C (this work) |
-| quantizer_trip (project) | 0.031 eu at tt | at most 0.3 | | schematic | quantizer by bisection, tt (this work); ss and ff in doc/design_notes.md |
+| quantizer_trip (project) | 0.218 eu | at most 0.3 | ff | schematic | quantizer by bisection, tt ss ff without mismatch (this work, doc/design_notes.md); the 20 mismatch samples run in `make mc` |
 | clock_gap, clock_gap_back (project) | 31.9 ns | at least 20 | tt | schematic | quantizer, tt (this work) |
 | clock_early, clock_early_back (project) | 31.4 ns | at least 5 | tt | schematic | quantizer, tt (this work) |
 | thermometer_dc, thermometer_sine (project) | bubbled samples in the dc runs at tt and ss and the sine run at ss | 0 | ss | schematic DAC | dc and sine (first circuit): unmet, see signoff/pending |

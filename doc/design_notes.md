@@ -428,10 +428,25 @@ old state.
 
 The comparators decide correctly in every trace that was read. The faults are the solver's, and
 they grow as the truncation-error test loosens, which lets a step cover a latch's whole
-transition. The decks now keep abstol and chgtol at the kit's defaults, so the test sees the
-small currents and charges of the latches' state nodes. On the same 23-cycle window that
-removed the stuck codes (attempt 3 above), as did chgtol = 1e-16 at a higher cost.
-VALIDATION_RUNS
+transition. Two whole runs of each looser deck were made beyond the short windows of the section
+on the cost of a cycle (schematic, extracted DAC, `signoff sim`):
+
+| Deck | Run | Bubbled samples | Figure |
+|---|---|---|---|
+| trtol 7, abstol default, bypass | ss, 0 FS, dc | 22 of 256 | mean code 0.024 %FS |
+| trtol 7, abstol default, bypass | ss, -0.5 FS, dc (clean-clone CI) | 8 | codes stuck at 0 from cycle 110, mean code -6.51 eu |
+| trtol 7, abstol default, bypass | ff, sine (clean-clone CI) | 5 | tracking error 57.4 %FS |
+| trtol 7, abstol default | ss, sine | 18 | tracking error 0.19 %FS |
+| trtol 7, abstol default | ff, sine | 5 | tracking error 28.8 %FS |
+
+At ss and ff a burst of wrong decisions overloads the loop, which then stays saturated for tens
+of cycles, so these decks fail function, a row that the first circuit met. The decks therefore
+keep the first circuit's settings, with trtol at the 1 that the bridges force. With them the
+first circuit's clean-clone run found one to five bubbled samples in a 256-cycle window at tt
+and ss and one in the sine record at ss, and both thermometer rows stand in signoff/pending.
+The fix belongs in the quantizer: state nodes that hold through a long step (a keeper or more
+capacitance on the set-reset latch and on the self-timed reset pair), after which the looser
+settings, and their lower cost, can be tried again.
 
 ## CMFB
 
