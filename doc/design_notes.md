@@ -233,13 +233,13 @@ The first attempt was fast and wrong. Its codes were read only after its speed h
 measured, and they show that a looser step control lets the comparators' latches settle in the
 wrong state (the section on bubbled codes below). The second attempt fixed that in short windows
 but cost about twice the third on the same 83-cycle window (11.7 against 5.6 CPU s a cycle under
-the same load, and 13.9 without bypass), which CI on this machine cannot take. The decks use the
-third: `.options klu reltol=3e-3 bypass=1` and `set xtrtol=7`, with abstol, vntol and chgtol at
-the kit's defaults. Its bubble rate over whole runs is the one that CI reports in
-thermometer_dc and thermometer_sine.
+the same load, and 13.9 without bypass). The third was clean in short windows but failed
+function in whole runs at ff (the section on bubbled codes), with and without bypass, so none of
+the three is used, and the decks keep the first circuit's settings.
 
-`make solver-study` puts each of the four settings back to the kit's default in turn on one
-window of 64 cycles at tt, with 16 cycles of settling, and prints the moves:
+`make solver-study` puts each solver setting of the decks back to the kit's default in turn on
+one window of 64 cycles at tt, with 16 cycles of settling, and prints the moves. It was run on
+the decks of the third attempt, and not yet on the decks as committed:
 
 | Setting put back | mean code error (%FS) | start-up (cycles) | largest I1 (mV) | largest I2 (mV) | bubbled samples | CPU s a cycle |
 |---|---|---|---|---|---|---|
@@ -257,31 +257,22 @@ values move by up to half, because each run follows its own code sequence and th
 of a 64-cycle window depends on it.
 
 Putting back reltol or bypass moved the 64-cycle mean code by 0.14 %FS, just over a tenth of
-its margin, so by the rule these two settings should not be used. Both moves end on the same
-figure, 0.028 %FS, and the deck with both carries one bubbled sample more than the reltol run.
-Such a sample is a quantization error of two or more element units, which the 64-cycle triangle
-does not average out, and it is the artifact of the section on bubbled codes rather than a
-drift of the loop.
-
-The clean-clone run of .ci/run on the decks with bypass then showed what the bubbles can do.
-At ss and -0.5 FS the codes stuck at 0 from cycle 110 to the end of the record (mean code
--6.51 eu against -3.5), and at ff the sine run stuck at 0 for about 50 cycles, which put its
-tracking error at 57 %FS against the limit of 1. A burst of wrong decisions overloads the second
-integrator, and the loop stays saturated. The run was stopped there, and bypass was dropped from
-the decks. reltol = 3e-3 stays, because with reltol = 1e-3 a cycle costs 1.9 times as much and
-CI would not finish in time on this machine, and its move in the study is listed in
-signoff/pending. The runs of the decks without bypass are in the section on bubbled codes.
+its margin. Both moves end on the same figure, 0.028 %FS, and the deck with both carries one
+bubbled sample more than the reltol run. Such a sample is a quantization error of two or more
+element units, which the 64-cycle triangle does not average out. The clean-clone run of .ci/run
+on the decks of the third attempt then showed what the bubbles can do: at ss and -0.5 FS the
+codes stuck at 0 from cycle 110 to the end of the record, and at ff the sine run stuck at 0 for
+about 50 cycles, so the run was stopped.
 
 ### What bounds it
 
-`make speed` on the decks as committed gave 10.19 CPU s a cycle against 21.59 for the deck of the
-first circuit, run beside it over the same 23 cycles, a factor of 2.12 (schematic with the
-extracted DAC against the first circuit's schematic, tt, +0.5 FS). About ten other simulations
-shared the eight cores during the run, so both figures are high, and this machine ran the first
-deck at 11.2 CPU s a cycle with little else running at the start of the work, against 5.4 where it was first
-measured. Scaled by the factor, the decks cost about 5.3 CPU s a cycle here and 2.5 on the first
-machine. The budget of 2.0 CPU s and the factor of 2.7 are both missed after the three attempts
-above.
+`make speed` on the decks of the third attempt without bypass gave 10.19 CPU s a cycle against
+21.59 for the deck of the first circuit, run beside it over the same 23 cycles, a factor of 2.12
+(schematic with the extracted DAC against the first circuit's schematic, tt, +0.5 FS). About ten
+other simulations shared the eight cores, so both figures are high. This machine ran the first
+deck at 11.2 CPU s a cycle with little else running at the start of the work, against 5.4 where
+it was first measured. The decks as committed keep the first deck's settings and cost what it
+costs, so the budget of 2.0 CPU s and the factor of 2.7 are both missed after the three attempts.
 
 What bounds the cost is the comparators' state. Half of a cycle's Newton iterations fall in the
 few nanoseconds of the decisions, and the set-reset and self-timed latches hold their state only
