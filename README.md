@@ -69,12 +69,13 @@ its estimated wire loads against the extracted array without them).
 
 ### Cost of a simulated cycle
 
-`make speed` runs the dc deck at tt over 23 cycles beside the deck of the first circuit. On the
-tree as committed it gave 10.19 CPU s a cycle against 21.59, a factor of 2.12, with other
-simulations sharing the machine. The budget of 2.0 CPU s a cycle (5.4 for the first deck on the
-machine where it was first measured) is not met. Looser step control was faster but let the
-comparators' latches settle in the wrong state, and doc/design_notes.md records the three
-attempts, the solver study and what bounds the cost.
+`make speed` runs the dc deck at tt over 23 cycles beside the deck of the first circuit. The
+budget of 2.0 CPU s a cycle (5.4 for the first deck on the machine where it was first measured,
+about 11 on the machine of this work) is not met. Looser step control ran up to 2.1 times
+faster, but it let the comparators' latches settle in the wrong state, which at ff broke the sine
+run, so the decks keep the first circuit's settings. doc/design_notes.md records the profile of a
+cycle, the three attempts, the solver study and what bounds the cost. A CI run on this machine
+is estimated at about two hours.
 
 ## Setting up
 
