@@ -300,17 +300,18 @@ DAC's error term, as it should, and leaves that gain error, which is no loss of 
 
 .ci/run prints the elapsed time of each stage. A CI run simulates about 3,660 clock cycles of the
 whole modulator: the dc deck at three inputs and three corners, the sine deck at three corners
-and the start-up deck once. At the 10.2 CPU s a cycle that `make speed` measured on a shared
-machine that is about 37,000 CPU s, and the other benches add about 9,000 (60 psrr samples of
-about 50 s, six settling runs, twelve loop_ota runs with those of the planted CMFB fault, three
-noise and three quantizer runs, and the DAC's own configuration in about a minute). The sum, about
-13 CPU hours, is about 95 minutes on 8 cores, of which the start-up run alone (about 370 cycles)
-takes about an hour on one core, and about 6.5 hours on 2 cores, which CI does not allow. These
-are estimates. The clean-clone runs made in this work were stopped before their end: the first
-on decks with bypass after 45 minutes, when its dc runs had taken 2,284 to 2,448 CPU s for
-291 cycles with about twelve simulations sharing the eight cores, and no clean-clone run was
-made on the decks as committed. The quantizer's 60 mismatch samples were moved to `make mc`,
-because at 6 to 9 CPU minutes a sample they would have added about six CPU hours.
+and the start-up deck once. The decks keep the first circuit's settings, which cost about 11 CPU s
+a cycle on this machine with little else running and about 1.5 times that with eight runs at
+once, so the whole-modulator runs take about 61,000 CPU s. The other benches add about 10,000
+(60 psrr samples, six settling runs, twelve loop_ota runs with those of the planted CMFB fault,
+three noise and three quantizer runs, and the DAC's own configuration in about a minute). That is
+about 2.5 hours on 8 cores, more than the 120 minutes that CI allows on this machine, and more
+than 9 hours on 2 cores. These are estimates. No clean-clone run of .ci/run was made on the tree
+as committed. The one started on the decks of the third attempt on the cost of a cycle was
+stopped after 45 minutes, when its dc runs had taken 2,284 to 2,448 CPU s for 291 cycles with
+about twelve simulations sharing the eight cores, and its sine run at ff had already failed
+function. The quantizer's 60 mismatch samples were moved to `make mc`, because at 6 to 9 CPU
+minutes a sample they would have added about six CPU hours.
 
 ## DAC core layout
 
