@@ -75,7 +75,7 @@ about 11 on the machine of this work) is not met. Looser step control ran up to 
 faster, but it let the comparators' latches settle in the wrong state, which at ff broke the sine
 run, so the decks keep the first circuit's settings. doc/design_notes.md records the profile of a
 cycle, the three attempts, the solver study and what bounds the cost. A CI run on this machine
-is estimated at about two hours.
+is estimated at about 2.5 hours.
 
 ## Setting up
 
