@@ -120,10 +120,10 @@ failing case, its severity, the fix, and what covers it now.
        about 90 minutes on 8 cores and a slower machine of the same kind ran past its limits.
        Every XSPICE device had set trtol to 1 for the whole circuit.
      - endangers CI, blocks a 2-core machine
-     - xtrtol puts trtol back to its default of 7, and abstol, vntol and chgtol go back to the
-       kit's defaults. Three attempts are recorded in the design notes. Looser step control
-       was faster but let the comparators' latches settle in the wrong state, so the budget of
-       2.0 CPU s is not met, and the notes say what bounds it.
+     - Not met. Three attempts to loosen the step control (trtol 7, bypass, xmu, default or
+       tighter abstol and chgtol) are recorded in the design notes. Each either let the
+       comparators' latches settle in the wrong state or cost as much as the first deck, so the
+       decks keep the first circuit's settings. The fix is in the quantizer's latches.
      - ``make speed`` (beside the deck before the change), ``make solver-study``, the stage
        times that .ci/run prints
    * - C2
