@@ -24,8 +24,8 @@ The DAC core is drawn, and every bench that holds the first integrator simulates
 array (extracted DAC in the table). Every other block is a transistor-level schematic. Each figure
 names the run that made it. The runs marked "this work" were made with `signoff sim` on the tree
 as committed, on a machine that other simulations shared. The runs marked "first circuit" are
-from the clean-clone CI run of the first circuit, on the schematic DAC, and have not been made
-again on the extracted array. No clean-clone run of `.ci/run` was made on the tree as committed,
+those of the first circuit, on the schematic DAC (its clean-clone CI run and its `signoff sim`
+runs), and have not been made again on the extracted array with the decks as committed. No clean-clone run of `.ci/run` was made on the tree as committed,
 so doc/corners.md and doc/pex.md, which `make corners-record` and `make pex-record` write from
 such a run, are not written yet. The worst corner is given. The corners are tt (1.8 V, 27 C), ss
 (1.7 V, 0 C, high resistors and capacitors) and ff (1.9 V, 70 C, low resistors and capacitors).
@@ -71,7 +71,7 @@ its estimated wire loads against the extracted array without them).
 
 `make speed` runs the dc deck at tt over 23 cycles beside the deck of the first circuit. The
 budget of 2.0 CPU s a cycle (5.4 for the first deck on the machine where it was first measured,
-about 11 on the machine of this work) is not met. Looser step control ran up to 2.1 times
+about 11 on the machine of this work) is not met. Looser step control ran 2.1 to 3.6 times
 faster, but it let the comparators' latches settle in the wrong state, which at ff broke the sine
 run, so the decks keep the first circuit's settings. doc/design_notes.md records the profile of a
 cycle, the three attempts, the solver study and what bounds the cost. A CI run on this machine
