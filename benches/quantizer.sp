@@ -47,6 +47,7 @@ bactive active 0 v = (v(cycle) > warmup - 0.5) * (v(cycle) < warmup + 7 * tests 
 bsize size 0 v = reach * pow(2, -(v(cycle) - warmup - tests * v(group) + 1))
 vwindow window 0 pulse(0 1 {200n + 0.58 * per} 200n 200n {0.1 * per - 200n} {per})
 
+* moves of each search, against the decision of its own latch
 bmove0 0 s0 i = v(window) * v(active) * (abs(v(group) - 0) < 0.5) * v(size) * (1 - 2 * v(COMP0) / vdd) / (0.1 * per)
 bmove1 0 s1 i = v(window) * v(active) * (abs(v(group) - 1) < 0.5) * v(size) * (1 - 2 * v(COMP1) / vdd) / (0.1 * per)
 bmove2 0 s2 i = v(window) * v(active) * (abs(v(group) - 2) < 0.5) * v(size) * (1 - 2 * v(COMP2) / vdd) / (0.1 * per)
@@ -55,6 +56,7 @@ bmove4 0 s4 i = v(window) * v(active) * (abs(v(group) - 4) < 0.5) * v(size) * (1
 bmove5 0 s5 i = v(window) * v(active) * (abs(v(group) - 5) < 0.5) * v(size) * (1 - 2 * v(COMP5) / vdd) / (0.1 * per)
 bmove6 0 s6 i = v(window) * v(active) * (abs(v(group) - 6) < 0.5) * v(size) * (1 - 2 * v(COMP6) / vdd) / (0.1 * per)
 
+* search states, 1 F so that a volt is an eu
 cstate0 s0 0 1
 rstate0 s0 0 1e12
 cstate1 s1 0 1
@@ -69,6 +71,8 @@ cstate5 s5 0 1
 rstate5 s5 0 1e12
 cstate6 s6 0 1
 rstate6 s6 0 1e12
+
+* y at the threshold under search plus its state
 by y 0 v = (2 * v(group) - 6 + (abs(v(group)) < 0.5) * v(s0) + (abs(v(group) - 1) < 0.5) * v(s1)
 + + (abs(v(group) - 2) < 0.5) * v(s2) + (abs(v(group) - 3) < 0.5) * v(s3) + (abs(v(group) - 4) < 0.5) * v(s4)
 + + (abs(v(group) - 5) < 0.5) * v(s5) + (abs(v(group) - 6) < 0.5) * v(s6)) * eu

@@ -39,8 +39,8 @@ resistors and capacitors) and ff (1.9 V, 70 C, low resistors and capacitors).
 | pm_dm | 79.9 deg | at least 55 | ff, 0 C | loop_ota, eight loops, tt ss ff at 0 C and 70 C (CI run) |
 | pm_cm | 78.6 deg | at least 55 | ff, 0 C | loop_ota, eight loops, tt ss ff at 0 C and 70 C (CI run) |
 | noise | 40.1 uV | at most 50 | ff, 70 C | noise, .noise estimate with kT/C, tt ss ff at 70 C (CI run) |
-| quantizer_trip (project) | 0.22 eu without mismatch | at most 0.3 in each of 20 mismatch samples | ff | quantizer by bisection, tt ss ff without mismatch; the mismatch samples are not run yet |
-| trip0_sigma to trip6_sigma (project) | no figure yet | sigma at most 0.1 eu | | quantizer by bisection, 20 mismatch samples at each of tt ss ff, not run yet |
+| quantizer_trip (project) | 0.22 eu without mismatch, 0.28 eu in sample 1 at tt | at most 0.3 in each of 20 mismatch samples | ff | quantizer by bisection, tt ss ff without mismatch, two mismatch samples at tt (doc/mismatch.md); expected to miss, see signoff/pending |
+| trip0_sigma to trip6_sigma (project) | 0.09 to 0.26 eu from two samples | sigma at most 0.1 eu | tt | quantizer by bisection, two mismatch samples at tt (doc/mismatch.md); the 20 samples at each corner are not run yet, see signoff/pending |
 | thermometer_sine (project) | 1 sample | 0 | ss | sine, tt ss ff: unmet, see signoff/pending |
 | psrr_1k | 66.9 dB | at least 55 | ff, sample 18 | psrr, 20 mismatch samples at each of tt ss ff (CI run) |
 | psrr_1m | 42.4 dB | at least 35 (stretch 45, missed) | ss, sample 9 | psrr, 20 mismatch samples at each of tt ss ff (CI run) |

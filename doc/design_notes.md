@@ -317,3 +317,13 @@ MC_DC_AT="--at settle=4 --at window=16"`). The samples gave mean code errors of 
 over that short window, start-up in 12 and 15 cycles, and one bubbled decision each, where the
 nominal run of the same window gave none. With the bubble of the sine run at ss, this points at
 a comparator that decides against its neighbours under mismatch. The cause is not found yet.
+
+The committed doc/mismatch.md holds a psrr record of 21 seeds at each corner, whose worst
+samples are the same as in CI's 20 (66.9 dB at 1 kHz, ff sample 18, and 42.4 dB at 1 MHz, ss
+sample 9), and a quantizer record of two seeds at tt only. A row with samples and no corners list
+takes its samples at tt alone, which that run showed, so quantizer_trip and trip0_sigma to
+trip6_sigma now list all three corners, and the quantizer record was not run again at ss and
+ff. In the two samples the trip points moved from their nominal places by 0.137 eu rms and by up
+to 0.25 eu (trip point 4 of sample 1, 0.28 eu from its ideal threshold), so offsets near 0.3 eu
+are to be expected at ff, where the gain error alone gives 0.22 eu. The dc record has not been
+run.
