@@ -238,12 +238,28 @@ function in whole runs at ff (the section on bubbled codes), with and without by
 the three is used, and the decks keep the first circuit's settings.
 
 `make solver-study` puts each solver setting of the decks back to the kit's default in turn on
-one window of 64 cycles at tt, with 16 cycles of settling, and prints the moves. It was run on
-the decks of the third attempt, and not yet on the decks as committed:
+one window of 64 cycles at tt, with 16 cycles of settling, and prints the moves. On the decks as
+committed (the first circuit's settings, `make solver-study JOBS=5`, schematic with the extracted
+DAC, tt, +0.5 FS, with other simulations sharing the machine):
 
 | Setting put back | mean code error (%FS) | start-up (cycles) | largest I1 (mV) | largest I2 (mV) | bubbled samples | CPU s a cycle |
 |---|---|---|---|---|---|---|
-| none (the decks as they are) | 0.1674 | 11 | 218.9 | 195.3 | 1 | 5.42 |
+| none (the decks as they are) | 0.0279 | 12 | 224.1 | 120.5 | 0 | 14.6 |
+| vntol (1e-6) | 0.0279 (+0) | 12 (+0) | 232.6 (+8.4) | 129.4 (+8.8) | 0 | 14.8 |
+| abstol (1e-12) | 0.0279 (+0) | 12 (+0) | 218.2 (+5.9) | 126.3 (+5.8) | 0 | 14.7 |
+| reltol (1e-3) | not finished when this was written | | | | | |
+| klu (sparse) | not finished when this was written | | | | | |
+
+vntol and abstol move neither row figure, and cost nothing measurable here. A tenth of the margin
+is 0.15 %FS for the mean code and 2 cycles for start-up. The integrator swings have no row and
+are recorded only.
+
+The same study on the decks of the third attempt (trtol 7, bypass, abstol and vntol at their
+defaults) gave:
+
+| Setting put back | mean code error (%FS) | start-up (cycles) | largest I1 (mV) | largest I2 (mV) | bubbled samples | CPU s a cycle |
+|---|---|---|---|---|---|---|
+| none (the third attempt's decks) | 0.1674 | 11 | 218.9 | 195.3 | 1 | 5.42 |
 | xtrtol (trtol 1) | 0.0558 (-0.112) | 13 (+2) | 245.1 (+26.3) | 125.2 (-70) | 0 (-1) | 12.6 |
 | reltol (1e-3) | 0.0279 (-0.14), over a tenth of the margin | 12 (+1) | 202.5 (-16.3) | 126.3 (-68.9) | 0 (-1) | 10.3 |
 | bypass (0) | 0.0279 (-0.14), over a tenth of the margin | 12 (+1) | 335.6 (+117) | 259.6 (+64.3) | 1 (+0) | 7.21 |
