@@ -446,9 +446,14 @@ on the cost of a cycle (schematic, extracted DAC, `signoff sim`):
 | trtol 7, abstol default, bypass | ff, sine (clean-clone CI) | 5 | tracking error 57.4 %FS |
 | trtol 7, abstol default | ss, sine | 18 | tracking error 0.19 %FS |
 | trtol 7, abstol default | ff, sine | 5 | tracking error 28.8 %FS |
+| trtol 3, the first circuit's tolerances otherwise | ss, sine | 11 | tracking error 0.73 %FS |
+| trtol 3, the first circuit's tolerances otherwise | ff, sine | 0 | tracking error 12.7 %FS |
 
 At ss and ff a burst of wrong decisions overloads the loop, which then stays saturated for tens
-of cycles, so these decks fail function, a row that the first circuit met. The decks therefore
+of cycles, so these decks fail function, a row that the first circuit met. The run with trtol 3
+failed function at ff with no bubbled sample at all, so bubbles are not the only way a looser
+step control breaks the loop there, and the ff sine run with trtol 3 is the first case to read
+before the step control is loosened again. The decks therefore
 keep the first circuit's settings, with trtol at the 1 that the bridges force. With them the
 first circuit's clean-clone run found one to five bubbled samples in a 256-cycle window at tt
 and ss and one in the sine record at ss, and both thermometer rows stand in signoff/pending.
