@@ -87,15 +87,14 @@ N 560 -300 580 -300 {lab=REFN}
 N -400 120 940 120 {lab=INN}
 N 940 120 940 -300 {lab=INN}
 N 940 -300 920 -300 {lab=INN}
-C {sky130_stdcells/and2_1.sym} 1020 260 0 0 {name=x0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD}
-T {the strongarm evaluates from the rise of latch to the fall of phi1 (about 35 ns)
-and is reset by phi1, while the set-reset latch holds the decision through phi2.
-a self-timed reset would be one more bistable that long solver steps can settle
-in its other state, and at 128 khz it buys nothing} 1160 200 0 0 0.2 0.2 {}
-N -400 240 960 240 {lab=LATCH}
+C {sky130_stdcells/and3_1.sym} 1020 280 0 0 {name=x0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD}
+T {evaluates from the rise of latch until
+a decision is made or phi1 falls} 1140 170 0 0 0.2 0.2 {}
+N -400 240 900 240 {lab=LATCH}
+N 900 240 960 240 {lab=LATCH}
 N -400 280 960 280 {lab=PHI1}
-N 1080 260 1120 260 {lab=clk}
-N 1120 260 1120 40 {lab=clk}
+N 1080 280 1120 280 {lab=clk}
+N 1120 280 1120 40 {lab=clk}
 N 1120 40 1700 40 {lab=clk}
 N 1120 40 1120 -500 {lab=clk}
 N 1120 -500 1180 -500 {lab=clk}
@@ -180,18 +179,21 @@ C {sky130_stdcells/inv_1.sym} 2500 -420 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VP
 C {sky130_stdcells/inv_1.sym} 2500 -170 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD}
 T {isolate the latch nodes from the
 set-reset state, equal loads so
-no decision is favoured} 2420 -100 0 0 0.2 0.2 {}
+no decision is favoured} 2360 -110 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 2760 -400 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD}
 C {sky130_stdcells/nor2_1.sym} 2760 -190 2 1 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD}
 T {holds the decision
 through the reset} 2700 -500 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_2.sym} 3000 -400 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD}
 T {drives the logic
-input and wiring} 2960 -360 0 0 0.2 0.2 {}
-N 2540 -420 2700 -420 {lab=rst}
-N 2540 -170 2700 -170 {lab=set}
+input and wiring} 2960 -480 0 0 0.2 0.2 {}
+N 2540 -420 2600 -420 {lab=rst}
+N 2600 -420 2700 -420 {lab=rst}
+N 2540 -170 2680 -170 {lab=set}
+N 2680 -170 2700 -170 {lab=set}
 N 2820 -400 2860 -400 {lab=q}
-N 2860 -400 2960 -400 {lab=q}
+N 2860 -400 2920 -400 {lab=q}
+N 2920 -400 2960 -400 {lab=q}
 N 2860 -400 2860 -320 {lab=q}
 N 2860 -320 2640 -320 {lab=q}
 N 2640 -320 2640 -210 {lab=q}
@@ -216,3 +218,76 @@ C {lab_wire.sym} 2620 -420 0 0 {name=l23 lab=rst}
 C {lab_wire.sym} 2620 -170 0 0 {name=l24 lab=set}
 C {lab_wire.sym} 2910 -400 0 0 {name=l25 lab=q}
 C {lab_wire.sym} 2760 -280 0 0 {name=l26 lab=qb}
+N 2840 -190 2940 -190 {lab=qb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 -330 0 0 {name=CQ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+N 2920 -400 2920 -360 {lab=q}
+N 2920 -300 2920 -280 {lab=VSS}
+C {lab_pin.sym} 2920 -280 0 1 {name=l27 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -30 0 0 {name=CQB model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+N 2940 -190 2940 -60 {lab=qb}
+N 2940 -60 3000 -60 {lab=qb}
+N 3000 0 3000 20 {lab=VSS}
+C {lab_pin.sym} 3000 20 0 1 {name=l28 lab=VSS}
+T {hold capacitance, so a flip of a held state
+shows in the solver's truncation-error test.
+without it one long step can carry the latch across} 2980 50 0 0 0.2 0.2 {}
+T {self-timed reset} 1580 460 0 0 0.4 0.4 {}
+T {the strongarm resets itself about 2 ns after deciding
+and the set-reset latch holds the decision through phi2,
+because a decided strongarm held for long flips under
+long solver steps} 1580 510 0 0 0.2 0.2 {}
+C {sky130_stdcells/a22o_1.sym} 2780 160 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD}
+T {high once the set-reset latch holds the side
+that crossed, so a short pulse cannot be lost} 2560 360 0 0 0.2 0.2 {}
+N 2680 -170 2680 100 {lab=set}
+N 2680 100 2700 100 {lab=set}
+N 2640 -210 2640 140 {lab=q}
+N 2640 140 2700 140 {lab=q}
+N 2600 -420 2600 180 {lab=rst}
+N 2600 180 2700 180 {lab=rst}
+N 2940 -60 2940 280 {lab=qb}
+N 2940 280 2660 280 {lab=qb}
+N 2660 280 2660 220 {lab=qb}
+N 2660 220 2700 220 {lab=qb}
+N 2860 160 2900 160 {lab=decided}
+N 2900 160 2900 340 {lab=decided}
+N 1320 340 2900 340 {lab=decided}
+C {lab_wire.sym} 2300 340 0 0 {name=l29 lab=decided}
+C {sky130_stdcells/nor2_1.sym} 1400 400 0 0 {name=x8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD}
+C {sky130_stdcells/nor2_1.sym} 1400 610 2 1 {name=x9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD}
+T {done latch, ends the evaluation once
+the decision has reached the set-reset latch} 1540 390 0 0 0.2 0.2 {}
+N 1320 340 1320 380 {lab=decided}
+N 1320 380 1340 380 {lab=decided}
+N 1460 400 1500 400 {lab=open}
+N 1500 400 1500 480 {lab=open}
+N 1500 480 1260 480 {lab=open}
+N 1260 480 1260 590 {lab=open}
+N 1260 590 1340 590 {lab=open}
+N 960 320 940 320 {lab=open}
+N 940 320 940 360 {lab=open}
+N 940 360 1060 360 {lab=open}
+N 1060 360 1260 360 {lab=open}
+N 1260 360 1260 480 {lab=open}
+C {lab_wire.sym} 1160 360 0 0 {name=l30 lab=open}
+N 1460 610 1480 610 {lab=done}
+N 1480 610 1480 520 {lab=done}
+N 1480 520 1290 520 {lab=done}
+N 1290 520 1290 420 {lab=done}
+N 1290 420 1340 420 {lab=done}
+C {lab_wire.sym} 1400 520 0 0 {name=l31 lab=done}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 420 0 0 {name=COPEN model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+N 1060 360 1060 390 {lab=open}
+N 1060 450 1060 470 {lab=VSS}
+C {lab_pin.sym} 1060 470 0 1 {name=l32 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 640 0 0 {name=CDONE model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+N 1480 610 1540 610 {lab=done}
+N 1540 670 1540 690 {lab=VSS}
+C {lab_pin.sym} 1540 690 0 1 {name=l33 lab=VSS}
+T {hold capacitance, as on q and qb} 1580 700 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkinv_1.sym} 1000 630 0 0 {name=x7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD}
+T {clears the done latch during reset} 920 670 0 0 0.2 0.2 {}
+N 900 240 900 630 {lab=LATCH}
+N 900 630 960 630 {lab=LATCH}
+N 1040 630 1340 630 {lab=idle}
+C {lab_wire.sym} 1200 630 0 0 {name=l34 lab=idle}

@@ -172,12 +172,6 @@ mismatch sample at tt (plain ngspice with the tt_mm models, seed 1, 21 steps). T
 almost all gain, because the preamplifiers' gate capacitance does not track the MIM capacitors
 (summing gain 0.775 at ff against 0.814 at ss). The quantizer draws 10.4 uW at tt.
 
-With the latch clock made LATCH and PHI1 and no self-timed reset, one quantizer run at tt
-(schematic, `signoff sim signoff/corvel.toml quantizer --corner tt`) read 7 of its 35 decisions
-wrong, because held outputs flipped within steps of 2 to 5 ns late in the evaluation or within one
-step of about 1 ns across the fall of PHI1, so trip_error_eu rose from 0.031 to 0.155 eu while the
-clock gaps stayed at 31.9 and 31.4 ns.
-
 ## Cost of a simulated cycle
 
 The budget is 1 CPU second per simulated clock cycle of the whole modulator, and the first
