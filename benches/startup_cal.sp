@@ -42,12 +42,13 @@ xextrap xdut.xint1.xcore.xdac.botp0 xdut.xint1.xcore.xdac.topp sky130_fd_pr__cap
 xextran xdut.xint1.xcore.xdac.botn0 xdut.xint1.xcore.xdac.topn sky130_fd_pr__cap_mim_m3_1 w={extra_side} l={extra_side}
 .meas tran known_error_eu param='(extra_side + sw_cap_mim_dw * 1e6) ** 2 / (2 * (half_side + sw_cap_mim_dw * 1e6) ** 2)'
 
-* KLU and relaxed tolerances; trtol stays at the 1 that the XSPICE bridges set, because with
-* the default of 7 long steps settle the comparators' latches in the wrong state (design notes)
+* klu and relaxed tolerances
 .options klu reltol=3e-3 vntol=1e-5 abstol=1e-10
 .tran {period} {tstop}
 
+* the xspice bridges cut trtol to 1 for the whole circuit, so the default of 7 is put back
 .control
+set xtrtol=7
 run
 rusage time
 linearize cal_done cal_fail code0 code1 code2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19

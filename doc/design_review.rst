@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases through it by hand. A second reading of the plan and the specification later added six
 cases (S1 to S6), which were then checked against the circuit by the shortest simulation that
-shows each. The review of the first circuit added five more (C1 to C5). The table keeps each
+shows each. The review of the first circuit added six more (C1 to C6). The table keeps each
 failing case, its severity, the fix, and what covers it now.
 
 .. list-table::
@@ -120,10 +120,12 @@ failing case, its severity, the fix, and what covers it now.
        about 90 minutes on 8 cores and a slower machine of the same kind ran past its limits.
        Every XSPICE device had set trtol to 1 for the whole circuit.
      - endangers CI, blocks a 2-core machine
-     - Not met. Three attempts to loosen the step control (trtol 7, bypass, xmu, default or
-       tighter abstol and chgtol) are recorded in the design notes. Each either let the
-       comparators' latches settle in the wrong state or cost as much as the first deck, so the
-       decks keep the first circuit's settings. The fix is in the quantizer's latches.
+     - Partly met. Three attempts to loosen the step control alone (trtol 7, bypass, xmu,
+       default or tighter abstol and chgtol) let the comparators' latches settle in the wrong
+       state or cost as much as the first deck. The fourth puts hold capacitors on the latches'
+       state nodes (C3) and trtol back to its default of 7, with the first deck's other settings.
+       It runs the make speed window 2.45 times faster than the first deck beside it (4.95
+       against 12.15 CPU s a cycle), against the factor of 2.7 asked for (design notes).
      - ``make speed`` (beside the deck before the change), ``make solver-study``, the stage
        times that .ci/run prints
    * - C2
@@ -136,10 +138,10 @@ failing case, its severity, the fix, and what covers it now.
      - Bubbled thermometer codes in steady state at tt and ss in the dc runs, with two or more
        comparators wrong at once.
      - high
-     - The cause is the solver's: a long step across a phase edge lets a holding set-reset or
-       self-timed latch settle in its other state (traces in the design notes). Tighter step
-       control lowers the rate at two to three times the cost. The fix in the quantizer is not
-       made yet, and both rows stand in signoff/pending.
+     - The cause is the solver's: the truncation-error test skips charges below chgtol, so a
+       step in which a latch node of a few fC flips passes unseen (traces in the design notes).
+       The set-reset latch and the self-timed pair of each comparator carry hold capacitors of
+       about 55 and 20 fF, whose charge the test follows.
      - thermometer_dc at -0.5, 0 and +0.5 FS at every corner, thermometer_sine
    * - C4
      - The whole-modulator decks relaxed reltol, vntol and abstol with no recorded effect on the
@@ -152,6 +154,17 @@ failing case, its severity, the fix, and what covers it now.
    * - C5
      - The eight schematics were grids of devices joined only by labels.
      - style
-     - The schematics changed since (dac, dacdrv, cmfb) are drawn with wires, signal left to
-       right and supplies at top and bottom. The others are redrawn when they next change.
+     - The schematics changed since (dac, dacdrv, cmfb, strongarm) are drawn with wires, signal
+       left to right and supplies at top and bottom. The others are redrawn when they next
+       change.
      - reading the schematics
+   * - C6
+     - In a dc run at tt and 0 FS the logic never raised the P drive of element 3 after
+       comparators 3 and 4 rose 1.2 ns apart, so the element stayed on N for 15 cycles and the
+       mean code moved by 0.21 eu.
+     - high
+     - d_cosim loses an output that it sends during a timestep that ngspice later rejects. The
+       logic's outputs now leave with a delay of one tick of its precision (10 ns), which keeps
+       them in the accepted step, and the dc and sine benches count every sample whose element
+       drive differs from the code.
+     - drive_errors of the dc and sine runs

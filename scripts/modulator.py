@@ -17,6 +17,7 @@ from spicedata import DataError, figure, read_wrdata  # noqa: E402
 
 ELEMENTS = 7
 FRACTION_BITS = 14
+DRIVE = [f"ep{index}" for index in range(8)] + [f"en{index}" for index in range(8)]
 
 
 def triangle(length):
@@ -71,6 +72,23 @@ def levels_to_word(levels, vdd, signed=True):
     return words
 
 
+def drive_errors(code, drive_p, drive_n, vdd):
+    """Samples whose element drive from the logic is not the one that the code asks for.
+
+    Without calibration the logic turns element e to P when the code is above e and to N
+    otherwise, and parks element 7 with both low. The logic runs in d_cosim, which can lose an
+    output change when ngspice rejects a timestep, and a lost change holds an element on the
+    wrong side until that bit changes again.
+    """
+    code = np.asarray(code)
+    positive = levels_to_word(drive_p, vdd, signed=False)
+    negative = levels_to_word(drive_n, vdd, signed=False)
+    active = (1 << ELEMENTS) - 1
+    expected = (1 << code) - 1
+    wrong = (positive != expected) | (negative != (active & ~expected))
+    return int(np.count_nonzero(wrong))
+
+
 def mean_error_pct(output, dc_input, length):
     """Distance of the weighted mean output (element units) from the ideal, in % of full scale."""
     return abs(weighted_mean(output, length) - dc_input * ELEMENTS) / ELEMENTS * 100
@@ -115,26 +133,31 @@ def _levels(table, prefix, count):
 
 
 def dc_figures(folder, vdd, dc_input, settle, window):
-    names = [f"comp{index}" for index in range(ELEMENTS)] + ["cm1", "cm2"]
+    names = [f"comp{index}" for index in range(ELEMENTS)] + ["cm1", "cm2"] + DRIVE
     table = read_wrdata(Path(folder) / "cycles.txt", names)
     if len(table["scale"]) < settle + window:
         raise DataError(f"{len(table['scale'])} cycles recorded, where {settle} + {window} are needed")
     # the supply is still ramping in the first samples, so only the window's codes are read
-    code, bubbles = codes(_levels(table, "comp", ELEMENTS)[settle:settle + window], vdd)
+    window_rows = slice(settle, settle + window)
+    code, bubbles = codes(_levels(table, "comp", ELEMENTS)[window_rows], vdd)
     output = 2 * code - ELEMENTS
     yield figure("mean_error_pct", mean_error_pct(output, dc_input, window))
     yield figure("mean_code_eu", weighted_mean(output, window))
     yield figure("bubbles", bubbles)
+    yield figure("drive_errors", drive_errors(code, _levels(table, "ep", 8)[window_rows],
+                                              _levels(table, "en", 8)[window_rows], vdd))
     yield figure("startup_cycles", startup_cycles([table["cm1"], table["cm2"]], 0.9))
 
 
 def sine_figures(folder, vdd, settle, length):
-    names = [f"comp{index}" for index in range(ELEMENTS)] + ["input"]
+    names = [f"comp{index}" for index in range(ELEMENTS)] + ["input"] + DRIVE
     table = read_wrdata(Path(folder) / "cycles.txt", names)
     code, bubbles = codes(_levels(table, "comp", ELEMENTS)[settle:], vdd)
     reference = table["input"][settle:] / (0.8 / ELEMENTS)
     yield figure("track_error_pct", track_error_pct(2 * code - ELEMENTS, reference, length))
     yield figure("bubbles", bubbles)
+    yield figure("drive_errors", drive_errors(code, _levels(table, "ep", 8)[settle:],
+                                              _levels(table, "en", 8)[settle:], vdd))
 
 
 def logged_value(folder, name):

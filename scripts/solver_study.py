@@ -30,6 +30,7 @@ SETTINGS = [
     ("vntol", "vntol=1e-5", "vntol=1e-6"),
     ("abstol", "abstol=1e-10", "abstol=1e-12"),
     ("klu", "klu", "sparse"),
+    ("xtrtol", "set xtrtol=7", None),
 ]
 
 # the figures compared, with the limit whose margin bounds a move
@@ -39,6 +40,7 @@ FIGURES = [
     ("i1_swing_mv", "largest I1 (mV)", None),
     ("i2_swing_mv", "largest I2 (mV)", None),
     ("bubbles", "bubbled samples", None),
+    ("drive_errors", "element drive errors", None),
     ("cpu_s_per_cycle", "CPU s a cycle", None),
 ]
 

@@ -16,6 +16,13 @@ def thermometer(code):
     return [VDD if bit < code else 0.0 for bit in range(7)]
 
 
+def drive(codes):
+    """Element drive columns (ep0..ep7, en0..en7) as the logic sets them without calibration."""
+    positive = [[VDD if element < code else 0.0 for code in codes] for element in range(8)]
+    negative = [[VDD if code <= element < 7 else 0.0 for code in codes] for element in range(8)]
+    return positive + negative
+
+
 def write_cycles(path, columns):
     rows = zip(*columns)
     path.write_text("".join(" ".join(f"{index * 7.8125e-6:.6e} {value:.6e}" for value in row) + "\n"
@@ -112,13 +119,35 @@ def test_startup_refuses_an_unsettled_end():
 def test_dc_figures_from_a_written_case(tmp_path):
     codes = np.tile([5, 6, 5, 6], 80)[:300]
     columns = [[thermometer(code)[bit] for code in codes] for bit in range(7)]
-    columns += [[0.9] * 300, [0.9] * 300]
+    columns += [[0.9] * 300, [0.9] * 300] + drive(codes)
     write_cycles(tmp_path / "cycles.txt", columns)
     figures = dict(line.split(" = ") for line in modulator.dc_figures(tmp_path, VDD, 0.5, 32, 256))
     # codes 5 and 6 alternate, so V averages 4 eu against 3.5 eu
     assert float(figures["mean_error_pct"]) == pytest.approx(100 * 0.5 / 7, rel=1e-3)
     assert float(figures["startup_cycles"]) == 0
     assert float(figures["bubbles"]) == 0
+    assert float(figures["drive_errors"]) == 0
+
+
+def test_drive_errors_count_an_element_held_on_the_wrong_side():
+    codes = np.array([3, 4, 5, 4, 5, 3])
+    columns = np.array(drive(codes)).T
+    positive, negative = columns[:, :8], columns[:, 8:]
+    assert modulator.drive_errors(codes, positive, negative, VDD) == 0
+    # element 3 missed its change to P in the second sample and held N until the code fell to 3
+    positive[1:5, 3], negative[1:5, 3] = 0.0, VDD
+    assert modulator.drive_errors(codes, positive, negative, VDD) == 4
+    # the parked element driven to either side is an error too
+    positive[5, 7] = VDD
+    assert modulator.drive_errors(codes, positive, negative, VDD) == 5
+
+
+def test_drive_between_the_rails_fails():
+    codes = np.array([4, 4])
+    columns = np.array(drive(codes)).T
+    columns[1, 2] = 0.9
+    with pytest.raises(DataError, match="between the rails"):
+        modulator.drive_errors(codes, columns[:, :8], columns[:, 8:], VDD)
 
 
 def test_dc_case_file_is_read():
@@ -179,7 +208,7 @@ def test_dc_reads_no_code_before_the_window(tmp_path):
     columns = [[thermometer(code)[bit] for code in codes] for bit in range(7)]
     for column in columns:
         column[1] = 1.41
-    columns += [[0.9] * 300, [0.9] * 300]
+    columns += [[0.9] * 300, [0.9] * 300] + drive(codes)
     write_cycles(tmp_path / "cycles.txt", columns)
     figures = dict(line.split(" = ") for line in modulator.dc_figures(tmp_path, VDD, 0.5, 32, 256))
     assert float(figures["mean_error_pct"]) < 1e-6

@@ -61,7 +61,7 @@ def test_swings_are_written_before_quit():
 
 def test_a_move_over_a_tenth_of_the_margin_is_marked():
     base = {"mean_error_pct": 0.5, "startup_cycles": 12, "i1_swing_mv": 100, "i2_swing_mv": 50,
-            "bubbles": 0, "cpu_s_per_cycle": 2}
+            "bubbles": 0, "drive_errors": 0, "cpu_s_per_cycle": 2}
     near = dict(base, mean_error_pct=0.55)
     far = dict(base, mean_error_pct=0.65)
     late = dict(base, startup_cycles=9)

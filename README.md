@@ -71,12 +71,12 @@ its estimated wire loads against the extracted array without them).
 ### Cost of a simulated cycle
 
 `make speed` runs the dc deck at tt over 23 cycles beside the deck of the first circuit. The
-budget of 2.0 CPU s a cycle (5.4 for the first deck on the machine where it was first measured,
-about 11 on the machine of this work) is not met. Looser step control ran 2.1 to 3.6 times
-faster, but it let the comparators' latches settle in the wrong state, which at ff broke the sine
-run, so the decks keep the first circuit's settings. doc/design_notes.md records the profile of a
-cycle, the three attempts, the solver study and what bounds the cost. A CI run on this machine
-is estimated at about 2.5 hours.
+decks as committed take 4.95 CPU s a cycle against 12.15 for the first deck beside them, 2.45
+times faster, against a target of 2.7 times and 2.0 CPU s, so the target is missed (the first
+deck took 5.4 CPU s a cycle on the machine where it was first measured). The gain comes from
+hold capacitors on the comparators' latches, which let trtol go back to its default of 7, and
+from a delay of 10 ns on the logic's outputs in d_cosim. doc/design_notes.md records the profile
+of a cycle, the four attempts, the solver study and what bounds the cost.
 
 ## Setting up
 

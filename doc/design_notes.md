@@ -31,6 +31,21 @@ Each build of the logic is its own compiled image (one exchange with N = 64, and
 calibration), because the d_cosim model names its file. A second d_cosim instance in one run has
 not been tried, because the shim keeps one static context, so each deck holds one.
 
+An output of the logic can be lost in d_cosim. In a dc run at tt and 0 FS with trtol 7
+(schematic, extracted DAC, cycle 170 of 205) comparators 3 and 4 rose 1.2 ns apart, the logic
+raised the P drive of element 4 and never that of element 3, so element 3 stayed on N for 15
+cycles while the codes were 4 and 5. The first integrator took about 30 eu of wrong charge and
+the mean code of that run was 0.21 eu off (2.9 %FS). d_cosim runs the co-simulation only on an
+accepted timestep, and an output that Icarus reports more than the model's delay (1 ns by
+default) before the end of that step is held back and sent during the next step by cutting it
+short (from the code model's source). Icarus reports its time on ticks of its 10 ns precision,
+so an output can fall up to 10 ns early and take that path, and an output sent during a step that ngspice then rejects is gone, because Icarus has already
+moved on and reports a bit only when it changes. The d_cosim models now have a delay of 10 ns,
+one tick, so outputs leave directly from the accepted step. The element drive still settles
+well before phi2 (about 60 ns after the decisions). The dc and sine benches also sample the
+element drive each cycle and print drive_errors, the count of samples whose drive is not the
+one that the code asks for.
+
 ## Time reversal in the Icarus shim
 
 Without a maximum timestep, ngspice rejects a timestep now and then after the logic has already
@@ -161,6 +176,22 @@ set-reset latch holds the result through phi2. The first self-timed version ende
 on set or reset alone, which at ff was shorter than the two NOR delays that the set-reset latch
 needs. The done signal now waits until the latch holds the decided side.
 
+The two latches that hold a state, the set-reset latch (q, qb) and the self-timed pair (open,
+done), carry MIM capacitors of about 55 fF on q and qb and 20 fF on open and done. ngspice's
+truncation-error test weighs each device charge against reltol times the larger of the charge
+and chgtol (1e-14 C), and a standard cell's node holds only 1 to 4 fC of gate and junction
+charge, so a step in which such a node flips by the full supply passes the test unseen. With
+the capacitors a flip moves about 0.1 pC, which the test weighs. They lower the rate of flips
+without ending them (section on bubbled codes). The latch delays grow by under a nanosecond,
+and the quantizer bench at tt gives the same trip points (largest error 0.030 eu) and no wrong
+decision in its 35 (schematic).
+
+A StrongARM clocked by LATCH and PHI1 alone, without the self-timed reset, was tried and
+dropped. It holds its decision for about 35 ns, and in the quantizer bench at tt 7 of 35
+decisions were wrong, with outputs that flipped in single steps of 2 to 5 ns late in the
+evaluation and across the fall of PHI1. Hold capacitors of about 10 fF on its outputs made it
+worse (23 of 35), because they slow the regeneration that the truncation test must follow.
+
 With the default trapezoidal integration, LATCH overshot by 0.16 V at ff and the NOR latches
 settled wrong within one 0.37 ns step of the quantizer bench, so that bench integrates with gear.
 A fast StrongARM tail (1/0.5) with preamplifier outputs at 1.3 to 1.5 V collapsed its internal
@@ -238,21 +269,25 @@ function in whole runs at ff (the section on bubbled codes), with and without by
 the three is used, and the decks keep the first circuit's settings.
 
 `make solver-study` puts each solver setting of the decks back to the kit's default in turn on
-one window of 64 cycles at tt, with 16 cycles of settling, and prints the moves. On the decks as
-committed (the first circuit's settings, `make solver-study JOBS=5`, schematic with the extracted
-DAC, tt, +0.5 FS, with other simulations sharing the machine):
+one window of 64 cycles at tt, with 16 cycles of settling, and prints the moves. The row xtrtol
+drops `set xtrtol=7`, which leaves trtol at the 1 that the bridges force. On the decks as
+committed (hold capacitors, trtol 7, the logic's output delay of 10 ns, `make solver-study
+JOBS=4`, schematic with the extracted DAC, tt, +0.5 FS, with four to seven simulations sharing
+the machine):
 
-| Setting put back | mean code error (%FS) | start-up (cycles) | largest I1 (mV) | largest I2 (mV) | bubbled samples | CPU s a cycle |
-|---|---|---|---|---|---|---|
-| none (the decks as they are) | 0.0279 | 12 | 224.1 | 120.5 | 0 | 14.6 |
-| vntol (1e-6) | 0.0279 (+0) | 12 (+0) | 232.6 (+8.4) | 129.4 (+8.8) | 0 | 14.8 |
-| abstol (1e-12) | 0.0279 (+0) | 12 (+0) | 218.2 (+5.9) | 126.3 (+5.8) | 0 | 14.7 |
-| reltol (1e-3) | not finished when this was written | | | | | |
-| klu (sparse) | not finished when this was written | | | | | |
+| Setting put back | mean code error (%FS) | start-up (cycles) | largest I1 (mV) | largest I2 (mV) | bubbled samples | element drive errors | CPU s a cycle |
+|---|---|---|---|---|---|---|---|
+| none (the decks as they are) | 0.0558 | 12 | 221.1 | 127.4 | 0 | 0 | 6.21 |
+| reltol (1e-3) | 0.0279 (-0.028) | 12 (+0) | 256.4 (+35.3) | 129.1 (+1.7) | 0 | 0 | 10.03 |
+| vntol (1e-6) | 0.0837 (+0.028) | 14 (+2) | 242.6 (+21.5) | 126.5 (-0.9) | 0 | 0 | 6.11 |
+| abstol (1e-12) | 0.0558 (+0) | 13 (+1) | 224.9 (+3.8) | 129.8 (+2.3) | 0 | 0 | 6.17 |
+| klu (sparse) | 0.0279 (-0.028) | 14 (+2) | 234.3 (+13.2) | 122.9 (-4.6) | 0 | 0 | 9.39 |
+| xtrtol (trtol 1) | 0.0279 (-0.028) | 12 (+0) | 223.9 (+2.7) | 127.9 (+0.5) | 0 | 0 | 12.28 |
 
-vntol and abstol move neither row figure, and cost nothing measurable here. A tenth of the margin
-is 0.15 %FS for the mean code and 2 cycles for start-up. The integrator swings have no row and
-are recorded only.
+A tenth of the margin is 0.15 %FS for the mean code and 2 cycles for start-up. No setting moves
+the mean code by more than 0.028 %FS, a fifth of that, and vntol and KLU move start-up by
+exactly a tenth of its margin, so every setting is kept. The integrator swings have no row and
+are recorded only. Their largest values depend on each run's own code sequence.
 
 The same study on the decks of the third attempt (trtol 7, bypass, abstol and vntol at their
 defaults) gave:
@@ -280,25 +315,38 @@ on the decks of the third attempt then showed what the bubbles can do: at ss and
 codes stuck at 0 from cycle 110 to the end of the record, and at ff the sine run stuck at 0 for
 about 50 cycles, so the run was stopped.
 
+### Hold capacitors with trtol 7
+
+The fourth attempt changes the circuit first. The comparators' set-reset latches and self-timed
+pairs carry hold capacitors (quantizer section), the decks put trtol back to its default of 7
+(`set xtrtol=7`), and the logic's outputs leave d_cosim with a delay of 10 ns (section on
+d_cosim). The first deck's reltol, vntol, abstol and KLU stay. Whole runs at the corners and
+inputs where the third attempt failed converted, with the rate of bubbled samples cut to about
+one in 800 cycles (section on bubbled codes).
+
+`make speed` on these decks gave 4.95 CPU s a cycle against 12.15 for the deck of the
+first circuit beside it over the same 23 cycles, a factor of 2.45 (schematic with the extracted
+DAC against the first circuit's schematic, tt, +0.5 FS, with one other simulation sharing the
+machine). Before the logic's output delay was set, the same window gave 7.02 against 12.25
+(1.74 times). The third attempt's decks without bypass had given 10.19 against 21.59 CPU s (2.12
+times) with about ten other simulations sharing the machine, and this machine ran the first deck
+at 11.2 CPU s a cycle with little else running, against 5.4 where it was first measured. The
+same decks ran 205-cycle windows in 5.8 to 7.1 CPU s a cycle with eight
+simulations on the eight cores. A 23-cycle window from the supply ramp includes the start-up,
+which costs more a cycle than steady conversion.
+
 ### What bounds it
 
-`make speed` on the decks of the third attempt without bypass gave 10.19 CPU s a cycle against
-21.59 for the deck of the first circuit, run beside it over the same 23 cycles, a factor of 2.12
-(schematic with the extracted DAC against the first circuit's schematic, tt, +0.5 FS). About ten
-other simulations shared the eight cores, so both figures are high. This machine ran the first
-deck at 11.2 CPU s a cycle with little else running at the start of the work, against 5.4 where
-it was first measured. The decks as committed keep the first deck's settings and cost what it
-costs, so the budget of 2.0 CPU s and the factor of 2.7 are both missed after the three attempts.
-
-What bounds the cost is the comparators' state. Half of a cycle's Newton iterations fall in the
-few nanoseconds of the decisions, and the set-reset and self-timed latches hold their state only
-while the step control follows them across the phase edges. Every looser setting that was tried
-(trtol 7 with the relaxed abstol, bypass, xmu, a larger chgtol) let long steps settle a latch in
-its other state, and at ss and ff the wrong decisions overloaded the loop. A tighter chgtol
-(1e-16) holds them better but costs as much as the first deck. What would bring the cost down is
-in the circuit: latches whose state nodes hold through a long step (larger state capacitance or
-a static keeper in place of the cross-coupled NOR pair in the self-timed reset), and fewer
-devices at the decision edges, after which the looser settings can be tried again.
+The budget of 2.0 CPU s and the factor of 2.7 are both missed after four attempts. What bounds
+the cost is the comparators' state and the co-simulation. Half of a cycle's Newton iterations
+fall in the few nanoseconds of the decisions, and every looser setting that was tried (bypass,
+xmu, a larger chgtol, abstol back to its default) let long steps carry a latch into its other
+state, which at ss and ff overloaded the loop. The hold capacitors make the truncation-error
+test follow the latches, at the cost of more timepoints at each decision, and they still leave
+a flip in about 800 cycles. A tighter chgtol (1e-16) holds every latch but costs as much as the
+first deck. What would bring the cost down further is a comparator whose decision is held by
+a node that the solver cannot carry across, fewer devices at the decision edges, and a logic
+co-simulation that can take back a rejected step.
 
 ## The exchange on transistors
 
@@ -460,6 +508,47 @@ and ss and one in the sine record at ss, and both thermometer rows stand in sign
 The fix belongs in the quantizer: state nodes that hold through a long step (a keeper or more
 capacitance on the set-reset latch and on the self-timed reset pair), after which the looser
 settings, and their lower cost, can be tried again.
+
+### Hold capacitors
+
+Why a long step can carry a latch across unseen follows from the truncation-error test. It
+allows a step while the divided difference of each device charge stays within trtol times
+reltol times the larger of that charge and chgtol (1e-14 C). A standard cell's node holds 1 to
+4 fC, so even a full flip of the node stays under the test's floor, and with trtol 7 the floor
+is seven times higher again. The set-reset latch and the self-timed pair of each comparator
+now carry MIM hold capacitors (quantizer section), whose charge of about 0.1 pC the test
+weighs. The ff sine run with trtol 3, which failed without a bubble (codes 3
+and 4 in four samples where the input asked for about 1.4), was not traced. A flip of the latch
+next to the true code leaves a thermometer code, and so does a lost logic output (section on
+d_cosim), which holds an element on the wrong side while the loop answers with higher codes.
+
+The same windows with trtol 7 and the first deck's other settings, from the supply ramp
+(schematic, extracted DAC, ngspice on the signoff decks, four to seven runs sharing the
+machine):
+
+| Comparator | Run | Bubbled samples after start-up | Loop |
+|---|---|---|---|
+| self-timed, no hold capacitors | tt, +0.5 FS, 104 cycles | 2 (cycles 89 and 90) | overloaded from cycle 75, codes at 6 and 7 |
+| self-timed, hold capacitors | tt, +0.5 FS, 104 cycles | 0 | converting |
+| clocked by LATCH and PHI1, no hold capacitors | tt, +0.5 FS, 104 cycles | 1 (cycle 72) | converting |
+| self-timed, hold capacitors | ss, -0.5 FS, dc, 291 cycles | 0 in the window | mean code error 0.047 %FS |
+| self-timed, hold capacitors | tt, 0 FS, dc, 291 cycles | 0 in the window | mean code error 2.94 %FS, a lost logic output (section on d_cosim) |
+| self-timed, hold capacitors | ff, sine, 225 cycles | 0 | tracking error 0.087 %FS |
+| self-timed, hold capacitors | ss, sine, 225 cycles | 0 | tracking error 0.144 %FS |
+
+Bubbled samples still occur during start-up, before the integrators' common modes settle
+(cycles 2 to 6 at tt, and one at cycle 19 at ss and -0.5 FS), where no row reads the codes.
+The runs at ss and -0.5 FS and the ff sine run are those that failed with the third attempt's
+decks.
+
+Four more runs of 205 cycles with the logic's output delay of 10 ns (section on d_cosim), at
+tt (0 and +0.5 FS), ss (-0.5 FS) and ff (+0.5 FS), traced every comparator output and element
+drive. No element drive differed from its code, and the running sum of the output stayed within
+5 eu of the input's in each. One sample was bubbled after start-up: at ss and -0.5 FS, cycle
+154, comparator 0 had decided high, as in the cycle before, and its output fell within one
+step of 40 ns (49 to 89 ns after the clock fall, as phi2 rose), long after the decisions. The
+hold capacitors therefore lower the rate of such flips to about one in 800 cycles but do not
+end them, and both thermometer rows stay in signoff/pending.
 
 ## CMFB
 
