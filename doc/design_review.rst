@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases through it by hand. A second reading of the plan and the specification later added six
 cases (S1 to S6), which were then checked against the circuit by the shortest simulation that
-shows each. The review of the first circuit added six more (C1 to C6). The table keeps each
+shows each. The review of the first circuit added seven more (C1 to C7). The table keeps each
 failing case, its severity, the fix, and what covers it now.
 
 .. list-table::
@@ -141,7 +141,8 @@ failing case, its severity, the fix, and what covers it now.
      - The cause is the solver's: the truncation-error test skips charges below chgtol, so a
        step in which a latch node of a few fC flips passes unseen (traces in the design notes).
        The set-reset latch and the self-timed pair of each comparator carry hold capacitors of
-       about 55 and 20 fF, whose charge the test follows.
+       about 55 and 20 fF, whose charge the test weighs. They cut the rate to about one sample
+       in 800 cycles without ending it, so thermometer_dc stands in signoff/pending.
      - thermometer_dc at -0.5, 0 and +0.5 FS at every corner, thermometer_sine
    * - C4
      - The whole-modulator decks relaxed reltol, vntol and abstol with no recorded effect on the
@@ -168,3 +169,11 @@ failing case, its severity, the fix, and what covers it now.
        them in the accepted step, and the dc and sine benches count every sample whose element
        drive differs from the code.
      - drive_errors of the dc and sine runs
+   * - C7
+     - On the extracted DAC the first integrator's supply rejection from VSS at 1 kHz is about
+       56 dB at ff against 71 to 78 dB on the schematic DAC, and psrr_1k misses (54.3 dB in the
+       worst of 60 samples).
+     - blocks psrr_1k
+     - Not made yet. The drawn array's coupling to the substrate must be balanced between the P
+       and N sides or shielded in layout/dac.tcl.
+     - psrr at every corner with 20 samples, on the extracted array

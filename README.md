@@ -21,36 +21,40 @@ matching runs in normal operation. Full scale is 1.6 V peak to peak differential
 ## Results
 
 The DAC core is drawn, and every bench that holds the first integrator simulates its extracted
-array (extracted DAC in the table). Every other block is a transistor-level schematic. Each figure
-names the run that made it. The runs marked "this work" were made with `signoff sim` on the tree
-as committed, on a machine that other simulations shared. The runs marked "first circuit" are
-those of the first circuit, on the schematic DAC (its clean-clone CI run and its `signoff sim`
-runs), and have not been made again on the extracted array with the decks as committed. No clean-clone run of `.ci/run` was made on the tree as committed,
-so doc/corners.md and doc/pex.md, which `make corners-record` and `make pex-record` write from
-such a run, are not written yet. The worst corner is given. The corners are tt (1.8 V, 27 C), ss
-(1.7 V, 0 C, high resistors and capacitors) and ff (1.9 V, 70 C, low resistors and capacitors).
+array (extracted DAC in the table). Every other block is a transistor-level schematic. Unless the
+table says otherwise, each figure comes from one clean-clone run of `.ci/run` on this machine
+(commit bb15b82, whose circuits and decks are those committed), and doc/corners.md and
+doc/pex.md hold every figure of that run at every corner. The worst corner is given. The corners
+are tt (1.8 V, 27 C), ss (1.7 V, 0 C, high resistors and capacitors) and ff (1.9 V, 70 C, low
+resistors and capacitors).
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| mean_code | 0.014 %FS | at most 1.5 | ff | schematic DAC | dc at +0.5 FS, tt ss ff (first circuit) |
-| startup | 13 cycles | at most 32 | ff | schematic DAC | dc at +0.5 FS, tt ss ff (first circuit) |
-| power | 52.1 uW | at most 120 | tt | schematic DAC | dc at +0.5 FS, tt (first circuit) |
-| function | 0.081 %FS | at most 1.0 | ff | schematic DAC | sine, tt ss ff (first circuit) |
-| function_tt | 0.69 %FS | at most 1.5 | tt | schematic DAC | startup_cal, tt (first circuit) |
-| cal_estimate (project) | 0.0016 eu | at most 0.01 | tt | schematic DAC | startup_cal, tt (first circuit) |
-| cal_fail (project) | 0 | 0 | tt | schematic DAC | startup_cal, tt (first circuit) |
-| settling | 1.094 us | at most 1.5 | ss, 70 C | extracted DAC | settling at a 5 ns step, tt ss ff at 0 C and 70 C (this work) |
-| pm_dm | 79.8 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C (this work) |
-| pm_cm | 78.6 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C (this work) |
-| noise | 41.0 uV | at most 50 | ff, 70 C | extracted DAC | noise, .noise estimate with the kT/C of the whole top plate, tt ss ff at 70 C (this work) |
-| quantizer_trip (project) | 0.218 eu | at most 0.3 | ff | schematic | quantizer by bisection, tt ss ff without mismatch (this work, doc/design_notes.md) |
-| quantizer_trip_mismatch, trip0_sigma to trip6_sigma (mc) | 0.28 eu worst, sigma 0.09 to 0.26 eu from two samples | at most 0.3, sigma at most 0.1 | tt | schematic | quantizer by bisection, two mismatch samples at tt (doc/mismatch.md); the 20 samples at each corner run in `make mc` and are not run yet, see signoff/pending |
-| clock_gap, clock_gap_back (project) | 31.9 ns | at least 20 | tt | schematic | quantizer, tt (this work) |
-| clock_early, clock_early_back (project) | 31.4 ns | at least 5 | tt | schematic | quantizer, tt (this work) |
-| thermometer_dc, thermometer_sine (project) | bubbled samples in the dc runs at tt and ss and the sine run at ss | 0 | ss | schematic DAC | dc and sine (first circuit): unmet, see signoff/pending |
-| element_error (dac) | 0.0045 % | at most 0.1 | ff | extracted layout | dac_elements, tt ss ff, `signoff run signoff/dac.toml`, SIGNOFF PASS (this work) |
-| psrr_1k | 66.9 dB | at least 55 | ff, sample 18 | schematic DAC | psrr, 20 mismatch samples at each of tt ss ff (first circuit) |
-| psrr_1m | 42.4 dB | at least 35 (stretch 45, missed) | ss, sample 9 | schematic DAC | psrr, 20 mismatch samples at each of tt ss ff (first circuit) |
+| mean_code | 0.068 %FS | at most 1.5 | tt | extracted DAC | dc at +0.5 FS, tt ss ff |
+| startup | 13 cycles | at most 32 | ff | extracted DAC | dc at +0.5 FS, tt ss ff |
+| power | 52.3 uW | at most 120 | tt | extracted DAC | dc at +0.5 FS, tt |
+| function | 0.396 %FS | at most 1.0 | ss | extracted DAC | sine, tt ss ff |
+| function_tt | 0.544 %FS | at most 1.5 | tt | extracted DAC | startup_cal, tt |
+| cal_estimate (project) | 0.0094 eu | at most 0.01 | tt | extracted DAC | startup_cal, tt |
+| cal_fail (project) | 0 | 0 | tt | extracted DAC | startup_cal, tt |
+| settling | 1.094 us | at most 1.5 | ss, 70 C | extracted DAC | settling at a 5 ns step, tt ss ff at 0 C and 70 C |
+| pm_dm | 79.8 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C |
+| pm_cm | 78.6 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C |
+| noise | 41.0 uV | at most 50 | ff, 70 C | extracted DAC | noise, .noise estimate with the kT/C of the whole top plate, tt ss ff at 70 C |
+| psrr_1k | 54.3 dB, missed | at least 55 | ff, sample 5 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff; see below and signoff/pending |
+| psrr_1m | 41.9 dB | at least 35 (stretch 45, missed) | ss, sample 19 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff |
+| quantizer_trip (project) | 0.217 eu | at most 0.3 | ff | schematic | quantizer by bisection, tt ss ff without mismatch |
+| quantizer_trip_mismatch, trip0_sigma to trip6_sigma (mc) | 0.28 eu worst, sigma 0.09 to 0.26 eu from two samples | at most 0.3, sigma at most 0.1 | tt | schematic | quantizer by bisection, two mismatch samples at tt before the hold capacitors (doc/mismatch.md); the 20 samples at each corner run in `make mc` and are not run yet, see signoff/pending |
+| clock_gap, clock_gap_back (project) | 23.2 and 20.3 ns | at least 20 | ff | schematic | quantizer, tt ss ff |
+| clock_early, clock_early_back (project) | 21.1 and 19.5 ns | at least 5 | ff | schematic | quantizer, tt ss ff |
+| thermometer_sine (project) | 0 samples | 0 | every corner | extracted DAC | sine, tt ss ff |
+| thermometer_dc (project) | unmet: one or two bubbled samples at ss (0 and +0.5 FS) and ff (0 FS), and no figure at ss and -0.5 FS | 0 | ss, ff | extracted DAC | dc at -0.5, 0 and +0.5 FS, tt ss ff; see signoff/pending |
+| element_error (dac) | 0.0045 % | at most 0.1 | ff | extracted layout | dac_elements, tt ss ff, `signoff run signoff/dac.toml`, SIGNOFF PASS |
+
+Every dc and sine run also prints drive_errors, the samples whose element drive from the logic
+differs from the code, and it is 0 in each. The run at ss and -0.5 FS gives no figure, because
+the second integrator's output common mode stepped by about 12 mV near cycle 160 and drifted on
+to 20.5 mV from VCM, past the 20 mV that start-up is judged by (design notes).
 
 The model rows (sndr, cal_gain, model_agreement) and the logic rows (logic_bench, logic_reset,
 flow_setup, flow_hold, flow_violations) have no figure yet, because the model, the logic's own
@@ -65,6 +69,13 @@ extraction adds 9.4 fF from every bottom plate to its top plate, the same for ev
 the first integrator's output grew from 0.457 V to 0.478 V, and settling at tt moved from
 0.877 to 0.898 us at 0 C and from 0.985 to 0.998 us at 70 C (settling bench, schematic DAC with
 its estimated wire loads against the extracted array without them).
+
+The drawn array also lowers the supply rejection from VSS. At ff its 1 kHz figure is about
+56 dB on the extracted array against 71 to 78 dB on the schematic DAC (two mismatch samples
+each, `signoff sim signoff/corvel.toml psrr --corner ff --samples 2`, with and without
+`--schematic`), and the rejection from VDD stays above 90 dB. The clean-clone run's worst
+sample, 54.3 dB, misses the row psrr_1k, so the array's parasitic coupling to the substrate must
+be balanced between the two sides or shielded.
 
 ![DAC core layout](doc/dac_layout.png)
 

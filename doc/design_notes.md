@@ -360,22 +360,70 @@ The two are nearly equal and opposite because the larger element also samples th
 raises the input gain by 0.0993/7 (1.42%, or 0.71 %FS at +0.5 FS). The correction removes the
 DAC's error term, as it should, and leaves that gain error, which is no loss of linearity.
 
+With the hold capacitors, trtol 7 and the extracted DAC, the clean-clone run at tt estimated
+0.0898 eu against 0.0993 built in, 0.0094 eu off, just inside the row's 0.01 eu, with the mean
+output 0.74 %FS from ideal before the correction and 0.54 %FS after it. The estimate's move from
+0.0016 eu has not been traced. The two 64-cycle accumulations each end on whatever state the
+integrators hold, so the difference of their means carries an error of the order of the state
+divided by the accumulation length, which the full search on the model is meant to show.
+
 ## CI time
 
-.ci/run prints the elapsed time of each stage. A CI run simulates about 3,660 clock cycles of the
-whole modulator: the dc deck at three inputs and three corners, the sine deck at three corners
-and the start-up deck once. The decks keep the first circuit's settings, which cost about 11 CPU s
-a cycle on this machine with little else running and about 1.5 times that with eight runs at
-once, so the whole-modulator runs take about 61,000 CPU s. The other benches add about 10,000
-(60 psrr samples, six settling runs, twelve loop_ota runs with those of the planted CMFB fault,
-three noise and three quantizer runs, and the DAC's own configuration in about a minute). That is
-about 2.5 hours on 8 cores, more than the 120 minutes that CI allows on this machine, and more
-than 9 hours on 2 cores. These are estimates. No clean-clone run of .ci/run was made on the tree
-as committed. The one started on the decks of the third attempt on the cost of a cycle was
-stopped after 45 minutes, when its dc runs had taken 2,284 to 2,448 CPU s for 291 cycles with
-about twelve simulations sharing the eight cores, and its sine run at ff had already failed
-function. The quantizer's 60 mismatch samples were moved to `make mc`, because at 6 to 9 CPU
-minutes a sample they would have added about six CPU hours.
+.ci/run prints the elapsed time of each stage. One clean-clone run on this machine (8 cores,
+empty HOME, commit bb15b82, nothing else running for most of it) took 4,868 s: 30 s to install,
+build and test, 4,819 s for `signoff run signoff/corvel.toml` with its planted fault, and 19 s
+for the DAC's own configuration. That is within the 120 minutes that CI allows but well over the
+45 minutes that issue 7 asks for and the 30 that the specification aims at.
+
+| Runs | Count | CPU s (summed) |
+|---|---|---|
+| dc, 291 cycles each | 9 | 18,253 |
+| sine, 225 cycles each | 3 | 4,748 |
+| startup_cal, 362 cycles | 1 | 2,325 |
+| settling | 6 | 1,645 |
+| quantizer | 3 | 1,362 |
+| psrr, loop_ota with the planted fault, noise (elapsed, not CPU) | 75 | about 6,200 |
+
+The whole-modulator runs cost 6.1 to 6.6 CPU s a cycle at tt and ss and 8 to 9 at ff with eight
+runs sharing the cores, and the start-up run, at 2,325 CPU s the longest, is no longer on the
+critical path. The runs sum to about 34,500 CPU s, so a 2-core machine would need about 4.8
+hours, more than CI allows. The dc runs are 53% of the total, because model_agreement needs the
+dc deck at three inputs and three corners over the 256 cycles that mean_code is judged on.
+The quantizer's 60 mismatch samples stay in `make mc`, because at 6 to 9 CPU minutes a sample
+they would add about six CPU hours.
+
+## Supply rejection of the drawn DAC
+
+The clean-clone run missed psrr_1k: 54.3 dB at ff in sample 5, with 2 of 60 samples below
+55 dB and the best at 62.4 dB. The first circuit, on the schematic DAC, gave 66.9 dB worst, and
+so does the 21-seed record in doc/mismatch.md, whose runs used the schematic netlists.
+At ff two mismatch samples on each netlist (`signoff sim signoff/corvel.toml psrr --corner ff
+--samples 2`, with and without `--schematic`) separate the two rails:
+
+| DAC | from VDD, 1 kHz | from VSS, 1 kHz | from VDD, 1 MHz | from VSS, 1 MHz |
+|---|---|---|---|---|
+| schematic | 113.0 to 121.5 dB | 70.9 to 78.0 dB | 79.3 dB | 58.0 to 59.7 dB |
+| extracted | 91.7 to 92.1 dB | 56.0 to 56.3 dB | 80.0 to 84.9 dB | 49.7 to 51.2 dB |
+
+The loss is from VSS, and it hardly varies between samples, so it is the drawn array's own
+coupling and not mismatch. The extraction adds capacitance from the array's nodes to the
+substrate, which the bench ties to VSS, and a difference between the P and N sides turns a
+ripple on VSS into a differential signal at the first integrator. Which nodes carry the
+difference has not been traced yet. The fix is in layout/dac.tcl, with the two sides' plates and
+tracks balanced against the substrate or shielded from it, and psrr_1k stands in
+signoff/pending until then.
+
+## Common mode of the second integrator at ss
+
+In the clean-clone run at ss and -0.5 FS the second integrator's output common mode sat within
+1 mV of VCM until cycle 158, stepped by about 12 mV over the next three cycles, and drifted on to
+20.5 mV below VCM at the end of the record. The start-up figure judges both common modes against
+20 mV to the end of the record, so the post script refused the run and thermometer_dc has no
+figure there. The same deck at ss and -0.5 FS before the logic's output delay was set stayed
+within 4 mV for 291 cycles, and the differential codes of the run are clean apart from one
+bubbled sample. The step has not been traced. A switched-capacitor common-mode loop should pull
+such a step back within a few cycles, so a lasting shift points at a changed reference, such as
+the bias network's start-up branch or charge lost from a floating node within one long step.
 
 ## DAC core layout
 
