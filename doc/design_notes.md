@@ -31,20 +31,23 @@ Each build of the logic is its own compiled image (one exchange with N = 64, and
 calibration), because the d_cosim model names its file. A second d_cosim instance in one run has
 not been tried, because the shim keeps one static context, so each deck holds one.
 
-An output of the logic can be lost in d_cosim. In a dc run at tt and 0 FS with trtol 7
-(schematic, extracted DAC, cycle 170 of 205) comparators 3 and 4 rose 1.2 ns apart, the logic
-raised the P drive of element 4 and never that of element 3, so element 3 stayed on N for 15
-cycles while the codes were 4 and 5. The first integrator took about 30 eu of wrong charge and
-the mean code of that run was 0.21 eu off (2.9 %FS). d_cosim runs the co-simulation only on an
-accepted timestep, and an output that Icarus reports more than the model's delay (1 ns by
-default) before the end of that step is held back and sent during the next step by cutting it
-short (from the code model's source). Icarus reports its time on ticks of its 10 ns precision,
-so an output can fall up to 10 ns early and take that path, and an output sent during a step that ngspice then rejects is gone, because Icarus has already
-moved on and reports a bit only when it changes. The d_cosim models now have a delay of 10 ns,
-one tick, so outputs leave directly from the accepted step. The element drive still settles
-well before phi2 (about 60 ns after the decisions). The dc and sine benches also sample the
-element drive each cycle and print drive_errors, the count of samples whose drive is not the
-one that the code asks for.
+An output of the logic can be lost in d_cosim. A dc run at tt and 0 FS with trtol 7 and the hold
+capacitors (schematic, extracted DAC, 291 cycles) gave a mean code 0.21 eu off (2.9 %FS), and a
+rerun of its first 205 cycles with every comparator output and element drive saved showed why.
+At cycle 170 comparators 3 and 4 rose 1.2 ns apart, the logic raised the P drive of element 4
+and never that of element 3, so element 3 stayed on N for 15 cycles while the codes were 4 and
+5, and the first integrator took about 30 eu of wrong charge. By the code model's source,
+d_cosim runs the co-simulation only on an accepted timestep, and an output that Icarus reports
+more than the model's delay (1 ns by default) before the end of that step is held back and sent
+during the next step by cutting it short. Icarus reports its time on ticks of its 10 ns
+precision, so an output can fall up to 10 ns early and take that path. An output sent during a
+step that ngspice then rejects is gone, because Icarus has already moved on and reports a bit
+only when it changes. The d_cosim models now have a delay of 10 ns, one tick, so that outputs
+leave from the accepted step, and four traced runs of 205 cycles afterwards (section on bubbled
+codes) showed no element drive that differed from its code. The element drive still settles long
+before phi2 rises, about 60 ns after the clock fall. The dc and sine benches also sample the
+element drive each cycle and print drive_errors, the count of samples whose drive is not the one
+that the code asks for.
 
 ## Time reversal in the Icarus shim
 
