@@ -69,11 +69,13 @@ speed: all
 
 # each solver setting of the whole-modulator decks put back to the kit's default in turn, on one
 # window of the dc deck at tt; signoff writes the deck from a short run, and the variants run beside it
+# (SOLVER_SETTINGS="bypass klu" runs only those)
 solver-study: all
 	rm -rf build/solver
 	-$(SIGNOFF) dc --corner tt --at dc_input=0.5 --at settle=1 --at window=2 --out build/solver >build/solver.log 2>&1
 	$(PYTHON) scripts/solver_study.py $$(ls -d build/solver/spec/dc/*/ | head -n 1) --spiceinit build/solver/spice \
-		--settle 16 --window 64 --dc-input 0.5 --jobs $(JOBS) --out build/solver/variants
+		--settle 16 --window 64 --dc-input 0.5 --jobs $(JOBS) --out build/solver/variants \
+		$(if $(SOLVER_SETTINGS),--settings $(SOLVER_SETTINGS))
 
 # every bench at every corner as CI runs it, without the lock and the planted faults, and the
 # record of its figures; corners-record alone writes the record from another run's spec folder

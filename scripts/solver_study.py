@@ -26,6 +26,7 @@ EU_VOLTS = 0.8 / 7
 
 # setting, as the decks write it, and the kit's default that the variant puts back (None: dropped)
 SETTINGS = [
+    ("bypass", "bypass=1", None),
     ("reltol", "reltol=3e-3", "reltol=1e-3"),
     ("vntol", "vntol=1e-5", "vntol=1e-6"),
     ("abstol", "abstol=1e-10", "abstol=1e-12"),
@@ -133,6 +134,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--settings", nargs="+", choices=[name for name, _, _ in SETTINGS],
+                        help="put back only these settings (all when not given)")
     args = parser.parse_args(argv)
     try:
         deck = args.base / "run.sp"
@@ -141,7 +144,7 @@ def main(argv=None):
         text = with_swings(with_window(deck.read_text(), args.settle, args.window, args.dc_input))
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(args.spiceinit.resolve()))
         folders = {}
-        for name in ["none"] + [name for name, _, _ in SETTINGS]:
+        for name in ["none"] + (args.settings or [name for name, _, _ in SETTINGS]):
             folder = args.out / name
             folder.mkdir(parents=True, exist_ok=True)
             folder.joinpath("run.sp").write_text(text if name == "none" else variant_deck(text, name))
