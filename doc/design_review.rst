@@ -174,6 +174,7 @@ failing case, its severity, the fix, and what covers it now.
        56 dB at ff against 71 to 78 dB on the schematic DAC, and psrr_1k misses (54.3 dB in the
        worst of 60 samples).
      - blocks psrr_1k
-     - Not made yet. The drawn array's coupling to the substrate must be balanced between the P
-       and N sides or shielded in layout/dac.tcl.
+     - Both rows beside the dummies held the P side, so its top plate carried 3.46 fF more to
+       VSS than the N side's. The sides now alternate by row and the dummy ring is tied to VSS
+       at both lower corners, which leaves 0.13 fF, and the worst of 60 samples is 67.0 dB.
      - psrr at every corner with 20 samples, on the extracted array

@@ -3,6 +3,8 @@ cellname rename (UNNAMED) dac
 load dac
 
 proc paint_box {layer x1 y1 x2 y2} {
+    lassign [lsort -real [list $x1 $x2]] x1 x2
+    lassign [lsort -real [list $y1 $y2]] y1 y2
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }
@@ -50,12 +52,13 @@ proc make_device {kind args} {
     return $made
 }
 
-# one half unit: 6.92 um square of capm, its met3 bottom plate with a tab below for the via
-# to the track, and the contact to met4 over the top plate. Drawn here rather than by the
-# generator, whose bottom-plate strip on met4 faces the next unit's top plate and made the
-# units at the edge of the array 0.11% smaller than the rest.
-proc half_unit {x y} {
-    paint_box metal3 [expr {$x - 3.66}] [expr {$y - 4.5}] [expr {$x + 3.66}] [expr {$y + 3.66}]
+# one half unit: 6.92 um square of capm, its met3 bottom plate with a tab for the via to the
+# track (below, or above with tab -1), and the contact to met4 over the top plate. Drawn here
+# rather than by the generator, whose bottom-plate strip on met4 faces the next unit's top
+# plate and made the units at the edge of the array 0.11% smaller than the rest.
+proc half_unit {x y {tab 1}} {
+    paint_box metal3 [expr {$x - 3.66}] [expr {$y - 3.66}] [expr {$x + 3.66}] [expr {$y + 3.66}]
+    paint_box metal3 [expr {$x - 3.66}] [expr {$y - $tab * 3.66}] [expr {$x + 3.66}] [expr {$y - $tab * 4.5}]
     paint_box mimcap [expr {$x - 3.46}] [expr {$y - 3.46}] [expr {$x + 3.46}] [expr {$y + 3.46}]
     paint_box mimcc [expr {$x - 3.26}] [expr {$y - 3.26}] [expr {$x + 3.26}] [expr {$y + 3.26}]
     paint_box metal4 [expr {$x - 3.26}] [expr {$y - 3.26}] [expr {$x + 3.26}] [expr {$y + 3.26}]
@@ -86,9 +89,11 @@ set sd_low(p1) -0.68
 set sd_low(p2) -1.18
 
 # array: eight columns of four half units inside a ring of dummies, on a 10.5 um pitch.
-# Rows 0 and 3 hold the p side, rows 1 and 2 the n side. Element k has its two half units
-# at (row, column) = (0, k) and (3, 7 - k) on the p side and (1, k) and (2, 7 - k) on the n
-# side, point-symmetric about the centre of the array.
+# Rows 0 and 2 hold the p side, rows 1 and 3 the n side. Element k has its two half units
+# at (row, column) = (0, k) and (2, 7 - k) on the p side and (1, k) and (3, 7 - k) on the n
+# side. The sides alternate so that each has one row beside the dummies and the same
+# capacitance to the substrate; with both outer rows on one side, its top plate carried
+# 3.5 fF more to vss than the other's.
 set pitch 10.5
 set element(0) {0 1 2 3 4 5 6 7}
 set element(1) {0 1 2 3 4 5 6 7}
@@ -96,15 +101,15 @@ set element(2) {7 6 5 4 3 2 1 0}
 set element(3) {7 6 5 4 3 2 1 0}
 set side(0) P
 set side(1) N
-set side(2) N
-set side(3) P
+set side(2) P
+set side(3) N
 
 # each unit reaches a met2 track under its column; the slot follows the row, so that the
 # two halves of an element sit on mirrored slots
 set slot(0) -2.25
 set slot(1) 0.75
-set slot(2) -0.75
-set slot(3) 2.25
+set slot(2) 2.25
+set slot(3) -0.75
 
 proc unit_x {column} { global pitch; return [expr {$column * $pitch}] }
 proc unit_y {row} { global pitch; return [expr {-$row * $pitch}] }
@@ -113,13 +118,16 @@ for {set row -1} {$row <= 4} {incr row} {
     for {set column -1} {$column <= 8} {incr column} {
         set x [unit_x $column]
         set y [unit_y $row]
-        half_unit $x $y
         set dummy [expr {$row < 0 || $row > 3 || $column < 0 || $column > 7}]
         if {$dummy} {
-            # dummies: top plate tied to the bottom plate through the tab
-            via3 $x [expr {$y - 4.1}]
-            paint_box metal4 [expr {$x - 0.3}] [expr {$y - 4.4}] [expr {$x + 0.3}] [expr {$y - 3.0}]
+            # dummies: top plate tied to the bottom plate through the tab, which points away
+            # from the array in the top row so that rows 0 and 3 face the same edge
+            set tab [expr {$row < 0 ? -1 : 1}]
+            half_unit $x $y $tab
+            via3 $x [expr {$y - $tab * 4.1}]
+            paint_box metal4 [expr {$x - 0.3}] [expr {$y - $tab * 4.4}] [expr {$x + 0.3}] [expr {$y - $tab * 3.0}]
         } else {
+            half_unit $x $y
             set track_x [expr {$x + $slot($row)}]
             via2 $track_x [expr {$y - 4.1}]
             via4 $x $y
@@ -173,7 +181,7 @@ set lane 0
 foreach pair {{0 7} {1 6} {2 5} {3 4}} {
     foreach k $pair {
         foreach s {P N} {
-            if {$s eq "P"} { set rows {0 3} } else { set rows {1 2} }
+            if {$s eq "P"} { set rows {0 2} } else { set rows {1 3} }
             set through $net_track($s$k,[lindex $rows 0])
             set ending $net_track($s$k,[lindex $rows 1])
             set y [expr {$lane_top - $lane * $lane_pitch}]
@@ -341,22 +349,26 @@ foreach {side_name x_first top_x sum_name} [list P $tswitch_left $topp_x SUMP N 
     paint_box metal5 [expr {$top_x - 1.0}] $stack_y [expr {$top_x + 1.0}] [expr {[unit_y 0] + 1.0}]
 }
 
-# substrate tap to vss under everything, and the dummy ring tied to it
+# substrate tap to vss under everything, and the dummy ring tied to it at both lower corners.
+# The ties mirror each other about the straps, because a tie on one side alone couples to
+# that side's top-plate line and unbalances the two plates against vss.
 set tap_y [expr {$sum_y - 1.5}]
-set vss_x -23.0
-paint_box psubdiff [expr {$vss_x - 0.5}] [expr {$tap_y - 0.25}] [expr {$topn_x + 2.0}] [expr {$tap_y + 0.25}]
-paint_box psc [expr {$vss_x - 0.3}] [expr {$tap_y - 0.085}] [expr {$topn_x + 1.8}] [expr {$tap_y + 0.085}]
-paint_box locali [expr {$vss_x - 0.4}] [expr {$tap_y - 0.17}] [expr {$topn_x + 1.9}] [expr {$tap_y + 0.17}]
-paint_box mcon [expr {$vss_x - 0.3}] [expr {$tap_y - 0.085}] [expr {$topn_x + 1.8}] [expr {$tap_y + 0.085}]
-pin metal1 [expr {$vss_x - 0.4}] [expr {$tap_y - 0.18}] [expr {$topn_x + 1.9}] [expr {$tap_y + 0.18}] VSS
+set vss_left -23.0
+set vss_right [expr {$topp_x + $topn_x - $vss_left}]
+paint_box psubdiff [expr {$vss_left - 0.5}] [expr {$tap_y - 0.25}] [expr {$vss_right + 0.5}] [expr {$tap_y + 0.25}]
+paint_box psc [expr {$vss_left - 0.3}] [expr {$tap_y - 0.085}] [expr {$vss_right + 0.3}] [expr {$tap_y + 0.085}]
+paint_box locali [expr {$vss_left - 0.4}] [expr {$tap_y - 0.17}] [expr {$vss_right + 0.4}] [expr {$tap_y + 0.17}]
+paint_box mcon [expr {$vss_left - 0.3}] [expr {$tap_y - 0.085}] [expr {$vss_right + 0.3}] [expr {$tap_y + 0.085}]
+pin metal1 [expr {$vss_left - 0.4}] [expr {$tap_y - 0.18}] [expr {$vss_right + 0.4}] [expr {$tap_y + 0.18}] VSS
 paint_box metal1 [expr {$rail_left - 2.3}] $tap_y [expr {$rail_left - 1.9}] [expr {$inner_tap + 0.18}]
-set ring_x [unit_x -1]
 set ring_y [unit_y 4]
-paint_box metal4 [expr {$vss_x - 0.5}] [expr {$ring_y - 0.5}] $ring_x [expr {$ring_y + 0.5}]
-paint_box metal4 [expr {$vss_x - 0.5}] $tap_y [expr {$vss_x + 0.5}] $ring_y
-via3 $vss_x $tap_y
-via2 $vss_x $tap_y
-via1 $vss_x $tap_y
+foreach vss_x [list $vss_left $vss_right] ring_x [list [unit_x -1] [unit_x 8]] {
+    paint_box metal4 [expr {min($vss_x, $ring_x) - 0.5}] [expr {$ring_y - 0.5}] [expr {max($vss_x, $ring_x) + 0.5}] [expr {$ring_y + 0.5}]
+    paint_box metal4 [expr {$vss_x - 0.5}] $tap_y [expr {$vss_x + 0.5}] $ring_y
+    via3 $vss_x $tap_y
+    via2 $vss_x $tap_y
+    via1 $vss_x $tap_y
+}
 
 select top cell
 file mkdir build

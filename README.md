@@ -41,8 +41,8 @@ resistors and capacitors).
 | pm_dm | 79.8 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C |
 | pm_cm | 78.6 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C |
 | noise | 41.0 uV | at most 50 | ff, 70 C | extracted DAC | noise, .noise estimate with the kT/C of the whole top plate, tt ss ff at 70 C |
-| psrr_1k | 54.3 dB, missed | at least 55 | ff, sample 5 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff; see below and signoff/pending |
-| psrr_1m | 41.9 dB | at least 35 (stretch 45, missed) | ss, sample 19 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff |
+| psrr_1k | 67.0 dB | at least 55 | ss, sample 16 | extracted DAC, alternating rows | psrr, 20 mismatch samples at each of tt ss ff, from `signoff sim` after the clean-clone run (see below) |
+| psrr_1m | 43.3 dB | at least 35 (stretch 45, missed) | ss, sample 10 | extracted DAC, alternating rows | psrr, 20 mismatch samples at each of tt ss ff, from `signoff sim` after the clean-clone run |
 | quantizer_trip (project) | 0.217 eu | at most 0.3 | ff | schematic | quantizer by bisection, tt ss ff without mismatch |
 | quantizer_trip_mismatch, trip0_sigma to trip6_sigma (mc) | 0.28 eu worst, sigma 0.09 to 0.26 eu from two samples | at most 0.3, sigma at most 0.1 | tt | schematic | quantizer by bisection, two mismatch samples at tt before the hold capacitors (doc/mismatch.md); the 20 samples at each corner run in `make mc` and are not run yet, see signoff/pending |
 | clock_gap, clock_gap_back (project) | 23.2 and 20.3 ns | at least 20 | ff | schematic | quantizer, tt ss ff |
@@ -70,12 +70,15 @@ the first integrator's output grew from 0.457 V to 0.478 V, and settling at tt m
 0.877 to 0.898 us at 0 C and from 0.985 to 0.998 us at 70 C (settling bench, schematic DAC with
 its estimated wire loads against the extracted array without them).
 
-The drawn array also lowers the supply rejection from VSS. At ff its 1 kHz figure is about
-56 dB on the extracted array against 71 to 78 dB on the schematic DAC (two mismatch samples
-each, `signoff sim signoff/corvel.toml psrr --corner ff --samples 2`, with and without
-`--schematic`), and the rejection from VDD stays above 90 dB. The clean-clone run's worst
-sample, 54.3 dB, misses the row psrr_1k, so the array's parasitic coupling to the substrate must
-be balanced between the two sides or shielded.
+The first drawn array also lowered the supply rejection from VSS, and the clean-clone run
+missed psrr_1k with 54.3 dB at ff. Its p-side top plate carried 3.46 fF more to VSS than the
+n side's, because both rows beside the dummies held the p side. The rows now alternate between
+the sides, and the dummy ring is tied to VSS symmetrically, which leaves 0.13 fF. On that array
+the worst of 20 samples at each corner is 67.0 dB at 1 kHz and 43.3 dB at 1 MHz
+(`signoff sim signoff/corvel.toml psrr --corner tt,ss,ff`), and settling at tt reads 0.897 us
+at 0 C and 0.995 us at 70 C (`signoff sim signoff/corvel.toml settling --corner tt`). The other
+figures of the table come from the first array and were not rerun on the new one. The design
+notes give the figures of both rails at each corner.
 
 ![DAC core layout](doc/dac_layout.png)
 

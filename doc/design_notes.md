@@ -397,24 +397,73 @@ they would add about six CPU hours.
 
 ## Supply rejection of the drawn DAC
 
-The clean-clone run missed psrr_1k: 54.3 dB at ff in sample 5, with 2 of 60 samples below
-55 dB and the best at 62.4 dB. The first circuit, on the schematic DAC, gave 66.9 dB worst, and
-so does the 21-seed record in doc/mismatch.md, whose runs used the schematic netlists.
-At ff two mismatch samples on each netlist (`signoff sim signoff/corvel.toml psrr --corner ff
---samples 2`, with and without `--schematic`) separate the two rails:
+The clean-clone run missed psrr_1k on the first drawn array: 54.3 dB at ff in sample 5, with
+2 of 60 samples below 55 dB. The first circuit, on the schematic DAC, gave 66.9 dB worst, and
+so does the 21-seed record in doc/mismatch.md, whose runs used the schematic netlists. Two
+mismatch samples per netlist separated the rails (table below). The loss was from VSS, and it
+hardly varied between samples, so it came from the drawn array's own coupling and not from
+mismatch.
 
-| DAC | from VDD, 1 kHz | from VSS, 1 kHz | from VDD, 1 MHz | from VSS, 1 MHz |
+The extracted netlist that `signoff run signoff/dac.toml` writes
+(build/signoff/dac/netlists/dac.spice) showed the cause. SUMP and SUMN carried 0.378 fF and
+0.383 fF to VSS, but the top plates carried 40.37 fF (TOPP) and 36.91 fF (TOPN). The top
+plates join the summing nodes through the phi2e switches in the integrating phase, so a ripple
+on VSS put a differential charge of 3.46 fF times the ripple on the 1.4 pF integrating
+capacitors.
+
+Three parts of the drawing favoured the p side. Rows 0 and 3, both beside the dummy rows, held
+the p side, so the n plate faced p rows at both edges while the p plate faced a dummy row (VSS)
+at one. The dummy ring was tied to VSS by a met4 line down the left side only, beside the TOPP
+riser. The tabs of the top dummy row pointed at row 0. Each was mended in turn and extracted
+with `signoff extract signoff/dac.toml dac`:
+
+| Layout | TOPP to VSS | TOPN to VSS | Difference |
+|---|---|---|---|
+| first array | 40.37 fF | 36.91 fF | 3.46 fF |
+| sides alternating by row (p in rows 0 and 2, n in rows 1 and 3) | 39.12 fF | 38.16 fF | 0.96 fF |
+| as above, with a mirrored tie of the ring at the right | 39.12 fF | 38.90 fF | 0.22 fF |
+| as above, with the top dummy row's tabs pointing away from the array | 39.03 fF | 38.90 fF | 0.13 fF |
+
+With the ring left floating, the last layout has 27.35 fF and 27.33 fF from the top plates to
+the substrate, and the 0.12 fF that is left comes from the dummies. The summing nodes end at
+0.378 fF and 0.388 fF. The bottom plates still differ between the sides by 1.2 to 8.0 fF to
+VSS in their tracks and lanes, which was not traced further and was left so. Each is held by
+its switch to a reference or an input in both phases, and at 1 MHz the ripple that such a
+capacitance puts across a few kilohms of switch is below 1e-3 of it, before the division by
+the element against the integrating capacitor.
+
+Two mismatch samples at each corner, from `signoff sim signoff/corvel.toml psrr --corner C
+--samples 2 -j 2`, on the schematic DAC (`--schematic`), on the first array (the layout of
+commit 3b5a38f built in a copy) and on the array with alternating rows, in dB:
+
+| Corner | DAC | VDD, 1 kHz | VSS, 1 kHz | VDD, 1 MHz | VSS, 1 MHz |
+|---|---|---|---|---|---|
+| tt | schematic | 109.8 to 120.1 | 70.8 to 76.9 | 76.0 to 76.2 | 55.5 to 56.6 |
+| tt | first array, extracted | 92.9 to 93.8 | 57.3 to 57.8 | 77.4 to 79.6 | 49.9 to 50.9 |
+| tt | alternating rows, extracted | 94.1 to 94.8 | 73.4 to 79.2 | 77.7 to 79.7 | 56.4 to 59.1 |
+| ss | schematic | 113.3 to 116.1 | 70.8 to 76.8 | 69.6 to 74.8 | 48.6 to 53.0 |
+| ss | first array, extracted | 92.6 to 93.4 | 58.4 to 59.1 | 72.7 to 75.9 | 45.1 to 54.1 |
+| ss | alternating rows, extracted | 94.7 to 95.1 | 72.8 to 80.4 | 73.4 to 76.7 | 48.4 to 49.5 |
+| ff | schematic | 113.0 to 121.5 | 70.9 to 78.0 | 79.3 | 58.0 to 59.7 |
+| ff | first array, extracted | 91.7 to 92.1 | 56.0 to 56.3 | 80.0 to 84.9 | 49.7 to 51.2 |
+| ff | alternating rows, extracted | 92.9 to 93.1 | 75.8 to 77.1 | 80.8 to 85.5 | 57.6 to 63.6 |
+
+The rejection from VSS is back at the schematic's level at 1 kHz and 1 MHz, and it varies with
+the sample again, because mismatch now sets it. The rejection from VDD at 1 kHz stays about
+20 dB below the schematic's on both arrays. It is still more than 35 dB above the limit, and
+its cause has not been traced.
+
+The rows' own run, 20 samples at each corner on the array with alternating rows
+(`signoff sim signoff/corvel.toml psrr --corner tt,ss,ff -j 2`), against the clean-clone run
+on the first array:
+
+| Row | tt | ss | ff | First array, worst |
 |---|---|---|---|---|
-| schematic | 113.0 to 121.5 dB | 70.9 to 78.0 dB | 79.3 dB | 58.0 to 59.7 dB |
-| extracted | 91.7 to 92.1 dB | 56.0 to 56.3 dB | 80.0 to 84.9 dB | 49.7 to 51.2 dB |
+| psrr_1k, worst | 67.1 dB | 67.0 dB (sample 16) | 67.4 dB | 54.3 dB (ff) |
+| psrr_1m, worst | 52.4 dB | 43.3 dB (sample 10) | 53.6 dB | 41.9 dB (ss) |
 
-The loss is from VSS, and it hardly varies between samples, so it is the drawn array's own
-coupling and not mismatch. The extraction adds capacitance from the array's nodes to the
-substrate, which the bench ties to VSS, and a difference between the P and N sides turns a
-ripple on VSS into a differential signal at the first integrator. Which nodes carry the
-difference has not been traced yet. The fix is in layout/dac.tcl, with the two sides' plates and
-tracks balanced against the substrate or shielded from it, and psrr_1k stands in
-signoff/pending until then.
+psrr_1k is met with 12 dB of margin, and ff sample 5 gives 68.0 dB. psrr_1m moved up at every
+corner. Its stretch goal of 45 dB is still missed at ss, in 4 of the 20 samples.
 
 ## Common mode of the second integrator at ss
 
@@ -439,17 +488,22 @@ level, model, every parameter, and each terminal's net under a one-to-one map of
 and all 466 devices matched with no net renamed beyond the level that was added.
 
 `layout/dac.tcl` draws `dac` in Magic (`make layout`, about 1 s). The half units sit on a
-10.5 um pitch in four rows of eight inside a ring of 28 dummies. Rows 0 and 3 hold the p side
-and rows 1 and 2 the n side. Element k has its p-side halves at (row 0, column k) and
-(row 3, column 7 - k), and its n-side halves at (1, k) and (2, 7 - k), so both halves of
-every element are point-symmetric about the centre of the array. Each dummy's top plate is
-tied to its bottom plate through a via on its tab, and the ring is tied to VSS, so LVS drops
-the dummies.
+10.5 um pitch in four rows of eight inside a ring of 28 dummies. Rows 0 and 2 hold the p side
+and rows 1 and 3 the n side. Element k has its p-side halves at (row 0, column k) and
+(row 2, column 7 - k), and its n-side halves at (1, k) and (3, 7 - k), so every element of a
+side has the same centroid. The sides alternate so that each has one row beside the dummies
+(see Supply rejection of the drawn DAC). The centroids of the two sides lie one row pitch
+apart, so a gradient across the rows changes every p element against every n element alike.
+That is a gain difference between the two halves of the differential path, as a mismatch of
+the input capacitors would be, and leaves the elements of each side matched. Each dummy's top
+plate is tied to its bottom plate through a via on its tab, and the ring is tied to VSS at
+both lower corners, so LVS drops the dummies. The dummies of the top row have their tabs
+above them, away from the array, so rows 0 and 3 face the same dummy edge.
 
 | Part | Layers and placement |
 |---|---|
 | Half unit | 6.92 um square of capm, met3 bottom plate with a tab below it, met4 top plate |
-| Top plates | one met5 strap over each row, all the same length, joined at the left (TOPP) and right (TOPN) |
+| Top plates | one met5 strap over each row, all the same length, joined at the left (TOPP) and right (TOPN), the two risers mirrored about the straps' centre |
 | Bottom plates | four met2 tracks under each column, the slot set by the row, each running the full height of the array |
 | Track joins | one met1 lane below the array for each of the 16 bottom-plate nets |
 | Switches | one slice under each column, p group left and n group right, one row per switch type |
@@ -468,7 +522,9 @@ dropped to 0.004%.
 Extraction (`signoff run signoff/dac.toml`, capacitance only) adds 9.4 fF from each element's
 bottom plate to its top plate, on top of the two 100 fF devices, so an extracted element is
 209.4 fF against 199.9 fF in the schematic at tt. The addition is the same for every element
-and raises the input and DAC weights together.
+of a side and raises the input and DAC weights together. With the alternating rows it is
+9.43 fF on the p side and 9.38 fF on the n side (elements 1 to 6), a difference of 0.02% of
+an element between the two halves.
 
 ### Element error row
 
@@ -490,7 +546,8 @@ spread by less than 0.5%.
 These come from `signoff run signoff/dac.toml -j 2`, which ends in SIGNOFF PASS (DRC clean in
 KLayout and Magic, LVS matched, the planted swapped half unit caught by LVS). The whole run
 took 32 s of wall time on two processes, of which the extraction took 6 s and the element row
-at its three corners 27 s.
+at its three corners 27 s. The same run on the array with alternating rows gave the same
+three figures to four digits and again ended in SIGNOFF PASS with the fault caught.
 
 ### Wire loads
 
@@ -503,7 +560,10 @@ Ci1 is not drawn yet, and it is short next to the straps.
 The settling bench at tt (`signoff sim signoff/corvel.toml settling --corner tt`) gave
 0.877 us at 0 C and 0.985 us at 70 C on the split schematic with the estimated loads, and
 0.898 us and 0.998 us with the extracted array and without them. The step at the integrator
-output grew from 0.457 V to 0.478 V, as the 4.7% larger extracted elements predict.
+output grew from 0.457 V to 0.478 V, as the 4.7% larger extracted elements predict. With the
+alternating rows the two top plates face each other along three row edges instead of two, and
+their capacitance to each other grew from 2.9 fF to 4.2 fF. The same bench gave 0.897 us at
+0 C and 0.995 us at 70 C with the same step, so that load does not show.
 
 ## Bubbled codes
 
