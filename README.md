@@ -76,9 +76,11 @@ n side's, because both rows beside the dummies held the p side. The rows now alt
 the sides, and the dummy ring is tied to VSS symmetrically, which leaves 0.13 fF. On that array
 the worst of 20 samples at each corner is 67.0 dB at 1 kHz and 43.3 dB at 1 MHz
 (`signoff sim signoff/corvel.toml psrr --corner tt,ss,ff`), and settling at tt reads 0.897 us
-at 0 C and 0.995 us at 70 C (`signoff sim signoff/corvel.toml settling --corner tt`). The other
-figures of the table come from the first array and were not rerun on the new one. The design
-notes give the figures of both rails at each corner.
+at 0 C and 0.995 us at 70 C (`signoff sim signoff/corvel.toml settling --corner tt`). loop_ota
+and noise at every corner (`signoff sim signoff/corvel.toml loop_ota noise`) gave pm_dm, pm_cm
+and noise equal to the table's figures at the digits shown. The dc, sine and startup_cal figures
+come from the first array and were not rerun on the new one. The design notes give the figures
+of both rails at each corner.
 
 ![DAC core layout](doc/dac_layout.png)
 

@@ -465,6 +465,10 @@ on the first array:
 psrr_1k is met with 12 dB of margin, and ff sample 5 gives 68.0 dB. psrr_1m moved up at every
 corner. Its stretch goal of 45 dB is still missed at ss, in 4 of the 20 samples.
 
+On the same array `signoff sim signoff/corvel.toml loop_ota noise -j 2` gave pm_dm 79.8 deg and
+pm_cm 78.6 deg (both at ff, 0 C) and noise 41.0 uV (ff, 70 C), the clean-clone run's figures on
+the first array at those digits. The dc, sine and startup_cal benches have not been run on it.
+
 ## Common mode of the second integrator at ss
 
 In the clean-clone run at ss and -0.5 FS the second integrator's output common mode sat within
