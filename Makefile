@@ -80,13 +80,15 @@ solver-study: all
 # every bench at every corner as CI runs it, without the lock and the planted faults, and the
 # record of its figures; corners-record alone writes the record from another run's spec folder
 CORNERS_SPEC ?= build/signoff/corvel/spec
+RECORD_COMMIT = $(shell git rev-parse --short HEAD)
+EXTRACTED_NOTE := The dac cell is simulated from its extracted layout (capacitance only) in every run of signoff/corvel.toml. The status column reads "on the schematic" as signoff prints it for this configuration of kind models.
 corners: all
 	-signoff run signoff/corvel.toml --only spec -j $(JOBS)
 	$(MAKE) corners-record
 
 corners-record:
 	$(PYTHON) scripts/corner_record.py $(CORNERS_SPEC) --title "Corvel at every corner" \
-		--command "signoff run signoff/corvel.toml" >doc/corners.md
+		--command "signoff run signoff/corvel.toml at commit $(RECORD_COMMIT)" --note '$(EXTRACTED_NOTE)' >doc/corners.md
 
 # the drawn DAC core alone, then the benches that load it on its extracted array, and settling
 # once more on the schematic for the move that the drawn array makes; pex-record alone writes the
@@ -105,7 +107,7 @@ pex-record:
 	 $(PYTHON) scripts/corner_record.py $(PEX_DAC_SPEC) --level 2 --title "The drawn cell alone" \
 		--command "signoff run signoff/dac.toml" && echo && \
 	 $(PYTHON) scripts/corner_record.py $(PEX_SPEC) --level 2 --title "Benches on the extracted array" \
-		--command "signoff run signoff/corvel.toml" && echo && \
+		--command "signoff run signoff/corvel.toml at commit $(RECORD_COMMIT)" --note '$(EXTRACTED_NOTE)' && echo && \
 	 $(PYTHON) scripts/corner_record.py $(PEX_SCHEMATIC_SPEC) --level 2 --title "Settling on the schematic" \
 		--command "signoff sim signoff/corvel.toml settling --schematic") >doc/pex.md
 
