@@ -111,6 +111,12 @@ pex-record:
 	 $(PYTHON) scripts/corner_record.py $(PEX_SCHEMATIC_SPEC) --level 2 --title "Settling on the schematic" \
 		--command "signoff sim signoff/corvel.toml settling --schematic") >doc/pex.md
 
+# crossed corners inside the specified ranges, outside CI and without the locked limits; the
+# run goes on past a missed row, and the table marks every miss
+crossed: all
+	-signoff run signoff/crossed/corvel.toml --only spec -j 2 --out build/crossed
+	$(PYTHON) scripts/crossed_table.py signoff/crossed/corvel.toml build/crossed/spec/values.csv
+
 # the 41-step trip-point sweep that the bisection bench was checked against, about eight times longer
 quantizer-sweep: all
 	$(SIGNOFF) quantizer_sweep --corner tt,ss,ff -j 2 --out build/quantizer_sweep

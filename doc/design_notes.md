@@ -338,6 +338,51 @@ same decks ran 205-cycle windows in 5.8 to 7.1 CPU s a cycle with eight
 simulations on the eight cores. A 23-cycle window from the supply ramp includes the start-up,
 which costs more a cycle than steady conversion.
 
+### Device bypass with the hold capacitors
+
+A fifth attempt profiled one timepoint at a time over five cycles from the sixteenth, on the
+committed decks at tt and +0.5 FS (schematic with the extracted DAC), by stepping the transient
+with `step` and reading the iteration count after each point. A cycle took 83 timepoints and
+about 600 Newton iterations.
+
+| Region of the cycle | Share of the iterations |
+|---|---|
+| clock fall, 0 to 5 ns (decisions) | 41% |
+| clock rise, 30 to 200 ns (phi2 falls, phi1 rises) | 26% |
+| clock fall, 30 to 200 ns (phi1 falls, phi2 rises, element drive) | 12% |
+| clock rise, 0 to 5 ns | 9% |
+| the rest | 12% |
+
+At every decision one timepoint of about 0.5 to 1 ns fails to converge after 100 iterations
+and is taken again with an eighth of the step. ngspice raises every Newton limit below 100 to
+100, so itl4 has no effect: runs with itl4 = 5, 10 and 20 gave the same iteration count to the
+last unit. Across the phase edges the steps stay near 20 ns, and each takes 8 to 38 iterations.
+Forcing short steps there with breakpoints from a repeating PWL source made the run several
+times slower, so the step control is left as it is.
+
+Matrix loads took 136 of the 172 s of a 23-cycle window, so most of the time is spent
+evaluating devices, and most devices (the element gating, the clock generator, the
+comparators' gates and the logic's output buffers) sit still for most of each cycle. With
+bypass, ngspice keeps the last evaluation of a device whose terminal voltages have moved by less
+than the tolerances. The same window took 122 s against 172 s, with the same iteration count to
+within 3%. The hold capacitors, trtol 7 and the logic's output delay stay.
+
+`make solver-study SOLVER_SETTINGS=bypass` (64-cycle window at tt, +0.5 FS, two runs at once with
+other simulations sharing the machine) gave:
+
+| Setting put back | mean code error (%FS) | start-up (cycles) | largest I1 (mV) | largest I2 (mV) | bubbled samples | element drive errors | CPU s a cycle |
+|---|---|---|---|---|---|---|---|
+| none (bypass on) | 0.0558 | 12 | 283.1 | 159.8 | 0 | 0 | 5.11 |
+| bypass (off) | 0.0558 (+0) | 12 (+0) | 221.1 (-61.9) | 127.4 (-32.3) | 0 (+0) | 0 (+0) | 6.85 |
+
+The mean code and start-up do not move. Whole runs with bypass at the two places where the third
+attempt failed converted cleanly (`signoff sim signoff/corvel.toml dc --corner ss --at
+dc_input=-0.5` and `sine --corner ff`): mean code 0.080 %FS, start-up 14 cycles, and no bubbled
+sample or element drive error in the dc run, with both common modes within 20 mV to its end;
+function 0.199 %FS and no bubble in the sine run. Their analysis took 1,522 and 1,506 CPU s with
+six to eight simulations on the machine. This machine ran the fourth attempt's 23-cycle window
+in 172 CPU s alone, against 114 on the machine where that attempt was measured.
+
 ### What bounds it
 
 The budget of 2.0 CPU s and the factor of 2.7 are both missed after four attempts. What bounds
