@@ -64,6 +64,24 @@ l2p d2p s2p 1e12
 l2n d2n s2n 1e12
 l2c d2c c2 1e12
 
+* First guess of the operating point, which every ac run repeats. Without it each one reaches
+* the point only through gmin stepping and leaves the quantizer's held set-reset latches
+* metastable. The phase lines sit at the rails and the references at their sources. The bias
+* outputs hold within about 0.1 V of these values at every corner (vbn1 0.79 to 0.83 V, vbpc
+* 0.81 to 1.03 V below vdd), and each preamplifier output sits 0.28 to 0.36 V below vdd at
+* balance. A nodeset only starts Newton, so the summing and cmfb nodes are still set by the
+* paths above.
+.nodeset v(phi1)=0 v(phi1_b)={vdd} v(phi1e)=0 v(phi1e_b)={vdd} v(phi2)={vdd} v(phi2_b)=0
++ v(phi2e)={vdd} v(phi2e_b)=0 v(latch)={vdd} v(lo)=0 v(hi)={vdd}
+.nodeset v(vrefp)=1.3 v(vrefn)=0.5 v(vcm)=0.9 v(vinp)=0.9 v(vinn)=0.9
+.nodeset v(vbn1)=0.8 v(vbn2)=0.7 v(vbnc)=1.0 v(vbp1)={vdd-1.2} v(vbp2)={vdd-1.13}
++ v(vbpc)={vdd-0.9} v(vcmi)=0.55
+.nodeset v(xq.xlatch0.ap)={vdd-0.3} v(xq.xlatch0.an)={vdd-0.3} v(xq.xlatch1.ap)={vdd-0.3}
++ v(xq.xlatch1.an)={vdd-0.3} v(xq.xlatch2.ap)={vdd-0.3} v(xq.xlatch2.an)={vdd-0.3}
++ v(xq.xlatch3.ap)={vdd-0.3} v(xq.xlatch3.an)={vdd-0.3} v(xq.xlatch4.ap)={vdd-0.3}
++ v(xq.xlatch4.an)={vdd-0.3} v(xq.xlatch5.ap)={vdd-0.3} v(xq.xlatch5.an)={vdd-0.3}
++ v(xq.xlatch6.ap)={vdd-0.3} v(xq.xlatch6.an)={vdd-0.3}
+
 .control
 save o1p o1n
 alter @vrefp[acmag] = 0.5
