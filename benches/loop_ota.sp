@@ -131,6 +131,31 @@ lb2p bd2p bs2p 1e12
 lb2n bd2n bs2n 1e12
 lb2c bd2c bc2 1e12
 
+* First guess of the operating point, which every ac run repeats. Without it each one reaches
+* the point only through gmin stepping and leaves the quantizer's held set-reset latches
+* metastable. The phase lines sit at the rails and the references at their sources. The bias
+* outputs hold within about 0.1 V of these values at every corner (vbn1 0.79 to 0.83 V, vbpc
+* 0.81 to 1.03 V below vdd), and each preamplifier output sits 0.28 to 0.36 V below vdd at
+* balance. A nodeset only starts Newton, so the summing and cmfb nodes are still set by the
+* paths above.
+.nodeset v(lo)=0 v(hi)={vdd} v(vrefp)=1.3 v(vrefn)=0.5 v(vcm)=0.9 v(vinp)=0.9 v(vinn)=0.9
+.nodeset v(aphi1)={vdd} v(aphi1_b)=0 v(aphi1e)={vdd} v(aphi1e_b)=0 v(aphi2)=0 v(aphi2_b)={vdd}
++ v(aphi2e)=0 v(aphi2e_b)={vdd} v(alatch)=0
+.nodeset v(bphi1)=0 v(bphi1_b)={vdd} v(bphi1e)=0 v(bphi1e_b)={vdd} v(bphi2)={vdd} v(bphi2_b)=0
++ v(bphi2e)={vdd} v(bphi2e_b)=0 v(blatch)={vdd}
+.nodeset v(avbn1)=0.8 v(avbn2)=0.7 v(avbnc)=1.0 v(avbp1)={vdd-1.2} v(avbp2)={vdd-1.13}
++ v(avbpc)={vdd-0.9} v(avcmi)=0.55
+.nodeset v(bvbn1)=0.8 v(bvbn2)=0.7 v(bvbnc)=1.0 v(bvbp1)={vdd-1.2} v(bvbp2)={vdd-1.13}
++ v(bvbpc)={vdd-0.9} v(bvcmi)=0.55
+.nodeset v(xqa.xlatch0.ap)={vdd-0.3} v(xqa.xlatch0.an)={vdd-0.3} v(xqa.xlatch1.ap)={vdd-0.3} v(xqa.xlatch1.an)={vdd-0.3}
++ v(xqa.xlatch2.ap)={vdd-0.3} v(xqa.xlatch2.an)={vdd-0.3} v(xqa.xlatch3.ap)={vdd-0.3} v(xqa.xlatch3.an)={vdd-0.3}
++ v(xqa.xlatch4.ap)={vdd-0.3} v(xqa.xlatch4.an)={vdd-0.3} v(xqa.xlatch5.ap)={vdd-0.3} v(xqa.xlatch5.an)={vdd-0.3}
++ v(xqa.xlatch6.ap)={vdd-0.3} v(xqa.xlatch6.an)={vdd-0.3}
+.nodeset v(xqb.xlatch0.ap)={vdd-0.3} v(xqb.xlatch0.an)={vdd-0.3} v(xqb.xlatch1.ap)={vdd-0.3} v(xqb.xlatch1.an)={vdd-0.3}
++ v(xqb.xlatch2.ap)={vdd-0.3} v(xqb.xlatch2.an)={vdd-0.3} v(xqb.xlatch3.ap)={vdd-0.3} v(xqb.xlatch3.an)={vdd-0.3}
++ v(xqb.xlatch4.ap)={vdd-0.3} v(xqb.xlatch4.an)={vdd-0.3} v(xqb.xlatch5.ap)={vdd-0.3} v(xqb.xlatch5.an)={vdd-0.3}
++ v(xqb.xlatch6.ap)={vdd-0.3} v(xqb.xlatch6.an)={vdd-0.3}
+
 .control
 set filetype=ascii
 alter @vpadm1p[acmag] = 0.5
