@@ -693,12 +693,68 @@ reltol = 3e-3 saved much (41% of the iterations). It was not taken, because a tr
 resolved to about 0.7 mV at the summing node (0.03 eu at 22.9 mV/eu), which is below the
 voltage tolerance that it gives.
 
+## Operating points of the held-phase benches
+
+psrr and loop_ota hold a phase and reach their operating point again for each `ac` command,
+three times in psrr and eight times in loop_ota. Without a first guess, Newton's method failed
+within its 100 iterations every time, and ngspice went on to dynamic gmin stepping. An
+operating point of psrr then took 700 to 900 iterations at tt, ss and ff, and one of loop_ota
+took 307 at tt and 0 C, while one of its two copies alone took 370 to 800 at ff or at 70 C, so
+the operating points were most of the cost of both benches. The point that gmin stepping found also left every held set-reset latch of the
+quantizer metastable, with q and qb both near 0.8 V, a state that no latch holds for long.
+
+Both decks now give ngspice a first guess with `.nodeset`, beside the instances that it
+concerns. It holds only nodes whose value is known by design: the phase lines at the rails,
+the references at their sources, the bias outputs (within about 0.1 V at every corner, with the
+PMOS biases counted from VDD) and the preamplifier outputs of the comparators, 0.28 to 0.36 V
+below VDD at balance. Bisection over groups of nodes in the psrr deck showed that the phase
+lines, the references and the bias outputs are each needed at tt, and the preamplifier outputs
+at ff as well.
+A nodeset acts only until Newton converges with it, and the summing and CMFB nodes keep their
+1e12 H paths, so no nodeset, gmin or shunt sets them. Every operating point of the runs below
+converged without stepping, and the held latches now settle decided (q high).
+
+ngspice applies each nodeset by a search over every node of the circuit at each iteration while
+nodesets hold. loop_ota holds two copies of the circuit (12,064 equations) and 76 nodesets, so
+an iteration costs about 0.3 s against 0.04 s without them, and an operating point takes 14 to
+16 CPU s at every corner. That is slower than gmin stepping at tt and 0 C, where stepping took
+13 s, and much faster everywhere else. Dropping groups of nodesets lost direct convergence at
+one corner or another, so the whole set stays.
+
+Every figure that the two benches print is the same before and after to the digits printed:
+the six figures of each psrr run, and the phase margin, unity-gain frequency and DC loop gain
+of each of the eight loops of loop_ota at each corner and temperature (104 figures). The CPU
+times are those of each ngspice process (user and system, by /usr/bin/time), with other
+simulations sharing the machine, so they compare to about 20%. The runs before are of commit
+3b5a38f, and those after of the decks as committed.
+
+| Bench | Run | CPU s before | CPU s after | Figures before and after |
+|---|---|---|---|---|
+| psrr | tt, sample 1 | 29.4 | 14.5 | psrr_1k_db 57.831, psrr_1m_db 50.893 |
+| psrr | tt, sample 2 | 33.6 | 15.1 | psrr_1k_db 57.277, psrr_1m_db 49.921 |
+| psrr | ff, sample 1 | 42.5 | 12.9 | psrr_1k_db 56.303, psrr_1m_db 51.166 |
+| psrr | ff, sample 2 | 48.2 | 18.9 | psrr_1k_db 55.963, psrr_1m_db 49.663 |
+| loop_ota | tt, 0 C | 148.9 | 214.7 | pm_dm_deg 82.21, pm_cm_deg 79.306 |
+| loop_ota | tt, 70 C | 374.0 | 164.3 | pm_dm_deg 81.678, pm_cm_deg 79.615 |
+| loop_ota | ff, 0 C | 445.1 | 188.3 | pm_dm_deg 79.824, pm_cm_deg 78.56 |
+| loop_ota | ff, 70 C | 306.9 | 176.1 | pm_dm_deg 80.101, pm_cm_deg 78.98 |
+| noise | tt, 70 C | 1.3 | not changed | vn_in_uvrms 37.586 |
+| noise | ff, 70 C | 1.1 | not changed | vn_in_uvrms 40.961 |
+
+The psrr runs also print the rejection from each rail at 1 kHz and 1 MHz, which are equal
+before and after as well (at ff, sample 2, 91.662 and 80.044 dB from VDD, 55.963 and 49.663 dB
+from VSS). The commands were `signoff sim signoff/corvel.toml psrr --corner tt,ff --samples 2`,
+`signoff sim signoff/corvel.toml loop_ota --corner tt,ff` and `signoff sim
+signoff/corvel.toml noise --corner tt,ff`, with `-j 1` before and `-j 1` (psrr) or `-j 2`
+(loop_ota) after (schematic with the extracted DAC). The noise bench is a single OTA with its
+CMFB and costs about a second, so it was left as it is.
+
 ## Cost of the settling bench
 
 The settling bench spent its time on its 2 ns maximum step. Its record held 11,989 timepoints
 over three cycles, nearly all at that step, and each cost about 30 ms, because the bench holds
-both integrators, the DAC gating, the quantizer and the clock generator. The bench now runs with
-a 5 ns maximum step, which leaves 4,934 to 5,011 timepoints. The figures before and after
+both integrators, the DAC gating, the quantizer and the clock generator. A 5 ns maximum step
+left 4,934 to 5,011 timepoints. The figures before and after
 (schematic, `signoff sim signoff/corvel.toml settling`, and the same deck with only the step
 changed, on a machine loaded by other runs):
 
@@ -715,8 +771,27 @@ gave 1.0716, 1.0900 and 1.0818 us, so the 1 ns figure lies closer to the 5 ns on
 
 Starting the record at the operating point and measuring the first two cycles (codes 2 and 6)
 would save a third of the run. It was tried at ss and 70 C with the 2 ns step and moved the
-figures to 1.0956 us (up) and 1.0650 us (down), because the slow part of the tail depends on
-the previous cycle, so the bench keeps its three cycles.
+figures to 1.0956 us (up) and 1.0650 us (down), against 1.0858 and 1.0900 us from the third
+cycle in the same setting, because the slow part of the tail depends on the previous cycle, so
+the bench keeps its three cycles.
+
+The maximum step is now 10 ns. It halves the record to 2,649 timepoints at tt and 0 C (4,995 at
+5 ns, of which 4,635 at the step), and each point then takes a few more Newton iterations, so
+the CPU time falls by about a third. Every figure moved by less than 0.004 us, where a tenth of
+the row's margin is at least 0.05 us (schematic with the extracted DAC, `signoff sim
+signoff/corvel.toml settling --corner tt,ff`, with two runs at a time and other simulations
+sharing the machine, before on commit 3b5a38f):
+
+| Run | t_settle_up_us, 5 ns | t_settle_down_us, 5 ns | CPU s | t_settle_up_us, 10 ns | t_settle_down_us, 10 ns | CPU s |
+|---|---|---|---|---|---|---|
+| tt, 0 C | 0.89451 | 0.89608 | 287.4 | 0.89164 | 0.8925 | 192.3 |
+| tt, 70 C | 0.99212 | 0.99526 | 303.6 | 0.99102 | 0.9943 | 193.1 |
+| ff, 0 C | 0.79845 | 0.80075 | 354.7 | 0.79621 | 0.80203 | 214.0 |
+| ff, 70 C | 0.89465 | 0.89853 | 329.9 | 0.89464 | 0.89783 | 196.9 |
+
+The steps at the integrator output (step_up_v and step_down_v, 0.478 to 0.481 V) moved by at
+most 0.08 mV. A step of 20 ns has not been tried, and the operating point at t = 0 is still
+reached by gmin stepping.
 
 ## Crossed corners
 
@@ -725,10 +800,6 @@ At fs, 1.7 V and 0 C the whole modulator gave one bubbled thermometer code (1111
 `signoff sim signoff/crossed/corvel.toml dc --corner fs_1v7_0c`). The logic counts ones, so
 the mean code stayed exact. The cause is not found, and the row stands in signoff/pending with
 the other crossed-corner runs still to be made (doc/crossed_corners.md).
-
-figures to 1.0956 us (up) and 1.0650 us (down), against 1.0858 and 1.0900 us from the third
-cycle in the same setting, because the slow part of the tail depends on the previous cycle, so
-the bench keeps its three cycles.
 
 ## Mismatch records
 
