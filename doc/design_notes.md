@@ -749,6 +749,14 @@ signoff/corvel.toml noise --corner tt,ff`, with `-j 1` before and `-j 1` (psrr) 
 (loop_ota) after (schematic with the extracted DAC). The noise bench is a single OTA with its
 CMFB and costs about a second, so it was left as it is.
 
+The planted fault of the CMFB (tests/faults/cmfb_polarity.patch) runs loop_ota at every corner
+once more. On a patched copy at tt its operating points also converge without stepping, every
+figure is the same as before (34 figures, among them the DC gains of the four common-mode loops,
+-60.1 to -47.8 dB at 0 C), and pm_cm still gives no figure, so the row fails as it must. Its
+runs took 223.5 CPU s at 0 C and 169.4 at 70 C, against 256.9 and 391.9 before (`signoff sim
+signoff/corvel.toml loop_ota --corner tt` in the patched copy, one run at a time beside one
+other of this work). The patched copy was not run at ss or ff.
+
 ## Cost of the settling bench
 
 The settling bench spent its time on its 2 ns maximum step. Its record held 11,989 timepoints
