@@ -91,7 +91,7 @@ s2c d2c c2 dcon 0 dconly
 
 .control
 save o1p o1n phi2
-tran 10n 23.54u 0 10n
+tran 20n 23.54u 0 20n
 rusage time
 let i1 = v(o1p) - v(o1n)
 wrdata settle.txt i1 phi2

@@ -783,23 +783,27 @@ figures to 1.0956 us (up) and 1.0650 us (down), against 1.0858 and 1.0900 us fro
 cycle in the same setting, because the slow part of the tail depends on the previous cycle, so
 the bench keeps its three cycles.
 
-The maximum step is now 10 ns. It halves the record to 2,649 timepoints at tt and 0 C (4,995 at
-5 ns, of which 4,635 at the step), and each point then takes a few more Newton iterations, so
-the CPU time falls by about a third. Every figure moved by less than 0.004 us, where a tenth of
-the row's margin is at least 0.05 us (schematic with the extracted DAC, `signoff sim
-signoff/corvel.toml settling --corner tt,ff`, with two runs at a time and other simulations
-sharing the machine, before on commit 3b5a38f):
+The maximum step is now 20 ns. At tt and 0 C the record holds 1,492 timepoints against 4,995
+at 5 ns (4,635 of them at the step) and 2,649 at 10 ns, and each point takes a few more Newton
+iterations, so the CPU time falls to less than half. Every figure moved by less than 0.007 us,
+where a tenth of the row's margin is at least 0.04 us (schematic with the extracted DAC,
+`signoff sim signoff/corvel.toml settling --corner tt,ff`, two ngspice runs at a time with other
+simulations sharing the machine, before on commit 3b5a38f). The figures are t_settle_up_us and
+t_settle_down_us, and the row takes the larger:
 
-| Run | t_settle_up_us, 5 ns | t_settle_down_us, 5 ns | CPU s | t_settle_up_us, 10 ns | t_settle_down_us, 10 ns | CPU s |
+| Run | 5 ns | CPU s | 10 ns | CPU s | 20 ns | CPU s |
 |---|---|---|---|---|---|---|
-| tt, 0 C | 0.89451 | 0.89608 | 287.4 | 0.89164 | 0.8925 | 192.3 |
-| tt, 70 C | 0.99212 | 0.99526 | 303.6 | 0.99102 | 0.9943 | 193.1 |
-| ff, 0 C | 0.79845 | 0.80075 | 354.7 | 0.79621 | 0.80203 | 214.0 |
-| ff, 70 C | 0.89465 | 0.89853 | 329.9 | 0.89464 | 0.89783 | 196.9 |
+| tt, 0 C | 0.89451, 0.89608 | 287.4 | 0.89164, 0.8925 | 192.3 | 0.89374, 0.89418 | 133.8 |
+| tt, 70 C | 0.99212, 0.99526 | 303.6 | 0.99102, 0.9943 | 193.1 | 0.99, 0.99645 | 122.7 |
+| ff, 0 C | 0.79845, 0.80075 | 354.7 | 0.79621, 0.80203 | 214.0 | 0.79613, 0.80058 | 132.5 |
+| ff, 70 C | 0.89465, 0.89853 | 329.9 | 0.89464, 0.89783 | 196.9 | 0.90153, 0.90346 | 123.4 |
+| ss, 70 C | 1.0926, 1.0942 | 280.0 | not run | | 1.0909, 1.0928 | 126.1 |
 
-The steps at the integrator output (step_up_v and step_down_v, 0.478 to 0.481 V) moved by at
-most 0.08 mV. A step of 20 ns has not been tried, and the operating point at t = 0 is still
-reached by gmin stepping.
+The two runs at ss and 70 C, the worst corner of the row, ran side by side on the same circuit
+(`--corner ss --at temp=70`). The steps at the integrator output (step_up_v and step_down_v, 0.475 to 0.482 V)
+moved by at most 0.1 mV. The largest move, 0.0069 us up at ff and 70 C, is 0.8% of the figure
+and within the scatter over the step that the runs at 1 to 5 ns showed. A longer step has not
+been tried, and the operating point at t = 0 is still reached by gmin stepping.
 
 ## Crossed corners
 
