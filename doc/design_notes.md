@@ -700,8 +700,9 @@ three times in psrr and eight times in loop_ota. Without a first guess, Newton's
 within its 100 iterations every time, and ngspice went on to dynamic gmin stepping. An
 operating point of psrr then took 700 to 900 iterations at tt, ss and ff, and one of loop_ota
 took 307 at tt and 0 C, while one of its two copies alone took 370 to 800 at ff or at 70 C, so
-the operating points were most of the cost of both benches. The point that gmin stepping found also left every held set-reset latch of the
-quantizer metastable, with q and qb both near 0.8 V, a state that no latch holds for long.
+the operating points were most of the cost of both benches. The point that gmin stepping found
+also left every held set-reset latch of the quantizer metastable, with q and qb both near
+0.8 V, a state that no latch holds for long.
 
 Both decks now give ngspice a first guess with `.nodeset`, beside the instances that it
 concerns. It holds only nodes whose value is known by design: the phase lines at the rails,
@@ -709,10 +710,9 @@ the references at their sources, the bias outputs (within about 0.1 V at every c
 PMOS biases counted from VDD) and the preamplifier outputs of the comparators, 0.28 to 0.36 V
 below VDD at balance. Bisection over groups of nodes in the psrr deck showed that the phase
 lines, the references and the bias outputs are each needed at tt, and the preamplifier outputs
-at ff as well.
-A nodeset acts only until Newton converges with it, and the summing and CMFB nodes keep their
-1e12 H paths, so no nodeset, gmin or shunt sets them. Every operating point of the runs below
-converged without stepping, and the held latches now settle decided (q high).
+at ff as well. A nodeset acts only until Newton converges with it, and the summing and CMFB
+nodes keep their 1e12 H paths, so no nodeset, gmin or shunt sets them. Every operating point of the runs below
+converged without stepping, and the held latches now settle in a decided state.
 
 ngspice applies each nodeset by a search over every node of the circuit at each iteration while
 nodesets hold. loop_ota holds two copies of the circuit (12,064 equations) and 76 nodesets, so
