@@ -38,8 +38,8 @@ xlogic clk rst_n cal_start comp0 comp1 comp2 comp3 comp4 comp5 comp6
 + ep0 ep1 ep2 ep3 ep4 ep5 ep6 ep7 en0 en1 en2 en3 en4 en5 en6 en7 cal_short cal_done cal_fail
 + code0 code1 code2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 vdd 0 logic_normal
 
-* klu, relaxed tolerances, and devices whose terminals have not moved left unevaluated
-.options bypass=1 klu reltol=3e-3 vntol=1e-5 abstol=1e-10
+* klu and relaxed tolerances
+.options klu reltol=3e-3 vntol=1e-5 abstol=1e-10
 .tran {period} {tstop}
 
 * the xspice bridges cut trtol to 1 for the whole circuit, so the default of 7 is put back

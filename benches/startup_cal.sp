@@ -42,8 +42,8 @@ xextrap xdut.xint1.xcore.xdac.botp0 xdut.xint1.xcore.xdac.topp sky130_fd_pr__cap
 xextran xdut.xint1.xcore.xdac.botn0 xdut.xint1.xcore.xdac.topn sky130_fd_pr__cap_mim_m3_1 w={extra_side} l={extra_side}
 .meas tran known_error_eu param='(extra_side + sw_cap_mim_dw * 1e6) ** 2 / (2 * (half_side + sw_cap_mim_dw * 1e6) ** 2)'
 
-* klu, relaxed tolerances, and devices whose terminals have not moved left unevaluated
-.options bypass=1 klu reltol=3e-3 vntol=1e-5 abstol=1e-10
+* klu and relaxed tolerances
+.options klu reltol=3e-3 vntol=1e-5 abstol=1e-10
 .tran {period} {tstop}
 
 * the xspice bridges cut trtol to 1 for the whole circuit, so the default of 7 is put back

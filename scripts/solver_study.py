@@ -26,7 +26,6 @@ EU_VOLTS = 0.8 / 7
 
 # setting, as the decks write it, and the kit's default that the variant puts back (None: dropped)
 SETTINGS = [
-    ("bypass", "bypass=1", None),
     ("reltol", "reltol=3e-3", "reltol=1e-3"),
     ("vntol", "vntol=1e-5", "vntol=1e-6"),
     ("abstol", "abstol=1e-10", "abstol=1e-12"),

@@ -11,7 +11,7 @@ DECK = """title
 .param settle=32
 .param window=256
 .param dc_input=0.5
-.options bypass=1 klu reltol=3e-3 vntol=1e-5 abstol=1e-10
+.options klu reltol=3e-3 vntol=1e-5 abstol=1e-10
 .tran 1u 10u
 .control
 run
@@ -33,8 +33,7 @@ def test_each_setting_goes_back_to_its_default():
     assert "abstol=1e-12" in options(solver_study.variant_deck(DECK, "abstol"))
     assert "reltol=1e-3" in options(solver_study.variant_deck(DECK, "reltol"))
     assert "reltol=3e-3" not in options(solver_study.variant_deck(DECK, "reltol"))
-    assert options(solver_study.variant_deck(DECK, "klu"))[:2] == ["bypass=1", "reltol=3e-3"]
-    assert "bypass=1" not in options(solver_study.variant_deck(DECK, "bypass"))
+    assert options(solver_study.variant_deck(DECK, "klu"))[0] == "reltol=3e-3"
     assert "sparse" in options(solver_study.variant_deck(DECK, "klu"))
     assert options(solver_study.variant_deck(DECK, "vntol"))[-1] == "vntol=1e-6"
 

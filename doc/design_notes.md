@@ -365,27 +365,25 @@ evaluating devices, and most devices (the element gating, the clock generator, t
 comparators' gates and the logic's output buffers) sit still for most of each cycle. With
 bypass, ngspice keeps the last evaluation of a device whose terminal voltages have moved by less
 than the tolerances. The same window took 122 s against 172 s, with the same iteration count to
-within 3%. The hold capacitors, trtol 7 and the logic's output delay stay.
+within 3%, and `make solver-study SOLVER_SETTINGS=bypass` at tt (64-cycle window at +0.5 FS)
+moved neither the mean code (0.0558 %FS both ways) nor start-up (12 cycles), with no bubbled
+sample or drive error either way. Whole runs with bypass at ss and -0.5 FS and of the sine at ff
+were clean too.
 
-`make solver-study SOLVER_SETTINGS=bypass` (64-cycle window at tt, +0.5 FS, two runs at once with
-other simulations sharing the machine) gave:
-
-| Setting put back | mean code error (%FS) | start-up (cycles) | largest I1 (mV) | largest I2 (mV) | bubbled samples | element drive errors | CPU s a cycle |
-|---|---|---|---|---|---|---|---|
-| none (bypass on) | 0.0558 | 12 | 283.1 | 159.8 | 0 | 0 | 5.11 |
-| bypass (off) | 0.0558 (+0) | 12 (+0) | 221.1 (-61.9) | 127.4 (-32.3) | 0 (+0) | 0 (+0) | 6.85 |
-
-The mean code and start-up do not move. Whole runs with bypass at the two places where the third
-attempt failed converted cleanly (`signoff sim signoff/corvel.toml dc --corner ss --at
-dc_input=-0.5` and `sine --corner ff`): mean code 0.080 %FS, start-up 14 cycles, and no bubbled
-sample or element drive error in the dc run, with both common modes within 20 mV to its end;
-function 0.199 %FS and no bubble in the sine run. Their analysis took 1,522 and 1,506 CPU s with
-six to eight simulations on the machine. This machine ran the fourth attempt's 23-cycle window
-in 172 CPU s alone, against 114 on the machine where that attempt was measured.
+Bypass was still dropped, because it loosens the common-mode loops. The dc run with bypass at
+ff and 0 FS (`signoff sim signoff/corvel.toml dc --corner ff --at dc_input=0`) read both
+integrators' output common modes at mid-phi2 wandering by up to 20 mV from one cycle to the next,
+so start-up was 283 cycles against 13 in the clean-clone run without it, where the first
+integrator's common mode sat 10 to 15 mV below VCM for the whole record. The crossed corners at
+1.9 V and 70 C (section on crossed corners) gave 50 to 67 cycles with bypass. Each device in a
+common-mode loop is left unevaluated until its terminals move by reltol times their voltage plus
+vntol, about 3 mV at 0.9 V, which is the likely way in: the loop then acts on a stale error. The
+solver study at tt did not show it, because there the common modes stayed within the 20 mV
+that start-up is judged by.
 
 ### What bounds it
 
-The budget of 2.0 CPU s and the factor of 2.7 are both missed after four attempts. What bounds
+The budget of 2.0 CPU s and the factor of 2.7 are both missed after five attempts. What bounds
 the cost is the comparators' state and the co-simulation. Half of a cycle's Newton iterations
 fall in the few nanoseconds of the decisions, and every looser setting that was tried (bypass,
 xmu, a larger chgtol, abstol back to its default) let long steps carry a latch into its other
