@@ -7,7 +7,7 @@ RTL := $(wildcard rtl/*.sv)
 
 SIGNOFF := signoff sim signoff/corvel.toml
 
-.PHONY: all netlists rtl test typ speed solver-study layout picture corners corners-record pex pex-record crossed quantizer-sweep mc mc-psrr mc-quantizer mc-dc mc-record clean
+.PHONY: all netlists rtl test typ speed solver-study layout picture corners corners-record pex pex-record crossed quantizer-sweep mc mc-psrr mc-dc mc-record clean
 
 all: netlists rtl layout
 
@@ -111,10 +111,10 @@ pex-record:
 quantizer-sweep: all
 	$(SIGNOFF) quantizer_sweep --corner tt,ss,ff -j 2 --out build/quantizer_sweep
 
-# mismatch records too long for CI, written to doc/mismatch.md with their misses
+# mismatch records too long for CI, written to doc/mismatch.md with their misses; the quantizer's
+# trip points over mismatch run in CI
 MC_JOBS ?= $(shell nproc)
 MC_PSRR_SAMPLES ?= 30
-MC_QUANTIZER_SAMPLES ?= 24
 MC_DC_SAMPLES ?= 10
 MC_DC_AT ?=
 
@@ -125,14 +125,11 @@ define mc_part
 	signoff sim $(2) -j $(MC_JOBS) --out build/mc/$(1)/sim >build/mc/$(1)/sim.log 2>&1; echo $$? >build/mc/$(1)/exit
 endef
 
-mc: mc-psrr mc-quantizer mc-dc
+mc: mc-psrr mc-dc
 	$(MAKE) mc-record
 
 mc-psrr: all
 	$(call mc_part,psrr,signoff/corvel.toml psrr --samples $(MC_PSRR_SAMPLES))
-
-mc-quantizer: all
-	$(call mc_part,quantizer,mc/corvel_mc.toml quantizer --samples $(MC_QUANTIZER_SAMPLES))
 
 mc-dc: all
 	$(call mc_part,dc,mc/corvel_mc.toml dc --corner tt --at dc_input=0.5 --samples $(MC_DC_SAMPLES) $(MC_DC_AT))

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trip points of the quantizer referred to Y, from the table that the quantizer benches write."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -17,15 +18,15 @@ WARMUP = 2
 IDEAL = 2.0 * np.arange(LATCHES) - 6
 
 
-def falling_edges(time, clock):
+def falling_edges(time, clock, warmup=WARMUP):
     high = clock > 0.5 * clock.max()
     index = np.flatnonzero(high[:-1] & ~high[1:])
-    if len(index) < WARMUP + 3:
+    if len(index) < warmup + 3:
         raise DataError(f"only {len(index)} clock falls in the table, too few decisions")
     return time[index + 1]
 
 
-def decisions(columns):
+def decisions(columns, warmup=WARMUP):
     """Y (eu), summing-node difference (V) and the seven outputs for every decision after the warm-up."""
     time = columns["scale"]
     if np.any(np.diff(time) < 0):
@@ -35,9 +36,9 @@ def decisions(columns):
     keep = np.append(np.diff(time) > 0, True)
     columns = {name: values[keep] for name, values in columns.items()}
     time = columns["scale"]
-    falls = falling_edges(time, columns["clk"])
+    falls = falling_edges(time, columns["clk"], warmup)
     period = float(np.median(np.diff(falls)))
-    falls = falls[WARMUP:]
+    falls = falls[warmup:]
     falls = falls[falls + 0.2 * period <= time[-1]]
 
     # y and the node are held in phi1, the outputs settle within the gap
@@ -65,9 +66,9 @@ def trip_point(y, decided):
     return 0.5 * (ys[k - 1] + ys[k]), ys[k] - ys[k - 1]
 
 
-def measure(columns):
+def measure(columns, warmup=WARMUP):
     """Trip points (eu), their brackets (eu), the summing gain and the count of bubbled decisions."""
-    y, node, comps = decisions(columns)
+    y, node, comps = decisions(columns, warmup)
     trips, brackets = [], []
     for j in range(LATCHES):
         try:
@@ -82,9 +83,14 @@ def measure(columns):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--warmup", type=int, default=WARMUP, help="decisions left out at the start")
+    arguments = parser.parse_args()
+    if arguments.warmup < 0:
+        parser.error("--warmup must not be negative")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        trips, brackets, gain, bubbles = measure(read_wrdata(folder / "quantizer.txt", NAMES))
+        trips, brackets, gain, bubbles = measure(read_wrdata(folder / "quantizer.txt", NAMES), arguments.warmup)
         errors = trips - IDEAL
         lines = [figure(f"trip{j}_eu", error) for j, error in enumerate(errors)]
         lines.append(figure("trip_error_eu", float(np.max(np.abs(errors)))))

@@ -60,7 +60,10 @@ def test_missing_run_fails_and_is_named(tmp_path, capsys):
 
 
 def test_part_not_run_is_said(tmp_path, capsys):
-    text = record(RUNS, tmp_path, capsys)[1]
+    runs = tmp_path / "runs"
+    shutil.copytree(RUNS, runs)
+    shutil.rmtree(runs / "dc")
+    text = record(runs, tmp_path, capsys)[1]
     dc = text[text.index("## dc"):]
     assert "has not been run yet" in dc
 
@@ -78,7 +81,7 @@ def test_garbled_values_fail(tmp_path, capsys):
 def test_part_without_command_fails(tmp_path, capsys):
     runs = tmp_path / "runs"
     shutil.copytree(RUNS, runs)
-    (runs / "quantizer" / "command").unlink()
+    (runs / "dc" / "command").unlink()
     status, _, error = record(runs, tmp_path, capsys)
     assert status == 1
     assert "no such file" in error

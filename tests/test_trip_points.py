@@ -35,16 +35,16 @@ def search_levels(trips, reach=1.0):
     return np.array(levels)
 
 
-def table(path, trips, gain=0.8, inverted=(), levels=None):
+def table(path, trips, gain=0.8, inverted=(), levels=None, warmup=trip_points.WARMUP):
     """A bench table with the given trip points (eu) and node gain, sampled 40 times a cycle."""
     levels = sweep_levels() if levels is None else levels
     period = 1e-6
-    cycles = trip_points.WARMUP + len(levels) + 1
+    cycles = warmup + len(levels) + 1
     time = np.arange(cycles * 40) * period / 40
 
     def y_at(moment):
         # y for decision n is set in the middle of phi2 of cycle n - 1
-        step = np.maximum(np.floor(moment / period - 0.75).astype(int) + 1 - trip_points.WARMUP, 0)
+        step = np.maximum(np.floor(moment / period - 0.75).astype(int) + 1 - warmup, 0)
         return levels[np.minimum(step, len(levels) - 1)]
 
     y = y_at(time)
@@ -84,6 +84,41 @@ def test_search_finds_trip_points_finely(tmp_path):
     assert np.max(brackets) <= 2.0 ** -(TESTS - 1) + 1e-9
     assert gain == pytest.approx(0.8, rel=1e-3)
     assert bubbles == 0
+
+
+def test_search_without_warmup_uses_first_decision(tmp_path):
+    trips = [-6.31, -4.12, -1.83, 0.23, 2.0, 4.47, 5.71]
+    path = table(tmp_path / "quantizer.txt", trips, levels=search_levels(trips), warmup=0)
+    columns = read_wrdata(path, trip_points.NAMES)
+    found, brackets, _, _ = trip_points.measure(columns, warmup=0)
+    assert found == pytest.approx(trips, abs=0.008)
+    assert np.max(brackets) <= 2.0 ** -(TESTS - 1) + 1e-9
+
+    # the default warm-up drops the first two decisions, those at -6 and -6.5 eu
+    every = trip_points.decisions(columns, warmup=0)[0]
+    later = trip_points.decisions(columns)[0]
+    assert every[:2] == pytest.approx([-6.0, -6.5])
+    assert later == pytest.approx(every[2:])
+
+
+def test_warmup_option_reaches_the_measure(case):
+    trips = [-6.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.31]
+    table(case / "quantizer.txt", trips, levels=search_levels(trips), warmup=0)
+    run = subprocess.run([sys.executable, str(ROOT / "scripts" / "trip_points.py"), "--warmup", "0"],
+                         env={"SIGNOFF_DIR": str(case), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(printed["trip6_eu"]) == pytest.approx(0.31, abs=0.008)
+    assert float(printed["trip_bracket_eu"]) < 0.02
+
+
+@pytest.mark.parametrize("value", ["-1", "two"])
+def test_bad_warmup_fails(tmp_path, value):
+    table(tmp_path / "quantizer.txt", [-6, -4, -2, 0, 2, 4, 6])
+    run = subprocess.run([sys.executable, str(ROOT / "scripts" / "trip_points.py"), "--warmup", value],
+                         env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "trip_error_eu" not in run.stdout
 
 
 def test_search_out_of_reach_shows_coarse_bracket(tmp_path):

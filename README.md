@@ -115,10 +115,11 @@ configuration and the benches that load it and writes doc/pex.md. `make layout` 
 core and `make picture` its picture. `make crossed` runs the shortest benches at the crossed
 corners of doc/crossed_corners.md, outside CI.
 
-`make mc` runs the mismatch records that are too long for CI (psrr and the quantizer at every
+`make mc` runs the mismatch records that are too long for CI (psrr with more seeds at every
 corner, and the dc bench at +0.5 FS at tt) and writes them, misses included, to doc/mismatch.md.
 Its parts run `MC_JOBS` simulations at once, the machine's cores by default, and each can be run
-alone (`make mc-psrr`, `make mc-quantizer`, `make mc-dc`, then `make mc-record`).
+alone (`make mc-psrr`, `make mc-dc`, then `make mc-record`). The quantizer's trip points over
+mismatch run in CI on the held bench (quantizer_mismatch).
 `make quantizer-sweep` runs the 41-step trip-point sweep that the quantizer bench was checked
 against.
 

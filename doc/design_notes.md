@@ -392,8 +392,10 @@ runs sharing the cores, and the start-up run, at 2,325 CPU s the longest, is no 
 critical path. The runs sum to about 34,500 CPU s, so a 2-core machine would need about 4.8
 hours, more than CI allows. The dc runs are 53% of the total, because model_agreement needs the
 dc deck at three inputs and three corners over the 256 cycles that mean_code is judged on.
-The quantizer's 60 mismatch samples stay in `make mc`, because at 6 to 9 CPU minutes a sample
-they would add about six CPU hours.
+The quantizer's 60 mismatch samples now run in CI on the held bench. At 130 to 150 CPU s a
+sample on a loaded machine they add about 8,400 CPU s, where the clocked bench would have added
+about six CPU hours. The clocked bench stays in CI for its three nominal runs, because the clock
+rows need the clock generator with the quantizer as its load.
 
 ## Supply rejection of the drawn DAC
 
@@ -693,6 +695,95 @@ reltol = 3e-3 saved much (41% of the iterations). It was not taken, because a tr
 resolved to about 0.7 mV at the summing node (0.03 eu at 22.9 mV/eu), which is below the
 voltage tolerance that it gives.
 
+## Trip points with phi1 held
+
+The quantizer's mismatch rows run benches/quantizer_mismatch.sp, which finds the same seven trip
+points as the clocked bench at about a quarter of its cost. The summing node is reset once in phi2
+and sampled as phi2e, phi2 and phi1 change in the clock generator's order, from ideal sources
+with 0.5 ns edges. Phi1 then stays high, so the top plates float and the summing node follows Y,
+as it does in phi1 when the bottom plates take the inputs. Each threshold gets a group of six
+500 ns slots, one to settle on the threshold and five that each end in a decision, with the
+latch clock high for 35 ns. Between decisions Y moves by 0.5, 0.25, 0.125 and 0.0625 eu as in
+the clocked bench, so each trip point is bracketed within 0.0625 eu and the figure lies within
+0.031 eu of it. The post script is the clocked bench's, told that there is no warm-up
+(`--warmup 0`). The clock generator is not in the bench, and the clock rows stay on the clocked
+bench.
+
+### Where the clocked bench spends its time
+
+The profile comes from plain ngspice runs of the deck that signoff writes at tt (schematic), with
+the run stopped at the edges of each region and ngspice's counts read there, on a machine that
+other simulations shared. In a version of the clocked bench with a 1 us clock, a cycle took about
+970 Newton iterations at 186 accepted timepoints:
+
+| Region of a cycle, from the bench clock's edge | Iterations |
+|---|---|
+| clock rise, 0 to 5 ns (phi2e falls) | 94 |
+| 20 to 70 ns (phi2 falls, phi1 rises) | 149 |
+| 70 to 200 ns (summing node and preamplifiers settle) | 70 |
+| clock fall, 0 to 5 ns (phi1e falls, the latches decide) | 241 to 284 |
+| 20 to 100 ns (phi1 falls, phi2 rises) | 190 to 230 |
+| the rest, 5 to 20 ns after each edge and the flat parts | about 150 |
+
+So about 60% of a cycle goes to the phase edges and a quarter to the decision. The clock period
+hardly matters: the whole 1 us run took 318 CPU s against 459 CPU s for the 7.8125 us bench at
+tt. The bisection's behavioral sources and their floor() counters cost nothing measurable
+(switching the search off left 7,036 iterations for 6,634 over six cycles). Gear took 12,453
+iterations and 88.8 CPU s over the same six cycles against 6,634 and 46.8 CPU s for the
+trapezoidal rule, so the held bench uses the trapezoidal rule. With the clock generator running
+two cycles on its own beside the held bench, the run needed 10% more iterations, and its phase
+gaps read up to 2.2 ns away from the clocked bench's (35.7 against 33.8 ns at tt), because the
+quantizer's phase inputs were not its load.
+
+In the held bench a decision slot costs 470 to 580 iterations: 190 to 300 in the 4 ns of the
+decision, about 110 at the fall of the latch clock, where the self-timed pairs reset, and about
+100 while Y moves and the preamplifiers settle. Clocking only the comparator under search (a
+copy of the quantizer level with seven latch clocks, tried and dropped) gave 18,110 iterations
+against 17,760, so the six other comparators cost little. `bypass` cut the load time by about a
+quarter without changing a trip point, but it moved the summing gain by 0.1% and it let latches
+flip in the whole-modulator decks (section on bubbled codes), so it is not used.
+
+### A flipped self-timed pair at ff
+
+The first held bench read trip points 5 and 6 at ff as 0.093 and 0.531 eu against 0.155 and
+0.217 eu from the clocked bench. At Y = 6.5 eu the preamplifier of comparator 6 gave -26 mV,
+and in one step of 1.7 ns after the end of the latch clock's rise the self-timed pair landed in
+its other state (open 0.09 V, done 1.54 V) with decided still low, so the StrongARM's clock fell
+before it decided and the set-reset latch kept its low output. This is the solver fault of the
+section on bubbled codes. The held bench reaches each edge after a long quiet step, and the
+clocked bench does not, because the clock generator's edges come just before. The latch clock's
+source now has corners 0.5, 1, 2, 4 and 8 ns after each of its edges, which are breakpoints that
+keep the steps short while the latches decide and reset. Driving the latch clock through a kit
+clkinv_2 without those corners still gave two wrong trip points at ff and a bubble. The corners
+add about 2,400 accepted timepoints a run.
+
+### Check against the clocked bench
+
+Both benches without mismatch (schematic), as distances from the ideal thresholds in eu. The
+clocked bench ran by `signoff sim signoff/corvel.toml quantizer` and the held one by
+`signoff sim signoff/corvel.toml quantizer_mismatch`, at each corner:
+
+| Trip point | tt, clocked | tt, held | ss, clocked | ss, held | ff, clocked | ff, held |
+|---|---|---|---|---|---|---|
+| 0 | -0.030 | -0.031 | +0.093 | +0.094 | -0.217 | -0.219 |
+| 1 | -0.030 | -0.031 | +0.092 | +0.031 | -0.155 | -0.156 |
+| 2 | -0.030 | -0.031 | +0.031 | +0.031 | -0.092 | -0.094 |
+| 3 | +0.030 | -0.031 | +0.031 | -0.031 | +0.030 | -0.031 |
+| 4 | +0.030 | +0.031 | -0.031 | -0.031 | +0.092 | +0.094 |
+| 5 | +0.030 | +0.031 | -0.093 | -0.031 | +0.155 | +0.156 |
+| 6 | +0.030 | +0.031 | -0.093 | -0.094 | +0.217 | +0.219 |
+| largest | 0.030 | 0.031 | 0.093 | 0.094 | 0.217 | 0.219 |
+| summing gain | 0.7960 | 0.7960 | 0.8138 | 0.8139 | 0.7756 | 0.7756 |
+| CPU s | 459 | 136 | 609 | 140 | 550 | 146 |
+
+Every pair of figures lies within one bracket (0.0625 eu) of each other. Trip point 3 sits at
+its ideal threshold within the resolution, so either side of it is read. At ss trip points 1
+and 5 read 0.062 eu apart, which a slot of 1 us in place of 500 ns did not change, so they are
+not a matter of the preamplifiers' settling. The held bench decides 0.5 to 20 us after the
+summing node was sampled, where the clocked bench decides 3.9 us after, and the summing node's
+common mode stayed within 1.5 mV of VCM over a held run at ff. The CPU times come from runs
+with one or two other simulations of the same work and six to eight others sharing the machine.
+
 ## Cost of the settling bench
 
 The settling bench spent its time on its 2 ns maximum step. Its record held 11,989 timepoints
@@ -734,15 +825,16 @@ the bench keeps its three cycles.
 
 `make mc` runs the records that are too long for CI and writes doc/mismatch.md, misses included,
 by scripts/mismatch_record.py. Sample n of a record is mismatch seed n, so the first 20 samples
-of the psrr and quantizer records are the ones that CI runs. The dc record takes its rows with
+of the psrr record are the ones that CI runs. The quantizer's record left `make mc` when its rows
+moved to CI on the held bench (section on trip points with phi1 held), and the quantizer part of
+doc/mismatch.md is the record of the two samples described below. The dc record takes its rows with
 samples from mc/corvel_mc.toml, which CI does not read, because `--samples` acts only on rows
 that have samples. signoff takes no fewer than two samples.
 
-The counts are set by cost. A psrr run takes about 45 CPU s, a quantizer sample 6 to 9 CPU min
-and a dc run of 291 cycles about 40 CPU min on a loaded machine. The defaults (30 psrr seeds and
-24 quantizer seeds at each corner, 10 dc seeds at tt) therefore cost about 70, 500 and 440 CPU
-min, far more than the hour at two runs at once that was aimed at. The quantizer bench sets the
-length of the whole record.
+The counts are set by cost. A psrr run takes about 45 CPU s and a dc run of 291 cycles about
+40 CPU min on a loaded machine. The defaults (30 psrr seeds at each corner, 10 dc seeds at tt)
+therefore cost about 70 and 440 CPU min, far more than the hour at two runs at once that was
+aimed at, and the dc record sets the length of the whole.
 
 The dc path was tried at tt with two seeds over a 16-cycle window (`make mc-dc MC_DC_SAMPLES=2
 MC_DC_AT="--at settle=4 --at window=16"`). The samples gave mean code errors of 0 and 1.34 %FS
