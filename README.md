@@ -44,7 +44,8 @@ resistors and capacitors).
 | psrr_1k | 54.3 dB, missed | at least 55 | ff, sample 5 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff; see below and signoff/pending |
 | psrr_1m | 41.9 dB | at least 35 (stretch 45, missed) | ss, sample 19 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff |
 | quantizer_trip (project) | 0.217 eu | at most 0.3 | ff | schematic | quantizer by bisection, tt ss ff without mismatch |
-| quantizer_trip_mismatch, trip0_sigma to trip6_sigma (mc) | 0.28 eu worst, sigma 0.09 to 0.26 eu from two samples | at most 0.3, sigma at most 0.1 | tt | schematic | quantizer by bisection, two mismatch samples at tt before the hold capacitors (doc/mismatch.md); the 20 samples at each corner run in `make mc` and are not run yet, see signoff/pending |
+| quantizer_trip_mismatch (project) | 0.344 eu, missed in 2 of 20 samples | at most 0.3 | tt, samples 13 and 17 | schematic | quantizer_mismatch with phi1 held, 20 mismatch samples at tt; ss and ff not run yet, see signoff/pending |
+| trip0_sigma to trip6_sigma (project) | sigma 0.093 to 0.162 eu, six of seven missed | sigma at most 0.1 | tt | schematic | quantizer_mismatch with phi1 held, 20 mismatch samples at tt; ss and ff not run yet |
 | clock_gap, clock_gap_back (project) | 23.2 and 20.3 ns | at least 20 | ff | schematic | quantizer, tt ss ff |
 | clock_early, clock_early_back (project) | 21.1 and 19.5 ns | at least 5 | ff | schematic | quantizer, tt ss ff |
 | thermometer_sine (project) | 0 samples | 0 | every corner | extracted DAC | sine, tt ss ff |

@@ -723,9 +723,9 @@ other simulations shared. In a version of the clocked bench with a 1 us clock, a
 | 70 to 200 ns (summing node and preamplifiers settle) | 70 |
 | clock fall, 0 to 5 ns (phi1e falls, the latches decide) | 241 to 284 |
 | 20 to 100 ns (phi1 falls, phi2 rises) | 190 to 230 |
-| the rest, 5 to 20 ns after each edge and the flat parts | about 150 |
+| the rest, 5 to 20 ns after each edge and the flat parts | about 170 |
 
-So about 60% of a cycle goes to the phase edges and a quarter to the decision. The clock period
+So about half of a cycle goes to the phase edges and a quarter to the decision. The clock period
 hardly matters: the whole 1 us run took 318 CPU s against 459 CPU s for the 7.8125 us bench at
 tt. The bisection's behavioral sources and their floor() counters cost nothing measurable
 (switching the search off left 7,036 iterations for 6,634 over six cycles). Gear took 12,453
@@ -735,7 +735,8 @@ two cycles on its own beside the held bench, the run needed 10% more iterations,
 gaps read up to 2.2 ns away from the clocked bench's (35.7 against 33.8 ns at tt), because the
 quantizer's phase inputs were not its load.
 
-In the held bench a decision slot costs 470 to 580 iterations: 190 to 300 in the 4 ns of the
+Before the breakpoints of the next section were added, a decision slot of the held bench cost 470
+to 580 iterations: 190 to 300 in the 4 ns of the
 decision, about 110 at the fall of the latch clock, where the self-timed pairs reset, and about
 100 while Y moves and the preamplifiers settle. Clocking only the comparator under search (a
 copy of the quantizer level with seven latch clocks, tried and dropped) gave 18,110 iterations
@@ -761,7 +762,7 @@ add about 2,400 accepted timepoints a run.
 
 Both benches without mismatch (schematic), as distances from the ideal thresholds in eu. The
 clocked bench ran by `signoff sim signoff/corvel.toml quantizer` and the held one by
-`signoff sim signoff/corvel.toml quantizer_mismatch`, at each corner:
+`signoff sim signoff/corvel.toml quantizer_mismatch --samples 0`, at each corner:
 
 | Trip point | tt, clocked | tt, held | ss, clocked | ss, held | ff, clocked | ff, held |
 |---|---|---|---|---|---|---|
@@ -774,15 +775,92 @@ clocked bench ran by `signoff sim signoff/corvel.toml quantizer` and the held on
 | 6 | +0.030 | +0.031 | -0.093 | -0.094 | +0.217 | +0.219 |
 | largest | 0.030 | 0.031 | 0.093 | 0.094 | 0.217 | 0.219 |
 | summing gain | 0.7960 | 0.7960 | 0.8138 | 0.8139 | 0.7756 | 0.7756 |
-| CPU s | 459 | 136 | 609 | 140 | 550 | 146 |
+| CPU s | 459 | 115 | 609 | 140 | 550 | 146 |
 
-Every pair of figures lies within one bracket (0.0625 eu) of each other. Trip point 3 sits at
-its ideal threshold within the resolution, so either side of it is read. At ss trip points 1
+Every pair of figures lies within one bracket (0.0625 eu) of each other. Trip point 3 sits
+exactly on its ideal threshold, so either side of it is read. At ss trip points 1
 and 5 read 0.062 eu apart, which a slot of 1 us in place of 500 ns did not change, so they are
 not a matter of the preamplifiers' settling. The held bench decides 0.5 to 20 us after the
 summing node was sampled, where the clocked bench decides 3.9 us after, and the summing node's
 common mode stayed within 1.5 mV of VCM over a held run at ff. The CPU times come from runs
 with one or two other simulations of the same work and six to eight others sharing the machine.
+
+### Mismatch samples
+
+signoff draws the kit's mismatch parameters in the order in which the deck instantiates its
+devices. The clocked bench places the clock generator and its phase loads before the quantizer
+and the held bench does not, so sample n of the two benches holds different offsets. With the
+idle clock generator and its loads placed first in a copy of the held deck (a check run outside
+the project's configurations), its samples 1 and 2 line up with those of the clocked bench
+(`signoff sim` with a sampled row on each bench, tt, schematic):
+
+| Trip point | sample 1, clocked | sample 1, held | sample 2, clocked | sample 2, held |
+|---|---|---|---|---|
+| 0 | -0.092 | -0.094 | +0.155 | +0.156 |
+| 1 | -0.031 | -0.031 | +0.092 | +0.094 |
+| 2 | +0.092 | +0.094 | +0.031 | +0.031 |
+| 3 | -0.092 | -0.031 | +0.155 | +0.156 |
+| 4 | -0.030 | -0.031 | +0.092 | +0.094 |
+| 5 | +0.030 | +0.031 | +0.093 | +0.094 |
+| 6 | -0.217 | -0.156 | -0.218 | -0.219 |
+| CPU s | 528 | 178 | 560 | 181 |
+
+Sample 2 agrees at every trip point, and sample 1 at five. Trip points 3 and 6 of sample 1 read
+one bracket (0.0625 eu) nearer their thresholds in the held bench, as trip points 1 and 5 did
+at ss without mismatch. Over the 32 pairs of this table and the one above, the two benches
+differ in 4, always by one bracket and always with the held bench nearer the threshold. Trip
+point 3 without mismatch is not counted, because it sits exactly on its threshold at every
+corner, so that each bench reads one side of it. The held bench may therefore read
+a trip point up to 0.0625 eu nearer its threshold than the clocked bench, which the rows'
+margins must allow for. Why the held bench decides that way has not been traced. The idle clock
+generator cost about a third more CPU time in these runs, so the committed deck leaves it out,
+and its samples are draws of their own.
+
+### Cost of a sample
+
+The twenty samples took 114 to 209 CPU s each, 138 CPU s on average, on a machine shared with
+six to nine other simulations, with one other run of the same work beside them for samples 1
+to 14. Sample 1 run again alone by ngspice from the same deck, with two to four other
+simulations on the machine, took 134 CPU s and gave the same figures. The bench runs 21,300 Newton iterations at 5,575 accepted timepoints (tt,
+without mismatch), about 600 a decision, and about three quarters of its load time is the
+evaluation of some 500 MOSFETs at each iteration. One CPU minute a sample is therefore missed by
+a factor of about two. What would bring it down is fewer decisions (four a threshold save a
+fifth, at a bracket of 0.125 eu), `bypass` once it has been shown not to flip latches, and a
+latch clock that needs no breakpoints to keep the solver's steps short.
+
+### Offsets over mismatch
+
+Twenty samples at tt (`signoff sim signoff/corvel.toml quantizer_mismatch --corner tt --samples
+20 -j 1`, schematic) miss both rows. Samples 13 and 17 put a trip point 0.344 eu from its
+threshold, past the 0.3 eu of quantizer_trip_mismatch, and six of the seven sigmas exceed
+0.1 eu. The summing gain stayed between 0.7945 and 0.7970 and no decision was bubbled. The
+samples at ss and ff have not been run.
+
+| Trip point | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| sigma (eu) | 0.120 | 0.120 | 0.129 | 0.162 | 0.093 | 0.136 | 0.129 |
+| mean (eu) | -0.041 | -0.009 | +0.019 | +0.038 | +0.009 | +0.031 | +0.041 |
+
+The kit's mismatch coefficients (the threshold of nfet_01v8 varies by 3.356 mV um over the root
+of the gate area, times the kit's small-device factors, and res_high_po by 2.06% um) give about
+2.6 mV rms at the summing node, or 0.11 eu at 22.9 mV/eu, against 0.13 eu pooled over the seven
+trip points of the record:
+
+| Source | Devices | Offset at the summing node (rms) |
+|---|---|---|
+| preamplifier input pairs | four of W 6, L 2 | 2.0 mV |
+| StrongARM input pair, over the preamplifier gain of 3.8 | two of W 2, L 0.5 | 1.6 mV |
+| ladder, outer thresholds | res_high_po 0.35/5 | 0.6 mV |
+| preamplifier loads | res_high_po 0.35/1000 | 0.1 mV |
+
+This is a calculation and leaves out the StrongARM's other devices. It puts most of the offset
+in the preamplifier's input pairs, so a sigma well under 0.1 eu needs those pairs about four
+times larger in area and more preamplifier gain, to bring the StrongARM's share below a
+quarter. Four times the gate area roughly quadruples the preamplifiers' load on the floating
+summing node, which lowers the summing gain from 0.80 and widens the gain error over corners,
+already 0.22 eu at ff because the gate capacitance does not track the MIM capacitors, so the
+summing capacitors would have to grow with it. That change, with its 20 samples at each corner,
+has not been made, and the rows stand in signoff/pending.
 
 ## Cost of the settling bench
 
