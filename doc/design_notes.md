@@ -819,14 +819,15 @@ and its samples are draws of their own.
 ### Cost of a sample
 
 The twenty samples took 114 to 209 CPU s each, 138 CPU s on average, on a machine shared with
-six to nine other simulations, with one other run of the same work beside them for samples 1
-to 14. Sample 1 run again alone by ngspice from the same deck, with two to four other
-simulations on the machine, took 134 CPU s and gave the same figures. The bench runs 21,300 Newton iterations at 5,575 accepted timepoints (tt,
-without mismatch), about 600 a decision, and about three quarters of its load time is the
-evaluation of some 500 MOSFETs at each iteration. One CPU minute a sample is therefore missed by
-a factor of about two. What would bring it down is fewer decisions (four a threshold save a
-fifth, at a bracket of 0.125 eu), `bypass` once it has been shown not to flip latches, and a
-latch clock that needs no breakpoints to keep the solver's steps short.
+six to nine other simulations. One other run of the same work ran beside samples 1 to 14, and
+samples 16 and 17, the slowest, overlapped a few minutes of eight. Sample 1 run again alone by
+ngspice from the same deck, with two to four other simulations on the machine, took 134 CPU s
+and gave the same figures. The bench runs 21,300 Newton iterations at 5,575 accepted timepoints
+(tt, without mismatch), about 600 a decision, and three quarters of its analysis time is the
+matrix load, the evaluation of some 500 MOSFETs at each iteration. One CPU minute a sample is
+therefore missed by a factor of about two. What would bring it down is fewer decisions (four a
+threshold save a fifth, at a bracket of 0.125 eu), `bypass` once it has been shown not to flip
+latches, and a latch clock that needs no breakpoints to keep the solver's steps short.
 
 ### Offsets over mismatch
 
