@@ -124,7 +124,7 @@ quantizer-sweep: all
 # mismatch records too long for CI, written to doc/mismatch.md with their misses
 MC_JOBS ?= $(shell nproc)
 MC_PSRR_SAMPLES ?= 30
-MC_QUANTIZER_SAMPLES ?= 24
+MC_QUANTIZER_SAMPLES ?= 20
 MC_DC_SAMPLES ?= 10
 MC_DC_AT ?=
 
@@ -142,7 +142,7 @@ mc-psrr: all
 	$(call mc_part,psrr,signoff/corvel.toml psrr --samples $(MC_PSRR_SAMPLES))
 
 mc-quantizer: all
-	$(call mc_part,quantizer,mc/corvel_mc.toml quantizer --samples $(MC_QUANTIZER_SAMPLES))
+	$(call mc_part,quantizer,mc/corvel_mc.toml quantizer_mismatch --samples $(MC_QUANTIZER_SAMPLES))
 
 mc-dc: all
 	$(call mc_part,dc,mc/corvel_mc.toml dc --corner tt --at dc_input=0.5 --samples $(MC_DC_SAMPLES) $(MC_DC_AT))

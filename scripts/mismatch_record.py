@@ -16,7 +16,7 @@ from spicedata import DataError  # noqa: E402
 
 PARTS = {
     "psrr": "First-integrator supply rejection with the integrating phase held (psrr bench).",
-    "quantizer": "Trip points of the quantizer referred to Y, found by bisection (quantizer bench).",
+    "quantizer": "Trip points of the quantizer referred to Y, found by bisection with phi1 held (quantizer_mismatch bench).",
     "dc": "Whole modulator at a DC input of +0.5 of full scale (dc bench).",
 }
 CORNERS = ["tt", "ss", "ff"]
