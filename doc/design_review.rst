@@ -125,7 +125,10 @@ failing case, its severity, the fix, and what covers it now.
        state or cost as much as the first deck. The fourth puts hold capacitors on the latches'
        state nodes (C3) and trtol back to its default of 7, with the first deck's other settings.
        It runs the make speed window 2.45 times faster than the first deck beside it (4.95
-       against 12.15 CPU s a cycle), against the factor of 2.7 asked for (design notes).
+       against 12.15 CPU s a cycle), against the factor of 2.7 asked for. A fifth attempt,
+       device bypass, saved 30% of the time but let the common-mode loops wander by up to
+       20 mV at ff and was dropped (design notes). The short benches' operating points now
+       start from nodesets, and the settling bench steps at up to 20 ns.
      - ``make speed`` (beside the deck before the change), ``make solver-study``, the stage
        times that .ci/run prints
    * - C2

@@ -85,12 +85,32 @@ nothing about them. The whole modulator starts within 13 cycles and converts +0.
 bubbled code at three of the four corners that were run, with a mean code error of at most
 0.11 %FS.
 
+The dc deck was later run at the four corners that were left and again at fs_1v7_0c, on the
+schematic netlists of commit f4b60f9 (`signoff sim signoff/crossed/corvel.toml dc --corner
+ss_rc_low,ff_rc_high,sf_1v9_70c,fs_1v9_70c,fs_1v7_0c -j 5`). signoff wrote no values.csv for that
+run, because one post script refused its run, so the figures below are read from its log and are
+not in the generated table above.
+
+| Row | ss_rc_low | ff_rc_high | sf_1v9_70c | fs_1v9_70c | fs_1v7_0c |
+|---|---|---|---|---|---|
+| mean_code (%FS) | 0.223 | 0.112 | 0 | no value | 0.223 |
+| startup (cycles) | 13 | 12 | 13 | no value | 12 |
+| thermometer_dc (samples) | 0 | 0 | 0 | no value | **1 (miss)** |
+
+At fs_1v9_70c the first integrator's output common mode settles 23 to 24 mV below VCM and stays
+there, so it never comes within the 20 mV that start-up is judged by, and the post script refuses
+the run. The switched-capacitor CMFB has no gain of its own, so the output common mode moves by
+as much as the OTA's control voltage must differ from the bias that the CMFB starts from, and at
+fast PMOS, slow NMOS, 1.9 V and 70 C that difference is largest. The same deck gives 10 to 15 mV
+below VCM at the locked ff corner. A CMFB reference that tracks the control voltage, or a
+common-mode loop with gain, is the fix. It has not been made, and the miss stands in
+signoff/pending. The bubble at fs_1v7_0c came back on the new decks.
+
 The quantizer bench at sf_1v7_0c ran past the 60-minute time-out of its bench entry while the
 machine was shared, so it gave no value. That is a limit of the run, not a miss of the
 circuit. The crossed configuration now gives the quantizer 150 minutes and the dc deck 120.
-The quantizer at all eight corners and the dc deck at ss_rc_low, ff_rc_high, sf_1v9_70c and
-fs_1v9_70c are still to be run. Both the miss and the runs still to be made stand in
-signoff/pending.
+The quantizer at all eight corners is still to be run. The misses and the runs still to be made
+stand in signoff/pending.
 
 ## Runs
 
