@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases through it by hand. A second reading of the plan and the specification later added six
 cases (S1 to S6), which were then checked against the circuit by the shortest simulation that
-shows each. The review of the first circuit added seven more (C1 to C7). The table keeps each
+shows each. The review of the first circuit added eight more (C1 to C8). The table keeps each
 failing case, its severity, the fix, and what covers it now.
 
 .. list-table::
@@ -181,3 +181,12 @@ failing case, its severity, the fix, and what covers it now.
        VSS than the N side's. The sides now alternate by row and the dummy ring is tied to VSS
        at both lower corners, which leaves 0.13 fF, and the worst of 60 samples is 67.0 dB.
      - psrr at every corner with 20 samples, on the extracted array
+   * - C8
+     - At the crossed corner of fast PMOS, slow NMOS, 1.9 V and 70 C the first integrator's
+       output common mode settles 23 to 24 mV below VCM, so start-up never comes within 20 mV
+       and the dc deck gives no figure there (10 to 15 mV below VCM at the locked ff corner).
+     - blocks startup at a crossed corner
+     - Not made yet. The switched-capacitor CMFB is likely short of gain for the control
+       voltage that this corner needs; its reference must track the OTA's control voltage, or
+       the loop needs gain of its own.
+     - dc at the crossed corners (doc/crossed_corners.md), outside CI

@@ -1090,7 +1090,17 @@ At fs, 1.7 V and 0 C the whole modulator gave one bubbled thermometer code (1111
 5 high above a low comparator 4) in the 32-cycle window of the dc deck at +0.5 FS (schematic,
 `signoff sim signoff/crossed/corvel.toml dc --corner fs_1v7_0c`). The logic counts ones, so
 the mean code stayed exact. The cause is not found, and the row stands in signoff/pending with
-the other crossed-corner runs still to be made (doc/crossed_corners.md).
+the other crossed-corner runs still to be made (doc/crossed_corners.md). The decks of commit
+f4b60f9 gave one bubble there again.
+
+At fs, 1.9 V and 70 C the first integrator's output common mode settles 23 to 24 mV below VCM
+and stays there (`signoff sim signoff/crossed/corvel.toml dc --corner fs_1v9_70c`, schematic), so
+start-up, judged against 20 mV, is never reached and the post script refuses the run. At the
+locked ff corner the same deck sits 10 to 15 mV below VCM, and at ss_rc_low, ff_rc_high and
+sf_1v9_70c start-up takes 12 or 13 cycles. The likely cause is that the switched-capacitor CMFB
+has no gain of its own, so the output common mode carries the difference between the control
+voltage that the OTA needs and the bias that the CMFB starts from. The fix (a reference that
+tracks that control voltage, or a common-mode loop with gain) has not been made or simulated.
 
 ## Mismatch records
 
