@@ -435,10 +435,11 @@ runs sharing the cores, and the start-up run, at 2,325 CPU s the longest, is no 
 critical path. The runs sum to about 34,500 CPU s, so a 2-core machine would need about 4.8
 hours, more than CI allows. The dc runs are 53% of the total, because model_agreement needs the
 dc deck at three inputs and three corners over the 256 cycles that mean_code is judged on.
-The quantizer's 60 mismatch samples now run in CI on the held bench. At 130 to 150 CPU s a
-sample on a loaded machine they add about 8,400 CPU s, where the clocked bench would have added
-about six CPU hours. The clocked bench stays in CI for its three nominal runs, because the clock
-rows need the clock generator with the quantizer as its load.
+The quantizer's 60 mismatch samples would cost about 8,400 CPU s on the held bench (130 to 150
+CPU s a sample on a loaded machine), where the clocked bench would have needed about six CPU
+hours, so they run in `make mc-quantizer` and not in CI. The clocked bench stays in CI for its
+three nominal runs, because the clock rows need the clock generator with the quantizer as its
+load.
 
 ## Supply rejection of the drawn DAC
 
