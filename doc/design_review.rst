@@ -186,7 +186,7 @@ failing case, its severity, the fix, and what covers it now.
        output common mode settles 23 to 24 mV below VCM, so start-up never comes within 20 mV
        and the dc deck gives no figure there (10 to 15 mV below VCM at the locked ff corner).
      - blocks startup at a crossed corner
-     - Not made yet. The switched-capacitor CMFB is likely short of gain for the control
-       voltage that this corner needs; its reference must track the OTA's control voltage, or
-       the loop needs gain of its own.
+     - Not made yet. The switched-capacitor CMFB holds the output common mode's offset equal
+       to that of its control node from VBN1, so VBN1 must track the control voltage that the
+       OTA needs (a replica of its current balance), or the loop needs gain of its own.
      - dc at the crossed corners (doc/crossed_corners.md), outside CI

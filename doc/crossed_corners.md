@@ -99,12 +99,12 @@ not in the generated table above.
 
 At fs_1v9_70c the first integrator's output common mode settles 23 to 24 mV below VCM and stays
 there, so it never comes within the 20 mV that start-up is judged by, and the post script refuses
-the run. The likely cause, not yet checked by a run, is that the switched-capacitor CMFB has no
-gain of its own, so the output common mode moves by as much as the OTA's control voltage must
-differ from the bias that the CMFB starts from, and that difference is largest at fast PMOS,
-slow NMOS, 1.9 V and 70 C. The same deck gives 10 to 15 mV
-below VCM at the locked ff corner. A CMFB reference that tracks the control voltage, or a
-common-mode loop with gain, is the fix. It has not been made, and the miss stands in
+the run. In steady state the switched-capacitor CMFB holds the output common mode's distance
+from VCM equal to the distance of its control node from VBN1, so the OTA needs its control 23 mV
+below the bias network's VBN1 at fast PMOS, slow NMOS, 1.9 V and 70 C (design notes, crossed
+corners). The same deck gives 10 to 15 mV
+below VCM at the locked ff corner. A VBN1 that tracks the control voltage, or a common-mode loop
+with gain, is the fix. It has not been made, and the miss stands in
 signoff/pending. The bubble at fs_1v7_0c came back on the new decks.
 
 The quantizer bench at sf_1v7_0c ran past the 60-minute time-out of its bench entry while the

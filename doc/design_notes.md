@@ -1098,10 +1098,13 @@ At fs, 1.9 V and 70 C the first integrator's output common mode settles 23 to 24
 and stays there (`signoff sim signoff/crossed/corvel.toml dc --corner fs_1v9_70c`, schematic), so
 start-up, judged against 20 mV, is never reached and the post script refuses the run. At the
 locked ff corner the same deck sits 10 to 15 mV below VCM, and at ss_rc_low, ff_rc_high and
-sf_1v9_70c start-up takes 12 or 13 cycles. The likely cause is that the switched-capacitor CMFB
-has no gain of its own, so the output common mode carries the difference between the control
-voltage that the OTA needs and the bias that the CMFB starts from. The fix (a reference that
-tracks that control voltage, or a common-mode loop with gain) has not been made or simulated.
+sf_1v9_70c start-up takes 12 or 13 cycles. In steady state the switched-capacitor CMFB holds
+the output common mode's distance from VCM equal to the distance of its control node CMC from
+VBN, because each refresh capacitor carries VCM - VBN into the sense branch. An offset of 23 mV
+therefore means that the OTA needs CMC 23 mV below the VBN1 that the bias network gives at this
+corner (CMC was not saved in the run, so this is the circuit's rule and not a reading). The fix
+is a VBN1 that tracks the control voltage, from a replica of the OTA's current balance, or a
+common-mode loop with gain. It has not been made or simulated.
 
 ## Mismatch records
 
