@@ -711,6 +711,18 @@ step of 40 ns (49 to 89 ns after the clock fall, as phi2 rose), long after the d
 hold capacitors therefore lower the rate of such flips to about one in 800 cycles but do not
 end them, and both thermometer rows stay in signoff/pending.
 
+The clean-clone run of commit 8b1ad62 (extracted DAC with alternating rows) showed what one such
+event costs the start-up sequence. With the input shorted for an accumulation, the logic's code
+at tt ran 3 and 4 for a hundred cycles and then read 6, 0, 3 at cycles 122 to 124. A second-order
+loop at rest cannot move from 6 to 0 in one cycle, so the 0 is taken to be a wrong decision of
+several comparators at once, which was not traced in this run. The logic reads a code of 0 as
+position 1 off and ends the calibration with cal_fail, so cal_done never rose and function_tt,
+cal_estimate and cal_fail have no figure. The same deck with device bypass had finished its
+calibration. The same run gave one bubbled sample in the sine record at ss, so thermometer_sine
+stands in signoff/pending again. A logic that ends a calibration on one code of 0 is also
+fragile on silicon, where a single comparator upset would do the same, and a count of such codes
+over the accumulation would serve better.
+
 ## CMFB
 
 The CMFB schematic is now drawn with wires, each output on the left through its sense capacitor
