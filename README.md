@@ -23,8 +23,9 @@ matching runs in normal operation. Full scale is 1.6 V peak to peak differential
 The DAC core is drawn, and every bench that holds the first integrator simulates its extracted
 array (extracted DAC in the table). Every other block is a transistor-level schematic. Unless the
 table says otherwise, each figure comes from one clean-clone run of `.ci/run` on this machine
-(commit bb15b82, whose circuits and decks are those committed), and doc/corners.md and
-doc/pex.md hold every figure of that run at every corner. The worst corner is given. The corners
+(commit 2f321f2, whose circuits and decks are those committed), and doc/corners.md holds every
+figure of that run at every corner. doc/pex.md is the record of the earlier run of commit
+bb15b82, on the first drawn array. The worst corner is given. The corners
 are tt (1.8 V, 27 C), ss (1.7 V, 0 C, high resistors and capacitors) and ff (1.9 V, 70 C, low
 resistors and capacitors).
 
@@ -33,29 +34,32 @@ resistors and capacitors).
 | mean_code | 0.068 %FS | at most 1.5 | tt | extracted DAC | dc at +0.5 FS, tt ss ff |
 | startup | 13 cycles | at most 32 | ff | extracted DAC | dc at +0.5 FS, tt ss ff |
 | power | 52.3 uW | at most 120 | tt | extracted DAC | dc at +0.5 FS, tt |
-| function | 0.396 %FS | at most 1.0 | ss | extracted DAC | sine, tt ss ff |
-| function_tt | 0.544 %FS | at most 1.5 | tt | extracted DAC | startup_cal, tt |
-| cal_estimate (project) | 0.0094 eu | at most 0.01 | tt | extracted DAC | startup_cal, tt |
-| cal_fail (project) | 0 | 0 | tt | extracted DAC | startup_cal, tt |
-| settling | 1.094 us | at most 1.5 | ss, 70 C | extracted DAC | settling at a 5 ns step, tt ss ff at 0 C and 70 C |
+| function | 0.157 %FS | at most 1.0 | ss | extracted DAC | sine, tt ss ff |
+| function_tt | unmet, no figure: the calibration failed (cal_fail) | at most 1.5 | tt | extracted DAC | startup_cal, tt; see signoff/pending |
+| cal_estimate (project) | unmet, no figure | at most 0.01 | tt | extracted DAC | startup_cal, tt; see signoff/pending |
+| cal_fail (project) | unmet: raised | 0 | tt | extracted DAC | startup_cal, tt; see signoff/pending |
+| settling | 1.092 us | at most 1.5 | ss, 70 C | extracted DAC | settling at a step of up to 20 ns, tt ss ff at 0 C and 70 C |
 | pm_dm | 79.8 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C |
 | pm_cm | 78.6 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C |
 | noise | 41.0 uV | at most 50 | ff, 70 C | extracted DAC | noise, .noise estimate with the kT/C of the whole top plate, tt ss ff at 70 C |
-| psrr_1k | 67.0 dB | at least 55 | ss, sample 16 | extracted DAC, alternating rows | psrr, 20 mismatch samples at each of tt ss ff, from `signoff sim` after the clean-clone run (see below) |
-| psrr_1m | 43.3 dB | at least 35 (stretch 45, missed) | ss, sample 10 | extracted DAC, alternating rows | psrr, 20 mismatch samples at each of tt ss ff, from `signoff sim` after the clean-clone run |
+| psrr_1k | 67.0 dB | at least 55 | ss, sample 16 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff |
+| psrr_1m | 43.3 dB | at least 35 (stretch 45, missed) | ss, sample 10 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff |
 | quantizer_trip (project) | 0.217 eu | at most 0.3 | ff | schematic | quantizer by bisection, tt ss ff without mismatch |
 | quantizer_trip_mismatch (mc) | 0.344 eu, missed in 2 of 20 samples | at most 0.3 | tt, samples 13 and 17 | schematic | quantizer_mismatch with phi1 held, 20 mismatch samples at tt; ss and ff not run yet, see signoff/pending |
 | trip0_sigma to trip6_sigma (mc) | sigma 0.093 to 0.162 eu, six of seven missed | sigma at most 0.1 | tt | schematic | quantizer_mismatch with phi1 held, 20 mismatch samples at tt; ss and ff not run yet |
 | clock_gap, clock_gap_back (project) | 23.2 and 20.3 ns | at least 20 | ff | schematic | quantizer, tt ss ff |
 | clock_early, clock_early_back (project) | 21.1 and 19.5 ns | at least 5 | ff | schematic | quantizer, tt ss ff |
-| thermometer_sine (project) | 0 samples | 0 | every corner | extracted DAC | sine, tt ss ff |
-| thermometer_dc (project) | unmet: one or two bubbled samples at ss (0 and +0.5 FS) and ff (0 FS), and no figure at ss and -0.5 FS | 0 | ss, ff | extracted DAC | dc at -0.5, 0 and +0.5 FS, tt ss ff; see signoff/pending |
+| thermometer_sine (project) | unmet: 1 sample | 0 | ss | extracted DAC | sine, tt ss ff; see signoff/pending |
+| thermometer_dc (project) | unmet: 1 sample | 0 | ff, 0 FS | extracted DAC | dc at -0.5, 0 and +0.5 FS, tt ss ff |
 | element_error (dac) | 0.0045 % | at most 0.1 | ff | extracted layout | dac_elements, tt ss ff, `signoff run signoff/dac.toml`, SIGNOFF PASS |
 
 Every dc and sine run also prints drive_errors, the samples whose element drive from the logic
-differs from the code, and it is 0 in each. The run at ss and -0.5 FS gives no figure, because
-the second integrator's output common mode stepped by about 12 mV near cycle 160 and drifted on
-to 20.5 mV from VCM, past the 20 mV that start-up is judged by (design notes).
+differs from the code, and it is 0 in each. The start-up run at tt raised cal_fail: with the
+input shorted for an accumulation, the logic's code read 0 for one cycle, which the logic takes
+as position 1 off, so the calibration never finished and function_tt, cal_estimate and cal_fail
+have no figure. The code jumped from 6 to 0 and back to 3, which a loop at rest cannot do, so it
+is taken to be the solver's latch flip that also leaves the bubbled sample of the sine run at ss
+(design notes, bubbled codes).
 
 The model rows (sndr, cal_gain, model_agreement) and the logic rows (logic_bench, logic_reset,
 flow_setup, flow_hold, flow_violations) have no figure yet, because the model, the logic's own
@@ -71,17 +75,12 @@ the first integrator's output grew from 0.457 V to 0.478 V, and settling at tt m
 0.877 to 0.898 us at 0 C and from 0.985 to 0.998 us at 70 C (settling bench, schematic DAC with
 its estimated wire loads against the extracted array without them).
 
-The first drawn array also lowered the supply rejection from VSS, and the clean-clone run
-missed psrr_1k with 54.3 dB at ff. Its p-side top plate carried 3.46 fF more to VSS than the
-n side's, because both rows beside the dummies held the p side. The rows now alternate between
-the sides, and the dummy ring is tied to VSS symmetrically, which leaves 0.13 fF. On that array
-the worst of 20 samples at each corner is 67.0 dB at 1 kHz and 43.3 dB at 1 MHz
-(`signoff sim signoff/corvel.toml psrr --corner tt,ss,ff`), and settling at tt reads 0.897 us
-at 0 C and 0.995 us at 70 C (`signoff sim signoff/corvel.toml settling --corner tt`). loop_ota
-and noise at every corner (`signoff sim signoff/corvel.toml loop_ota noise`) gave pm_dm, pm_cm
-and noise equal to the table's figures at the digits shown. The dc, sine and startup_cal figures
-come from the first array and were not rerun on the new one. The design notes give the figures
-of both rails at each corner.
+The first drawn array also lowered the supply rejection from VSS, and the clean-clone run of
+commit bb15b82 missed psrr_1k with 54.3 dB at ff. Its p-side top plate carried 3.46 fF more to
+VSS than the n side's, because both rows beside the dummies held the p side. The rows now
+alternate between the sides, and the dummy ring is tied to VSS symmetrically, which leaves
+0.13 fF, and psrr_1k reads 67.0 dB in the worst of 60 samples. The design notes give the figures
+of both rails at each corner on both arrays.
 
 ![DAC core layout](doc/dac_layout.png)
 

@@ -421,6 +421,20 @@ build and test, 4,819 s for `signoff run signoff/corvel.toml` with its planted f
 for the DAC's own configuration. That is within the 120 minutes that CI allows but well over the
 45 minutes that issue 7 asks for and the 30 that the specification aims at.
 
+A clean-clone run of commit 2f321f2 (device bypass dropped, nodesets in psrr and loop_ota,
+settling at steps of up to 20 ns, the quantizer's mismatch samples in make mc) on a machine that
+ran the make speed window 1.5 times slower than the one above took 4,716 s: 36 s to install,
+build and test and 4,680 s for `signoff run signoff/corvel.toml`, which ended SIGNOFF OPEN with
+every failure on the pending list. Its processes used 534 CPU minutes in all (32,100 CPU s),
+against about 34,500 on the faster machine before these changes, and the last of the nine dc
+runs ended about 76 minutes in. Its DAC stage ended in SIGNOFF ERROR, because a `signoff run` of
+an earlier clean-clone run that had been stopped by hand wrote into the same build folder; the
+DAC configuration alone then ended SIGNOFF PASS in a fresh clone of the same circuits in 21 s.
+The whole run is still far over the 45 minutes asked for, and a 2-core machine would need about
+4.5 hours.
+
+The first run's stages:
+
 | Runs | Count | CPU s (summed) |
 |---|---|---|
 | dc, 291 cycles each | 9 | 18,253 |
