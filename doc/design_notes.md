@@ -541,6 +541,10 @@ bubbled sample. The step has not been traced. A switched-capacitor common-mode l
 such a step back within a few cycles, so a lasting shift points at a changed reference, such as
 the bias network's start-up branch or charge lost from a floating node within one long step.
 
+The clean-clone run of commit 2f321f2, on the array with alternating rows, gave the same deck at
+ss and -0.5 FS a figure: start-up in 12 cycles, both common modes within 20 mV to the end, and
+no bubbled sample. The step was not seen there, and its cause is still not traced.
+
 ## DAC core layout
 
 The DAC cell is split in two leaves. `dacdrv` holds the phase and element gating and stays a
