@@ -51,28 +51,23 @@ out of this set.
 | noise | at most 50 | uV | 30.83 | 40.97 | 36.03 | 35.12 |  |  |  |  |
 | psrr_1k | at least 55 | dB | 107.4 | 120.2 | 114.2 | 113.7 |  |  |  |  |
 | psrr_1m | at least 35 | dB | 51.75 | 64.84 | 57.96 | 59.07 |  |  |  |  |
-| quantizer_trip | at most 0.3 | eu | not run | not run | not run | not run | no value | not run | not run | not run |
-| clock_gap | at least 20 | ns | not run | not run | not run | not run | no value | not run | not run | not run |
-| clock_gap_back | at least 20 | ns | not run | not run | not run | not run | no value | not run | not run | not run |
+| quantizer_trip | at most 0.3 | eu | 0.0922 | 0.1547 | 0.1553 | 0.0922 | 0.0305 | 0.0312 | 0.0305 | 0.0311 |
+| clock_gap | at least 20 | ns | 43.98 | 27.42 | 45.29 | 27.2 | 46.5 | 30.42 | 35.15 | 26.71 |
+| clock_gap_back | at least 20 | ns | 42.84 | 27.24 | 47.04 | 26.78 | 47.27 | 29.57 | 35.45 | 25.72 |
 | mean_code | at most 1.5 | %FS | 0 | 0.1116 | not run | not run | 0 | not run | 0 | not run |
 | startup | at most 32 | cycles | 12 | 13 | not run | not run | 13 | not run | 12 | not run |
 | thermometer_dc | at most 0 | samples | 0 | 0 | not run | not run | 0 | not run | **1 (miss)** | not run |
 
-- quantizer_trip at sf_1v7_0c: no value
-- clock_gap at sf_1v7_0c: no value
-- clock_gap_back at sf_1v7_0c: no value
 - thermometer_dc at fs_1v7_0c: 1 samples, limit at most 0
 
 ## Findings
 
 One row is missed. At fs_1v7_0c one sample of the 32-cycle window gave the thermometer code
 1111010 (comparators 0 to 6), with comparator 5 high above a low comparator 4, while the
-logic's count of ones kept the mean code exact. Its cause is not found. The same kind of
-bubble stands open at the locked ss corner in the sine run, and the quantizer bench has not yet
-given a figure at the skewed corners, where the offsets of the preamplifiers and the StrongARM
-latches would show. The next step is that bench at fs_1v7_0c and sf_1v7_0c, to see whether
-comparator 5's trip point moves there or whether the bubble comes from a latch deciding late
-in the whole modulator.
+logic's count of ones kept the mean code exact. The quantizer bench at fs_1v7_0c later put every
+trip point within 0.031 eu of its threshold with no bubbled decision, so comparator 5 does not
+trip out of order there, and the bubble is taken to be the solver's latch flip of the locked
+corners' runs (design notes, bubbled codes).
 
 Every other row is met where it was run. The worst common-mode margin is 79.2 degrees and the
 worst differential margin 80.6 degrees, both at ff_1v7_70c, against 78.6 and 79.9 degrees at
@@ -107,11 +102,14 @@ below VCM at the locked ff corner. A VBN1 that tracks the control voltage, or a 
 with gain, is the fix. It has not been made, and the miss stands in
 signoff/pending. The bubble at fs_1v7_0c came back on the new decks.
 
-The quantizer bench at sf_1v7_0c ran past the 60-minute time-out of its bench entry while the
-machine was shared, so it gave no value. That is a limit of the run, not a miss of the
-circuit. The crossed configuration now gives the quantizer 150 minutes and the dc deck 120.
-The quantizer at all eight corners is still to be run. The misses and the runs still to be made
-stand in signoff/pending.
+The quantizer bench then ran at all eight corners on the netlists of commit afcffd6 (`signoff sim
+signoff/crossed/corvel.toml quantizer -j 2`, schematic, 378 to 518 CPU s a corner), and its three
+rows are met at every one. The trip points stay within 0.155 eu of their thresholds, and the
+largest errors fall where the MIM capacitors are low (ff_1v7_70c and ss_rc_low, summing gain
+0.779 and 0.776), because the preamplifiers' gate capacitance on the summing node does not
+follow the capacitor corner, as at the locked ff corner. The narrowest phase gap is 25.7 ns at
+fs_1v9_70c, against 20.3 ns at the locked ff corner, where the low capacitors of the clock
+generator's delay chain shorten it. No decision was bubbled.
 
 ## Runs
 
@@ -120,7 +118,7 @@ table printed by the last command:
 
     signoff sim signoff/crossed/corvel.toml loop_ota settling psrr -j 1 --out build/crossed_a
     signoff sim signoff/crossed/corvel.toml noise -j 1 --out build/crossed_c
-    signoff sim signoff/crossed/corvel.toml quantizer --corner sf_1v7_0c -j 1 --out build/crossed_q
+    signoff sim signoff/crossed/corvel.toml quantizer -j 2 --out build/crossed_q
     signoff sim signoff/crossed/corvel.toml dc --corner ss_1v9_0c,ff_1v7_70c,sf_1v7_0c,fs_1v7_0c -j 1 --out build/crossed_dc
     python3 scripts/crossed_table.py signoff/crossed/corvel.toml build/crossed_a build/crossed_c build/crossed_q build/crossed_dc
 
