@@ -2,9 +2,9 @@ quantizer trip points referred to Y by bisection with phi1 held, for mismatch sa
 .include ../spice/quantizer.spice
 
 .param eu = {0.8 / 7}
-.param reach = 1
+.param reach = 0.5
 .param slot = 500n
-.param group = {6 * slot}
+.param group = {5 * slot}
 .param edge = 0.5n
 
 vddq vddq 0 {vdd}
@@ -30,15 +30,15 @@ vphi1e PHI1E 0 0
 vphi1eb PHI1E_B 0 {vdd}
 vcal CAL_SHORT 0 0
 
-* each threshold takes a group of six slots, the first to settle on it and the others ending in
+* each threshold takes a group of five slots, the first to settle on it and the others ending in
 * a decision. The latch clock is high for 35 ns, as from the fall of phi1e to that of phi1, and
 * mark falls at each decision for the post script. Its corners after each edge, 0.5 to 8 ns apart,
 * are breakpoints, which keep the solver's steps short while the latches decide and reset: with
 * one long step after the edge, the self-timed pair of a comparator was found flipped at ff
 * before its latch had decided.
 .func count(t) {floor(t / slot)}
-.func place(t) {count(t) - 6 * floor(count(t) / 6 + 0.1)}
-.func band(t) {floor(count(t) / 6 + 0.1)}
+.func place(t) {count(t) - 5 * floor(count(t) / 5 + 0.1)}
+.func band(t) {floor(count(t) / 5 + 0.1)}
 vtrain train 0 pwl(0 0 {slot - 50n} 0 {slot - 50n + edge} 1 {slot - 49n} 1 {slot - 48n} 1 {slot - 46n} 1 {slot - 42n} 1
 + {slot - 15n} 1 {slot - 15n + edge} 0 {slot - 14n} 0 {slot - 13n} 0 {slot - 11n} 0 {slot - 7n} 0 {slot} 0) r=0
 blatch LATCH 0 v = vdd * v(train) * (place(time) > 0.5)
@@ -47,6 +47,9 @@ bmark mark 0 v = vdd - v(LATCH)
 * y moves 20 to 140 ns into the slot after a decision, by reach / 2 and then by half the move
 * before, against the decision of the latch under search. The window is a triangle, which the
 * trapezoidal rule integrates exactly between its breakpoints.
+* With reach 0.5 the four decisions bracket a trip point within 0.0625 eu over 0.44 eu either
+* side of its threshold. One farther out is split against the next group's decisions and reads
+* about 1 eu off, so it fails the rows.
 .func move(t, j) {(abs(band(t) - j) < 0.5) * (place(t) > 1.5) * reach * pow(2, 1 - place(t)) / 60n}
 vwindow window 0 pulse(0 1 20n 60n 60n 1p {slot})
 bmove0 0 s0 i = v(window) * move(time, 0) * (1 - 2 * v(COMP0) / vdd)
@@ -113,7 +116,7 @@ xin6 COMP6 vddq logicin
 
 * seven groups and the last decision's output
 .control
-tran 50n 21.1u
+tran 50n 17.6u
 rusage time
 let sumdiff = v(xq.SUMP) - v(xq.SUMN)
 wrdata quantizer.txt v(mark) v(y) sumdiff v(COMP0) v(COMP1) v(COMP2) v(COMP3) v(COMP4) v(COMP5) v(COMP6)
