@@ -123,10 +123,10 @@ core and `make picture` its picture. `make crossed` runs the shortest benches at
 corners of doc/crossed_corners.md, outside CI.
 
 `make mc` runs the mismatch records that are too long for CI (psrr with more seeds at every
-corner, the quantizer's trip points with 20 samples at every corner on the held bench
-quantizer_mismatch, and the dc bench at +0.5 FS at tt) and writes them, misses included, to
-doc/mismatch.md. Its parts run `MC_JOBS` simulations at once, the machine's cores by default, and
-each can be run alone (`make mc-psrr`, `make mc-quantizer`, `make mc-dc`, then `make mc-record`).
+corner, and the dc bench at +0.5 FS at tt) and writes them, misses included, to doc/mismatch.md.
+The quantizer's 20 samples at every corner run in CI on the held bench quantizer_mismatch. The
+parts of `make mc` run `MC_JOBS` simulations at once, the machine's cores by default, and each
+can be run alone (`make mc-psrr`, `make mc-dc`, then `make mc-record`).
 `make quantizer-sweep` runs the 41-step trip-point sweep that the quantizer bench was checked
 against.
 
