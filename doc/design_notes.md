@@ -170,7 +170,8 @@ the trip point and the common-mode difference between taps and summing node canc
 SUMP with SUMN would drive both pairs 150 mV out of balance at the outer thresholds and multiply
 the tail mismatch about fifteen times. The loads are res_high_po of about 1 MOhm for a gain of
 about 3.8, biased from one res_high_po and diode shared by the seven cells, so that the gain
-tracks the load resistors over corners. The ladder is scaled for the new summing gain of 0.80.
+tracks the load resistors over corners. The ladder was scaled for a summing gain of 0.80 and is
+now fitted to the 0.794 of tt (section on the budget of the trip points).
 
 A decided StrongARM flipped during long timesteps. It held its decision for all of phi2 while
 the timestep grew to about 8 ns, and the solver then landed on the metastable point. The latch now
@@ -971,35 +972,46 @@ worth the risk that the section on bubbled codes describes.
 
 ### Check against the clocked bench
 
-Both benches without mismatch (schematic), as distances from the ideal thresholds in eu. The
-clocked bench ran by `signoff sim signoff/corvel.toml quantizer` and the held one by
-`signoff sim signoff/corvel.toml quantizer_mismatch --samples 0`, at each corner:
+Both benches without mismatch (schematic), as distances from the ideal thresholds in eu, on
+the present circuit (ladder fitted to a gain of 0.794, StrongARM input pair W 4, L 1) and the
+committed held bench of four decisions a threshold. The clocked bench ran by `signoff sim
+signoff/corvel.toml quantizer --corner tt,ss,ff -j 2` and the held one by `signoff sim
+signoff/corvel.toml quantizer_mismatch --samples 0` at each corner:
 
 | Trip point | tt, clocked | tt, held | ss, clocked | ss, held | ff, clocked | ff, held |
 |---|---|---|---|---|---|---|
-| 0 | -0.030 | -0.031 | +0.093 | +0.094 | -0.217 | -0.219 |
-| 1 | -0.030 | -0.031 | +0.092 | +0.031 | -0.155 | -0.156 |
-| 2 | -0.030 | -0.031 | +0.031 | +0.031 | -0.092 | -0.094 |
-| 3 | +0.030 | -0.031 | +0.031 | -0.031 | +0.030 | -0.031 |
-| 4 | +0.030 | +0.031 | -0.031 | -0.031 | +0.092 | +0.094 |
-| 5 | +0.030 | +0.031 | -0.093 | -0.031 | +0.155 | +0.156 |
-| 6 | +0.030 | +0.031 | -0.093 | -0.094 | +0.217 | +0.219 |
-| largest | 0.030 | 0.031 | 0.093 | 0.094 | 0.217 | 0.219 |
-| summing gain | 0.7960 | 0.7960 | 0.8138 | 0.8139 | 0.7756 | 0.7756 |
-| CPU s | 459 | 115 | 609 | 140 | 550 | 146 |
+| 0 | -0.030 | -0.031 | +0.155 | +0.156 | -0.155 | -0.156 |
+| 1 | -0.030 | -0.031 | +0.093 | +0.094 | -0.092 | -0.093 |
+| 2 | -0.031 | -0.031 | +0.030 | +0.031 | -0.092 | -0.031 |
+| 3 | -0.030 | -0.031 | +0.030 | -0.031 | -0.030 | -0.031 |
+| 4 | +0.031 | +0.031 | -0.031 | -0.031 | +0.092 | +0.031 |
+| 5 | +0.031 | +0.031 | -0.093 | -0.094 | +0.092 | +0.093 |
+| 6 | +0.030 | +0.031 | -0.155 | -0.156 | +0.155 | +0.156 |
+| largest | 0.031 | 0.031 | 0.155 | 0.156 | 0.155 | 0.156 |
+| summing gain | 0.7959 | 0.7958 | 0.8137 | 0.8140 | 0.7755 | 0.7754 |
+| CPU s | 438 | 83 | 503 | 60 | 309 | 82 |
 
 Every pair of figures lies within one bracket (0.0625 eu) of each other. Trip point 3 sits
-exactly on its ideal threshold, so either side of it is read. At ss trip points 1
-and 5 read 0.062 eu apart, which a slot of 1 us in place of 500 ns did not change, so they are
-not a matter of the preamplifiers' settling. The held bench decides 0.5 to 20 us after the
-summing node was sampled, where the clocked bench decides 3.9 us after, and the summing node's
-common mode stayed within 1.5 mV of VCM over a held run at ff. The CPU times come from runs
-with one or two other simulations of the same work and six to eight others sharing the machine.
+exactly on its ideal threshold, so either side of it is read. At ff trip points 2 and 4 read
+one bracket nearer their thresholds in the held bench, as the first held bench read trip points
+1 and 5 at ss, where a slot of 1 us in place of 500 ns changed nothing, so they are not a matter
+of the preamplifiers' settling. The held bench decides 0.5 to 15 us after the summing node was
+sampled, where the clocked bench decides 3.9 us after, and the summing node's common mode stayed
+within 1.5 mV of VCM over a run of the first held bench at ff. The CPU times come from runs with one other
+simulation of the same work and four to six others sharing the machine.
+
+On the first circuit and the first held bench the same check agreed within one bracket as well,
+with the largest errors 0.030, 0.093 and 0.217 eu (clocked) against 0.031, 0.094 and 0.219 eu
+(held) at tt, ss and ff. The clock rows moved on the present circuit: the gap from the fall of
+phi1 to the rise of phi2 at ff reads 20.28 ns against 23.22 ns in the clean-clone run of commit
+2f321f2, and phi1e leads phi1 by 19.69 against 21.06 ns there. Nothing that the clock generator
+drives was changed, and the cause was not traced. The other gap at ff, 20.27 ns, is the same
+as before, and both stay above their limits.
 
 ### Mismatch samples
 
-signoff draws the kit's mismatch parameters in the order in which the deck instantiates its
-devices. The clocked bench places the clock generator and its phase loads before the quantizer
+This check was made on the first held bench and the first circuit. signoff draws the kit's
+mismatch parameters in the order in which the deck instantiates its devices. The clocked bench places the clock generator and its phase loads before the quantizer
 and the held bench does not, so sample n of the two benches holds different offsets. With the
 idle clock generator and its loads placed first in a copy of the held deck (a check run outside
 the project's configurations), its samples 1 and 2 line up with those of the clocked bench
@@ -1116,8 +1128,9 @@ comparators in and out:
 | ss | 0.8160 | 0.9738 | 0.203 |
 | ff | 0.7762 | 0.9720 | 0.262 |
 
-The small-signal gain at Y = 0 was 0.793 at every corner, so the spread comes from the
-preamplifier pairs, whose gate capacitance changes as Y steers them, more so at ss. The ladder
+At ff the gain is low over the whole range (0.773 at Y = 1 eu), while at ss it rises from
+0.792 at 1 eu to 0.816 at 6 eu, because the gate capacitance falls as Y steers the pairs of the
+other comparators, more steeply at 0 C. At tt it rises from 0.792 to 0.797. The ladder
 was scaled for a gain of 0.80, which put the outer trip points 0.103 eu inside their
 thresholds at ss and 0.189 eu outside at ff. Its end units are now a quarter unit longer
 (res_high_po 0.35/6.25), which fits the thresholds to a gain of 0.794 and leaves about 0.145
