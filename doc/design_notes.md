@@ -451,8 +451,8 @@ critical path. The runs sum to about 34,500 CPU s, so a 2-core machine would nee
 hours, more than CI allows. The dc runs are 53% of the total, because model_agreement needs the
 dc deck at three inputs and three corners over the 256 cycles that mean_code is judged on.
 The quantizer's 60 mismatch samples now run in CI on the held bench, which adds about
-SAMPLECOST CPU s (section on the cost of a sample), where the clocked bench would have needed
-about six CPU hours. The clocked bench stays in CI for its three nominal runs, because the
+5,600 CPU s at the 60 to 114 CPU s a sample of their first record (section on the cost of a
+sample), where the clocked bench would have needed about six CPU hours. The clocked bench stays in CI for its three nominal runs, because the
 clock rows need the clock generator with the quantizer as its load.
 
 ## Supply rejection of the drawn DAC
@@ -1074,13 +1074,34 @@ the decks that signoff writes, schematic):
 | first held bench, first circuit | 21,313 | 5,575 | 98.7 |
 | committed held bench, present circuit | 19,397 | 3,057 | 91.6 |
 
+The committed bench costs 9% fewer iterations than the first one did on the first circuit, and
+its 60 mismatch samples took 60 to 114 CPU s each, 94 on average, with two runs of this work at
+once and the machine at a load of six to seven. The nominal run at ss took 59.6 CPU s beside
+one other run of this work. No sample was run with the machine otherwise idle, so the minute a
+sample is not shown, and under the load of a CI run it is missed by about half again.
+
 ### Offsets over mismatch
 
-Twenty samples at tt (`signoff sim signoff/corvel.toml quantizer_mismatch --corner tt --samples
-20 -j 1`, schematic) miss both rows. Samples 13 and 17 put a trip point 0.344 eu from its
-threshold, past the 0.3 eu of quantizer_trip_mismatch, and six of the seven sigmas exceed
-0.1 eu. The summing gain stayed between 0.7945 and 0.7970 and no decision was bubbled. The
-samples at ss and ff have not been run.
+Twenty samples at each corner on the present circuit (`signoff sim signoff/corvel.toml
+quantizer_mismatch --corner C --samples 20 -j 1` for each corner, two of them at once,
+schematic). A sigma is taken over the 20 samples with n - 1, and the mean is the trip point's
+distance from its ideal threshold:
+
+| Trip point | tt sigma | tt mean | ss sigma | ss mean | ff sigma | ff mean |
+|---|---|---|---|---|---|---|
+| 0 | 0.093 | -0.022 | 0.096 | +0.122 | nan | -0.156 |
+| 1 | 0.096 | +0.006 | 0.105 | +0.087 | nan | -0.156 |
+| 2 | 0.099 | +0.012 | 0.102 | +0.056 | nan | -0.156 |
+| 3 | 0.126 | +0.044 | 0.118 | +0.037 | nan | +0.156 |
+| 4 | 0.087 | +0.003 | 0.094 | -0.028 | nan | -0.031 |
+| 5 | 0.115 | +0.006 | 0.107 | -0.087 | nan | +0.031 |
+| 6 | 0.119 | +0.019 | 0.111 | -0.112 | nan | +0.093 |
+
+RECORDSUMMARY
+
+The first record, 20 samples at tt on the first circuit and the first held bench, missed both
+rows. Samples 13 and 17 put a trip point 0.344 eu from its threshold, and six of the seven
+sigmas exceeded 0.1 eu:
 
 | Trip point | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|
@@ -1099,14 +1120,8 @@ trip points of the record:
 | ladder, outer thresholds | res_high_po 0.35/5 | 0.6 mV |
 | preamplifier loads | res_high_po 0.35/1000 | 0.1 mV |
 
-This is a calculation and leaves out the StrongARM's other devices. It puts most of the offset
-in the preamplifier's input pairs, so a sigma well under 0.1 eu needs those pairs about four
-times larger in area and more preamplifier gain, to bring the StrongARM's share below a
-quarter. Four times the gate area roughly quadruples the preamplifiers' load on the floating
-summing node, which lowers the summing gain from 0.80 and widens the gain error over corners,
-already 0.22 eu at ff because the gate capacitance does not track the MIM capacitors, so the
-summing capacitors would have to grow with it. That change, with its 20 samples at each corner,
-has not been made, and the rows stand in signoff/pending.
+This is a calculation for the first circuit and leaves out the StrongARM's other devices. The
+section below gives it for the present one.
 
 ### Budget of the trip points
 
