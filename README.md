@@ -53,6 +53,12 @@ resistors and capacitors).
 | thermometer_dc (project) | unmet: 1 sample | 0 | ff, 0 FS | extracted DAC | dc at -0.5, 0 and +0.5 FS, tt ss ff |
 | element_error (dac) | 0.0045 % | at most 0.1 | ff | extracted layout | dac_elements, tt ss ff, `signoff run signoff/dac.toml`, SIGNOFF PASS |
 
+The quantizer's rows come from `signoff sim` runs of the present quantizer, whose ladder is
+fitted to the summing gain at tt and whose StrongARM input pairs are four times larger than in
+the clean-clone run. Every other row comes from that run, on the first quantizer. A dc window of
+96 cycles at tt and +0.5 FS on the present quantizer gave a mean code error of 0.056 %FS,
+start-up in 12 cycles and no bubbled sample (design notes, whole loop on the present quantizer).
+
 Every dc and sine run also prints drive_errors, the samples whose element drive from the logic
 differs from the code, and it is 0 in each. The start-up run at tt raised cal_fail: with the
 input shorted for an accumulation, the logic's code read 0 for one cycle, which the logic takes

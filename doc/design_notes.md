@@ -1194,9 +1194,22 @@ coupling capacitors would have to hold their charge for the whole held bench, ab
 
 Two other changes were tried at ff on the held bench and dropped. Preamplifier loads of twice
 the length (gain 7.6) with the first StrongARM pair lowered the summing gain to 0.756 and put
-the outer trip points 0.28 eu out, because the lower output level and the larger swing raise
-the Miller share of the input pairs' gate capacitance. A StrongARM pair of W 2, L 2 (the same
+the outer trip points 0.28 eu out. This was not traced; the lower output level and the larger
+swing raise the Miller share of the input pairs' gate capacitance, which would explain it. A StrongARM pair of W 2, L 2 (the same
 area as W 4, L 1) gave the same trip points and cost more (section on the cost of a sample).
+
+### Whole loop on the present quantizer
+
+The dc deck at tt and +0.5 FS over 32 cycles of settling and a 64-cycle window (`signoff sim
+signoff/corvel.toml dc --corner tt --at dc_input=0.5 --at settle=32 --at window=64`, extracted
+DAC, schematic otherwise) ran with the present quantizer. The mean code was 3.4961 eu, an error
+of 0.056 %FS, the integrators' common modes settled in 12 cycles, no sample of the window was
+bubbled, no element drive differed from its code, and the modulator drew 52.36 uW. The run took
+653 CPU s, 6.60 CPU s a cycle over its 99 cycles, beside one mismatch sample of the quantizer.
+The same window on the first quantizer, built from commit afcffd6 in its own folder
+and run just after, beside the same kind of sample, took 696 CPU s (7.03 CPU s a cycle) and gave
+3.4941 eu (0.084 %FS), 12 cycles, no bubbled sample and 52.33 uW, so the larger StrongARM pairs
+cost the loop no measurable time. The summing capacitors were not changed, so the settling bench was not run again.
 
 ## Cost of the settling bench
 
