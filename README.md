@@ -44,11 +44,11 @@ resistors and capacitors).
 | noise | 41.0 uV | at most 50 | ff, 70 C | extracted DAC | noise, .noise estimate with the kT/C of the whole top plate, tt ss ff at 70 C |
 | psrr_1k | 67.0 dB | at least 55 | ss, sample 16 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff |
 | psrr_1m | 43.3 dB | at least 35 (stretch 45, missed) | ss, sample 10 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff |
-| quantizer_trip (project) | 0.217 eu | at most 0.3 | ff | schematic | quantizer by bisection, tt ss ff without mismatch |
-| quantizer_trip_mismatch (mc) | 0.344 eu, missed in 2 of 20 samples | at most 0.3 | tt, samples 13 and 17 | schematic | quantizer_mismatch with phi1 held, 20 mismatch samples at tt; ss and ff not run yet, see signoff/pending |
-| trip0_sigma to trip6_sigma (mc) | sigma 0.093 to 0.162 eu, six of seven missed | sigma at most 0.1 | tt | schematic | quantizer_mismatch with phi1 held, 20 mismatch samples at tt; ss and ff not run yet |
-| clock_gap, clock_gap_back (project) | 23.2 and 20.3 ns | at least 20 | ff | schematic | quantizer, tt ss ff |
-| clock_early, clock_early_back (project) | 21.1 and 19.5 ns | at least 5 | ff | schematic | quantizer, tt ss ff |
+| quantizer_trip (project) | 0.155 eu | at most 0.3 | ss | schematic | quantizer by bisection, tt ss ff without mismatch, present quantizer (`signoff sim`) |
+| quantizer_trip_mismatch (project) | 0.406 eu, missed in 6 of 60 samples (2 at ss, 4 at ff) | at most 0.3 | ss, sample 8 | schematic | quantizer_mismatch with phi1 held, 20 mismatch samples at each of tt ss ff, present quantizer (`signoff sim`); see signoff/pending |
+| trip0_sigma to trip6_sigma (project) | sigma 0.087 to 0.137 eu, 14 of 21 missed | sigma at most 0.1 | tt ss ff | schematic | quantizer_mismatch with phi1 held, 20 mismatch samples at each of tt ss ff, present quantizer (`signoff sim`); see signoff/pending |
+| clock_gap, clock_gap_back (project) | 20.3 and 20.3 ns | at least 20 | ff | schematic | quantizer, tt ss ff, present quantizer (`signoff sim`) |
+| clock_early, clock_early_back (project) | 19.7 and 19.5 ns | at least 5 | ff | schematic | quantizer, tt ss ff, present quantizer (`signoff sim`) |
 | thermometer_sine (project) | unmet: 1 sample | 0 | ss | extracted DAC | sine, tt ss ff; see signoff/pending |
 | thermometer_dc (project) | unmet: 1 sample | 0 | ff, 0 FS | extracted DAC | dc at -0.5, 0 and +0.5 FS, tt ss ff |
 | element_error (dac) | 0.0045 % | at most 0.1 | ff | extracted layout | dac_elements, tt ss ff, `signoff run signoff/dac.toml`, SIGNOFF PASS |

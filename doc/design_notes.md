@@ -451,7 +451,7 @@ critical path. The runs sum to about 34,500 CPU s, so a 2-core machine would nee
 hours, more than CI allows. The dc runs are 53% of the total, because model_agreement needs the
 dc deck at three inputs and three corners over the 256 cycles that mean_code is judged on.
 The quantizer's 60 mismatch samples now run in CI on the held bench, which adds about
-5,600 CPU s at the 60 to 114 CPU s a sample of their first record (section on the cost of a
+5,600 CPU s at the 60 to 120 CPU s a sample of their first record (section on the cost of a
 sample), where the clocked bench would have needed about six CPU hours. The clocked bench stays in CI for its three nominal runs, because the
 clock rows need the clock generator with the quantizer as its load.
 
@@ -915,8 +915,10 @@ clocked bench.
 
 The first held bench gave each threshold six slots, one to settle and five decisions that moved
 Y by 0.5 eu first, so that it bracketed a trip point over 0.94 eu either side. The nominal trip
-points stay within 0.16 eu of their thresholds at every corner and the record's worst sample
-within 0.35 eu, so the fifth decision bought range that no row needs.
+points stay within 0.16 eu of their thresholds at every corner and the worst sample of the
+record reads 0.41 eu, inside the range. A trip point beyond 0.44 eu misses the 0.3 eu row
+either way, so the fifth decision only told how far out such a trip point lies. Read about 1 eu
+off, such a sample also inflates its trip point's sigma.
 
 ### Where the clocked bench spends its time
 
@@ -1075,7 +1077,7 @@ the decks that signoff writes, schematic):
 | committed held bench, present circuit | 19,397 | 3,057 | 91.6 |
 
 The committed bench costs 9% fewer iterations than the first one did on the first circuit, and
-its 60 mismatch samples took 60 to 114 CPU s each, 94 on average, with two runs of this work at
+its 60 mismatch samples took 60 to 120 CPU s each, 94 on average, with two runs of this work at
 once and the machine at a load of six to seven. The nominal run at ss took 59.6 CPU s beside
 one other run of this work. No sample was run with the machine otherwise idle, so the minute a
 sample is not shown, and under the load of a CI run it is missed by about half again.
@@ -1089,15 +1091,22 @@ distance from its ideal threshold:
 
 | Trip point | tt sigma | tt mean | ss sigma | ss mean | ff sigma | ff mean |
 |---|---|---|---|---|---|---|
-| 0 | 0.093 | -0.022 | 0.096 | +0.122 | nan | -0.156 |
-| 1 | 0.096 | +0.006 | 0.105 | +0.087 | nan | -0.156 |
-| 2 | 0.099 | +0.012 | 0.102 | +0.056 | nan | -0.156 |
-| 3 | 0.126 | +0.044 | 0.118 | +0.037 | nan | +0.156 |
-| 4 | 0.087 | +0.003 | 0.094 | -0.028 | nan | -0.031 |
-| 5 | 0.115 | +0.006 | 0.107 | -0.087 | nan | +0.031 |
-| 6 | 0.119 | +0.019 | 0.111 | -0.112 | nan | +0.093 |
+| 0 | 0.093 | -0.022 | 0.096 | +0.122 | 0.103 | -0.175 |
+| 1 | 0.096 | +0.006 | 0.105 | +0.087 | 0.108 | -0.103 |
+| 2 | 0.099 | +0.012 | 0.102 | +0.056 | 0.105 | -0.037 |
+| 3 | 0.126 | +0.044 | 0.118 | +0.037 | 0.137 | +0.044 |
+| 4 | 0.087 | +0.003 | 0.094 | -0.028 | 0.091 | +0.050 |
+| 5 | 0.115 | +0.006 | 0.107 | -0.087 | 0.114 | +0.106 |
+| 6 | 0.119 | +0.019 | 0.111 | -0.112 | 0.111 | +0.178 |
 
-RECORDSUMMARY
+quantizer_trip_mismatch is met at tt (worst 0.281 eu, sample 9) and missed at ss in samples 8
+and 10 (worst 0.406 eu, sample 8) and at ff in samples 9, 12, 17 and 18 (worst 0.343 eu, sample
+17). Every miss lies at trip point 0, 1, 5 or 6 and on the side to which the gain error of its
+corner moves that trip point. Seven of the 21 sigmas are met, and the largest is that of trip
+point 3 at ff, 0.137 eu. The pooled sigma, 0.107 eu, is the 0.11 eu that the budget below
+predicts, against 0.13 eu for the first circuit at tt. The summing gain stayed within 0.7944
+to 0.7969 at tt, 0.8123 to 0.8166 at ss and 0.7740 to 0.7766 at ff, no decision was bubbled,
+and every bracket was 0.0625 eu.
 
 The first record, 20 samples at tt on the first circuit and the first held bench, missed both
 rows. Samples 13 and 17 put a trip point 0.344 eu from its threshold, and six of the seven
