@@ -1078,9 +1078,11 @@ the decks that signoff writes, schematic):
 
 The committed bench costs 9% fewer iterations than the first one did on the first circuit, and
 its 60 mismatch samples took 60 to 120 CPU s each, 94 on average, with two runs of this work at
-once and the machine at a load of six to seven. The nominal run at ss took 59.6 CPU s beside
-one other run of this work. No sample was run with the machine otherwise idle, so the minute a
-sample is not shown, and under the load of a CI run it is missed by about half again.
+once and the machine at a load of six to seven. Sample 1 at tt, run again by plain ngspice as
+the only run of this work with the machine at a load of about 5.5 from other work, took 86.5
+CPU s (19,311 iterations) against 95.6 CPU s in the record. The nominal run at ss took 59.6 CPU
+s beside one other run of this work. So one CPU minute a sample is missed by about 45%, and no
+idle machine was at hand to measure it without other load.
 
 ### Offsets over mismatch
 
