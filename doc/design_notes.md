@@ -449,11 +449,11 @@ The whole-modulator runs cost 6.1 to 6.6 CPU s a cycle at tt and ss and 8 to 9 a
 runs sharing the cores, and the start-up run, at 2,325 CPU s the longest, is no longer on the
 critical path. The runs sum to about 34,500 CPU s, so a 2-core machine would need about 4.8
 hours, more than CI allows. The dc runs are 53% of the total, because model_agreement needs the
-dc deck at three inputs and three corners over the 256 cycles that mean_code is judged on.
-The quantizer's 60 mismatch samples now run in CI on the held bench, which adds about
-5,600 CPU s at the 60 to 120 CPU s a sample of their first record (section on the cost of a
-sample), where the clocked bench would have needed about six CPU hours. The clocked bench stays in CI for its three nominal runs, because the
-clock rows need the clock generator with the quantizer as its load.
+dc deck at three inputs and three corners over the 256 cycles that mean_code is judged on. The
+quantizer's 60 mismatch samples now run in CI on the held bench, which adds about 5,600 CPU s at
+the 60 to 120 CPU s a sample of their first record (section on the cost of a sample), where the
+clocked bench would have needed about six CPU hours. The clocked bench stays in CI for its three
+nominal runs, because the clock rows need the clock generator with the quantizer as its load.
 
 ## Supply rejection of the drawn DAC
 
@@ -994,13 +994,13 @@ signoff/corvel.toml quantizer_mismatch --samples 0` at each corner:
 | CPU s | 438 | 83 | 503 | 60 | 309 | 82 |
 
 Every pair of figures lies within one bracket (0.0625 eu) of each other. Trip point 3 sits
-exactly on its ideal threshold, so either side of it is read. At ff trip points 2 and 4 read
-one bracket nearer their thresholds in the held bench, as the first held bench read trip points
-1 and 5 at ss, where a slot of 1 us in place of 500 ns changed nothing, so they are not a matter
+exactly on its ideal threshold, so either side of it is read. At ff trip points 2 and 4 read one
+bracket nearer their thresholds in the held bench, as the first held bench read trip points 1
+and 5 at ss, where a slot of 1 us in place of 500 ns changed nothing, so they are not a matter
 of the preamplifiers' settling. The held bench decides 0.5 to 15 us after the summing node was
 sampled, where the clocked bench decides 3.9 us after, and the summing node's common mode stayed
-within 1.5 mV of VCM over a run of the first held bench at ff. The CPU times come from runs with one other
-simulation of the same work and four to six others sharing the machine.
+within 1.5 mV of VCM over a run of the first held bench at ff. The CPU times come from runs with
+one other simulation of the same work and four to six others sharing the machine.
 
 On the first circuit and the first held bench the same check agreed within one bracket as well,
 with the largest errors 0.030, 0.093 and 0.217 eu (clocked) against 0.031, 0.094 and 0.219 eu
@@ -1013,11 +1013,12 @@ as before, and both stay above their limits.
 ### Mismatch samples
 
 This check was made on the first held bench and the first circuit. signoff draws the kit's
-mismatch parameters in the order in which the deck instantiates its devices. The clocked bench places the clock generator and its phase loads before the quantizer
-and the held bench does not, so sample n of the two benches holds different offsets. With the
-idle clock generator and its loads placed first in a copy of the held deck (a check run outside
-the project's configurations), its samples 1 and 2 line up with those of the clocked bench
-(`signoff sim` with a sampled row on each bench, tt, schematic):
+mismatch parameters in the order in which the deck instantiates its devices. The clocked bench
+places the clock generator and its phase loads before the quantizer and the held bench does not,
+so sample n of the two benches holds different offsets. With the idle clock generator and its
+loads placed first in a copy of the held deck (a check run outside the project's
+configurations), its samples 1 and 2 line up with those of the clocked bench (`signoff sim` with
+a sampled row on each bench, tt, schematic):
 
 | Trip point | sample 1, clocked | sample 1, held | sample 2, clocked | sample 2, held |
 |---|---|---|---|---|
@@ -1191,23 +1192,24 @@ at the summing node shrinks as the gain falls. Estimated with the factor of 1.12
 | 2 | 4 | 0.080 | 0.077 | 0.29 |
 | 4 | 4 | 0.145 | 0.069 | 0.33 |
 
-Only summing capacitors four times larger meet the row, and they would load the first
-integrator with about 1.8 pF more a side in phi1, far past the settling row. What is left is
-thresholds that follow the summing gain. A reference network per comparator, one seventh of
-the summing capacitors from a switched ladder tap onto each reference gate, gives those gates
-the same capacitive divider as the summing node, so that the gain error falls to the pairs'
-own nonlinearity (about 0.03 eu at the outer thresholds at tt). With it, pairs and summing
-capacitors twice the present size give about 0.03 + 0.031 + 2.3 x 0.084 = 0.25 eu, and a
-sigma of about 0.084 eu. It costs 14 MIM capacitors of about 170 fF at the present size, 42 switches on
-the phase lines and floating nodes that the held bench must also hold, and it has not been
+Only summing capacitors four times larger meet the row, and they would load the first integrator
+with about 1.8 pF more a side in phi1, far past the settling row. What is left is thresholds
+that follow the summing gain. A reference network per comparator, one seventh of the summing
+capacitors from a switched ladder tap onto each reference gate, gives those gates the same
+capacitive divider as the summing node, so that the gain error falls to the pairs' own
+nonlinearity (about 0.03 eu at the outer thresholds at tt). With it, pairs and summing
+capacitors twice the present size give about 0.03 + 0.031 + 2.3 x 0.084 = 0.25 eu, and a sigma
+of about 0.084 eu. It costs 14 MIM capacitors of about 170 fF at the present size, 42 switches
+on the phase lines and floating nodes that the held bench must also hold, and it has not been
 built. Offset storage on the preamplifier outputs would remove the pairs' share too, but its
 coupling capacitors would have to hold their charge for the whole held bench, about 15 us.
 
 Two other changes were tried at ff on the held bench and dropped. Preamplifier loads of twice
 the length (gain 7.6) with the first StrongARM pair lowered the summing gain to 0.756 and put
 the outer trip points 0.28 eu out. This was not traced; the lower output level and the larger
-swing raise the Miller share of the input pairs' gate capacitance, which would explain it. A StrongARM pair of W 2, L 2 (the same
-area as W 4, L 1) gave the same trip points and cost more (section on the cost of a sample).
+swing raise the Miller share of the input pairs' gate capacitance, which would explain it. A
+StrongARM pair of W 2, L 2 (the same area as W 4, L 1) gave the same trip points and cost more
+(section on the cost of a sample).
 
 ### Whole loop on the present quantizer
 
@@ -1217,10 +1219,11 @@ DAC, schematic otherwise) ran with the present quantizer. The mean code was 3.49
 of 0.056 %FS, the integrators' common modes settled in 12 cycles, no sample of the window was
 bubbled, no element drive differed from its code, and the modulator drew 52.36 uW. The run took
 653 CPU s, 6.60 CPU s a cycle over its 99 cycles, beside one mismatch sample of the quantizer.
-The same window on the first quantizer, built from commit afcffd6 in its own folder
-and run just after, beside the same kind of sample, took 696 CPU s (7.03 CPU s a cycle) and gave
-3.4941 eu (0.084 %FS), 12 cycles, no bubbled sample and 52.33 uW, so the larger StrongARM pairs
-cost the loop no measurable time. The summing capacitors were not changed, so the settling bench was not run again.
+The same window on the first quantizer, built from commit afcffd6 in its own folder and run just
+after, beside the same kind of sample, took 696 CPU s (7.03 CPU s a cycle) and gave 3.4941 eu
+(0.084 %FS), 12 cycles, no bubbled sample and 52.33 uW, so the larger StrongARM pairs cost the
+loop no measurable time. The summing capacitors were not changed, so the settling bench was not
+run again.
 
 ## Cost of the settling bench
 
@@ -1296,9 +1299,9 @@ common-mode loop with gain. It has not been made or simulated.
 `make mc` runs the records that are too long for CI and writes doc/mismatch.md, misses included,
 by scripts/mismatch_record.py. Sample n of a record is mismatch seed n, so the first 20 samples
 of the psrr record are the ones that CI runs. The quantizer's rows run in CI on the held bench
-(section on trip points with phi1 held), so `make mc` has no quantizer part. The dc record takes its rows with
-samples from mc/corvel_mc.toml, which CI does not read, because `--samples` acts only on rows
-that have samples. signoff takes no fewer than two samples.
+(section on trip points with phi1 held), so `make mc` has no quantizer part. The dc record takes
+its rows with samples from mc/corvel_mc.toml, which CI does not read, because `--samples` acts
+only on rows that have samples. signoff takes no fewer than two samples.
 
 The counts are set by cost. A psrr run takes about 45 CPU s and a dc run of 291 cycles about
 40 CPU min on a loaded machine. The defaults (30 psrr seeds at each corner, 10 dc seeds at tt)
