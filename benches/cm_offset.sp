@@ -21,16 +21,14 @@ ibias ibias 0 1u
 vclk clk 0 pulse({vdd} 0 {half} 2n 2n {half - 2n} {per})
 xclk clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b latch vdd 0 clkgen
 
-* static element drive, code 4 with the reference element parked, so the dac adds no charge
+* every element parked, so the dac adds no charge and the integrators hold at zero
 vhigh high 0 {vdd}
-vlow low 0 0
 xiep high 0 0 vdd vdd lo sky130_fd_sc_hd__inv_2
-xien low 0 0 vdd vdd hi sky130_fd_sc_hd__inv_2
 
 * design under test
 xbias ibias vcmi vbp1 vbn1 vbp2 vbn2 vbpc vbnc vdd 0 bias
 xi1 vinp vinn vrefp vrefn vcm vcmi vbp1 vbpc vbn1 vbnc o1p o1n s1p s1n s1p s1n c1 c1
-+ hi hi hi hi lo lo lo lo lo lo lo lo hi hi hi lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b vdd 0 integ1_core
 xi2 o1p o1n vcm vcmi vbp2 vbpc vbn2 vbnc o2p o2n s2p s2n s2p s2n c2 c2
 + phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b vdd 0 integ2_core
@@ -53,37 +51,51 @@ s2p d2p s2p dcon 0 dconly
 s2n d2n s2n dcon 0 dconly
 s2c d2c c2 dcon 0 dconly
 
-* common modes in mid-phi2 of the last two cycles, as the dc deck samples them
-.meas tran o1p_last find v(o1p) at={(cycles - 0.25) * per}
-.meas tran o1n_last find v(o1n) at={(cycles - 0.25) * per}
-.meas tran o1p_before find v(o1p) at={(cycles - 1.25) * per}
-.meas tran o1n_before find v(o1n) at={(cycles - 1.25) * per}
-.meas tran o2p_last find v(o2p) at={(cycles - 0.25) * per}
-.meas tran o2n_last find v(o2n) at={(cycles - 0.25) * per}
-.meas tran o2p_before find v(o2p) at={(cycles - 1.25) * per}
-.meas tran o2n_before find v(o2n) at={(cycles - 1.25) * per}
-.meas tran ctl1 find v(c1) at={(cycles - 0.25) * per}
-.meas tran ctl2 find v(c2) at={(cycles - 0.25) * per}
-.meas tran ref1 find v(vbn1) at={(cycles - 0.25) * per}
-.meas tran ref2 find v(vbn2) at={(cycles - 0.25) * per}
-
-.tran 20n {cycles * per} 0 20n
+* common modes at the operating point, which is the balance of an ideal cmfb, and in
+* mid-phi2 of the last two cycles, as the dc deck samples them
+.csparam tstop={cycles * per}
+.csparam tlast={(cycles - 0.25) * per}
+.csparam tbefore={(cycles - 1.25) * per}
 
 .control
 save o1p o1n o2p o2n c1 c2 vbn1 vbn2
-run
+tran 20n $&tstop 0 20n
 rusage time
+meas tran o1p_start find v(o1p) at=0
+meas tran o1n_start find v(o1n) at=0
+meas tran o2p_start find v(o2p) at=0
+meas tran o2n_start find v(o2n) at=0
+meas tran o1p_last find v(o1p) at=$&tlast
+meas tran o1n_last find v(o1n) at=$&tlast
+meas tran o2p_last find v(o2p) at=$&tlast
+meas tran o2n_last find v(o2n) at=$&tlast
+meas tran o1p_before find v(o1p) at=$&tbefore
+meas tran o1n_before find v(o1n) at=$&tbefore
+meas tran o2p_before find v(o2p) at=$&tbefore
+meas tran o2n_before find v(o2n) at=$&tbefore
+meas tran ctl1 find v(c1) at=$&tlast
+meas tran ctl2 find v(c2) at=$&tlast
+meas tran ref1 find v(vbn1) at=$&tlast
+meas tran ref2 find v(vbn2) at=$&tlast
+let cm1_balance_mv = ((o1p_start + o1n_start) / 2 - 0.9) * 1000
+let cm2_balance_mv = ((o2p_start + o2n_start) / 2 - 0.9) * 1000
 let cm1_offset_mv = ((o1p_last + o1n_last) / 2 - 0.9) * 1000
 let cm2_offset_mv = ((o2p_last + o2n_last) / 2 - 0.9) * 1000
 let cm1_drift_mv = ((o1p_last + o1n_last) - (o1p_before + o1n_before)) * 500
 let cm2_drift_mv = ((o2p_last + o2n_last) - (o2p_before + o2n_before)) * 500
 let cmc1_mv = (ctl1 - ref1) * 1000
 let cmc2_mv = (ctl2 - ref2) * 1000
+let dm1_mv = (o1p_last - o1n_last) * 1000
+let dm2_mv = (o2p_last - o2n_last) * 1000
+echo "cm1_balance_mv = $&cm1_balance_mv"
+echo "cm2_balance_mv = $&cm2_balance_mv"
 echo "cm1_offset_mv = $&cm1_offset_mv"
 echo "cm2_offset_mv = $&cm2_offset_mv"
 echo "cm1_drift_mv = $&cm1_drift_mv"
 echo "cm2_drift_mv = $&cm2_drift_mv"
 echo "cmc1_mv = $&cmc1_mv"
 echo "cmc2_mv = $&cmc2_mv"
+echo "dm1_mv = $&dm1_mv"
+echo "dm2_mv = $&dm2_mv"
 .endc
 .end
