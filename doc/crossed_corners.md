@@ -142,7 +142,11 @@ netlists of that design.
 No row is missed where it was run. Settling, noise, PSRR and the quantizer were not run again.
 
 The common mode of both integrators from the cm_offset bench, in millivolts from VCM, with the
-balance of the netlists of commit afcffd6 beside it:
+balance of the netlists of commit afcffd6 beside it. The balance is CMC - VBN at the operating
+point of an ideal CMFB, and the offset is the common mode after 16 cycles of the switched CMFB.
+The rows tt, ss and ff come from signoff/corvel.toml, with the extracted DAC. On the old netlists
+the same bench ends with CMC 26.6 mV below VBN1 and the first integrator 23.1 mV below VCM at
+fs_1v9_70c, which confirms the cause.
 
 | Corner | OTA 1 balance before | OTA 1 balance | OTA 1 offset | OTA 2 balance before | OTA 2 balance | OTA 2 offset |
 |---|---|---|---|---|---|---|

@@ -795,6 +795,11 @@ current per finger depend on the finger count of the instance, by up to 1.3% for
 between nf = 1 and nf = 4 at fs and up to 2.6% for pfet_01v8 between nf = 1 and nf = 16 at sf.
 These figures come from operating points of single devices and of the bias cell with both OTAs
 in short ngspice decks, which are not kept.
+With the switched CMFB running for 16 cycles on the cm_offset bench below, the old netlists end
+with CMC 26.6 mV below VBN1 and the first integrator's common mode 23.1 mV below VCM at
+fs_1v9_70c, and 17.1 and 12.2 mV below at ff, as the dc deck showed (`signoff sim
+signoff/crossed/corvel.toml cm_offset --corner fs_1v9_70c` and `signoff sim signoff/corvel.toml
+cm_offset --corner ff` in a copy of commit afcffd6 with the bench added).
 
 Each CMFB device is now two fingers of the folding sink's own geometry (W 10 um in two fingers,
 two 20 um halves stacked), so that with CMC at VBN the four sink fingers and the two CMFB fingers
