@@ -214,5 +214,5 @@ C {lab_pin.sym} 3800 -120 0 1 {name=l43 lab=VBP2}
 N 3800 -30 3800 300 {lab=VSS}
 T {start-up, the sense node rises while vbn1} 3160 330 0 0 0.2 0.2 {}
 T {is low, charges vbn1 and pulls vbp1 down,} 3160 350 0 0 0.2 0.2 {}
-T {under 0.3 pa once started} 3160 370 0 0 0.2 0.2 {}
+T {under 0.5 pa once started} 3160 370 0 0 0.2 0.2 {}
 T {the same for vbn2 and vbp2} 3560 410 0 0 0.2 0.2 {}

@@ -143,7 +143,10 @@ VCM from cycle 12 at tt and 13 at ss and ff.
 The VBN1 and VBN2 diodes later became replicas of one side of each OTA (CMFB, balance of the
 common-mode devices). VBN1 now follows VBP1 instead of feeding it, and VBP1 and VBP2 come from
 mirrors of the VBNC diode, so every bias line follows from IBIAS without a loop. The start-up
-branches are kept as they were. From the 10 us ramp of the dc deck, start-up takes 20 to 26
+branches are kept as they were. At the operating point their sense nodes sit at 16 to 21 mV
+(VBN1) and 29 to 39 mV (VBN2), and their devices pass 0.5 pA at most, at tt, ss and ff at 0 C and
+70 C and at the eight crossed corners (operating points of the bias cell and both OTAs in a
+short deck). From the 10 us ramp of the dc deck, start-up takes 20 to 26
 cycles at tt, ss, ff and fs_1v9_70c, and the CMFB, not the bias network, sets that time.
 
 ngspice stops at ss with 'Pclm is not positive' for pfet_01v8 of W = 1 um and L = 10 um and for
