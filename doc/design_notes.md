@@ -1250,8 +1250,8 @@ that the bias network gave, because the currents of its sinks and of its top sou
 were set by devices of unlike geometry (CMFB, balance of the common-mode devices). VBN1 and VBN2
 now come from replicas of one side of each OTA. The same deck then starts in 21 cycles, with the
 first integrator's common mode within 1.2 mV of VCM and the second's within 3.7 mV over the
-32-cycle window, and the locked ff corner starts in 26 cycles with offsets of 10.0 and 3.4 mV at
-most (schematic, `signoff sim signoff/crossed/corvel.toml dc --corner fs_1v9_70c` and
+last 33 cycles of the record, and the locked ff corner starts in 26 cycles with offsets of 10.0
+and 3.4 mV at most (schematic, `signoff sim signoff/crossed/corvel.toml dc --corner fs_1v9_70c` and
 `signoff sim signoff/corvel.toml dc --corner ff --at dc_input=0.5 --at settle=32 --at window=32`).
 
 ## Mismatch records
