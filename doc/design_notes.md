@@ -750,6 +750,54 @@ stands in signoff/pending again. A logic that ends a calibration on one code of 
 fragile on silicon, where a single comparator upset would do the same, and a count of such codes
 over the accumulation would serve better.
 
+## Charge-held comparator outputs, tried
+
+Why the hold capacitors cannot end the flips follows from the truncation-error test itself. For
+a capacitor the test takes as its tolerance reltol times the larger of the capacitor's current
+and its charge divided by the step, and weighs it against the third divided difference of the
+charge. When a node flips within one step h after a quiet history, the flip's own current of 2
+dQ/h sets the tolerance, and the step that the test then allows is h times 12 sqrt(trtol
+reltol), whatever dQ is. With trtol 7 and reltol 3e-3 that is 1.74 h, so the step is accepted,
+and with trtol 1 it is 0.66 h, so it is rejected. A larger capacitor therefore changes which
+solution Newton's method finds first, not whether the test sees a wrong one. A latch of two
+cross-coupled gates has two solutions for a long step, because a capacitor's companion
+conductance 2C/h (under 3 uS for 55 fF and 40 ns) is far below the gain of the gates.
+
+A comparator whose state has one solution at every step was therefore tried, and not kept. q was
+pulled up by a PMOS while set was high and down by an NMOS while rst was high, and floated on
+its 55 fF while the StrongARM was reset. open was precharged high by a PMOS while LATCH was low
+and pulled low through two NMOS in series once LATCH was high and q held the decided side. The
+first version used pfet_01v8 of L 0.15 um as the pull-ups, which at ff and 70 C leaks 3.7 nA
+with 0.95 V across it, so q and open drifted to 0.3 to 1.0 V within microseconds and the
+quantizer bench at ff drew 315 uW against 13.4 uW. With pfet_01v8_hvt pull-ups (5.5 pA there)
+the quantizer bench at ff gave the same trip points and clock gaps as before at 13.3 uW, and
+psrr and loop_ota at tt gave the same figures to the digits printed.
+
+Whole runs on the first quantizer and bias (schematic, extracted DAC, `signoff sim`):
+
+| Run | Result |
+|---|---|
+| startup_cal, tt | cal_fail low, estimate 0.0023 eu from the element error, corrected mean 0.72 %FS |
+| sine, ss | tracking error 0.333 %FS, no bubbled sample, no drive error |
+| dc, tt, 0 FS | mean code error 0.009 %FS, no bubbled sample, no drive error |
+| dc, ff, 0 FS | element 4 held on P from cycle 52, 236 drive errors, mean code error 30.6 %FS |
+| dc, ff, +0.5 FS | element 4 held on N from cycle 204, 84 drive errors, mean code error 6.2 %FS |
+
+No sample was bubbled in any of them. The ff run at 0 FS was made again with the logic's digital
+nodes printed by eprint (same deck, same trajectory). At 404.2999 us comparator 4 fell, and
+comparator 3 fell 0.15 ns later. Both reached the logic's input nodes, but 10 ns later the logic
+raised N and lowered P of element 3 only, and P of element 4 stayed high. So the co-simulation
+lost an input change of the logic when a second input changed a fraction of a nanosecond later,
+and the logic never saw comparator 4 fall. The charge-held outputs switch within about 0.1 ns of
+each other, where the set-reset latches spread their outputs over a nanosecond or more, which is
+how the comparator change reached this fault. The lost output in the section on d_cosim
+(comparators 3 and 4 rising 1.2 ns apart) may be the same fault. The start-up run's code of 0 in
+the clean-clone run of commit 8b1ad62 was read from the logic's own code outputs, so it too may
+be a lost input and not a latch flip; it was not traced.
+
+The decks therefore keep the set-reset latches, and the fault in the co-simulation is to be
+fixed first, for example by presenting the seven comparator outputs to the logic in one event.
+
 ## CMFB
 
 The CMFB schematic is now drawn with wires, each output on the left through its sense capacitor
