@@ -144,8 +144,11 @@ failing case, its severity, the fix, and what covers it now.
      - The cause is the solver's: the truncation-error test skips charges below chgtol, so a
        step in which a latch node of a few fC flips passes unseen (traces in the design notes).
        The set-reset latch and the self-timed pair of each comparator carry hold capacitors of
-       about 55 and 20 fF, whose charge the test weighs. They cut the rate to about one sample
-       in 800 cycles without ending it, so thermometer_dc stands in signoff/pending.
+       about 55 and 20 fF. They cut the rate to about one sample in 800 cycles without ending it,
+       so thermometer_dc stands in signoff/pending. With trtol 7 the test accepts a flip of any
+       size in one step, so comparator outputs held as charge on driven nodes were tried. Their
+       runs had no bubble, but at ff they exposed a change of the logic's input lost in
+       d_cosim, so they wait for a fix of the co-simulation (design notes).
      - thermometer_dc at -0.5, 0 and +0.5 FS at every corner, thermometer_sine
    * - C4
      - The whole-modulator decks relaxed reltol, vntol and abstol with no recorded effect on the

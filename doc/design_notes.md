@@ -785,18 +785,21 @@ Whole runs on the first quantizer and bias (schematic, extracted DAC, `signoff s
 
 No sample was bubbled in any of them. The ff run at 0 FS was made again with the logic's digital
 nodes printed by eprint (same deck, same trajectory). At 404.2999 us comparator 4 fell, and
-comparator 3 fell 0.15 ns later. Both reached the logic's input nodes, but 10 ns later the logic
-raised N and lowered P of element 3 only, and P of element 4 stayed high. So the co-simulation
-lost an input change of the logic when a second input changed a fraction of a nanosecond later,
-and the logic never saw comparator 4 fall. The charge-held outputs switch within about 0.1 ns of
-each other, where the set-reset latches spread their outputs over a nanosecond or more, which is
-how the comparator change reached this fault. The lost output in the section on d_cosim
-(comparators 3 and 4 rising 1.2 ns apart) may be the same fault. The start-up run's code of 0 in
-the clean-clone run of commit 8b1ad62 was read from the logic's own code outputs, so it too may
-be a lost input and not a latch flip; it was not traced.
+comparator 3 fell 0.15 ns later. Both changes reached the digital nodes at the inputs of the
+d_cosim instance, but 10 ns later its outputs raised N and lowered P of element 3 only, and P of
+element 4 stayed high to the end of the run, through every later change of comparator 4. So a
+change of one input was lost between the d_cosim instance and the Verilog model and its outputs,
+when a second input changed a fraction of a nanosecond later. The code model replays input
+changes queued within a timestep once the step is accepted and trims the queue when ngspice
+rejects a step, and which part of that lost the change was not traced. The charge-held outputs
+switch within about 0.1 ns of each other, where the set-reset latches spread their outputs over
+a nanosecond or more. The lost output in the section on d_cosim (comparators 3 and 4 rising 1.2
+ns apart) may be the same fault. The start-up run's code of 0 in the clean-clone run of commit
+8b1ad62 was read from the logic's own code outputs, so it too may be a lost input and not a
+latch flip, which was not traced either.
 
-The decks therefore keep the set-reset latches, and the fault in the co-simulation is to be
-fixed first, for example by presenting the seven comparator outputs to the logic in one event.
+The decks therefore keep the set-reset latches. The co-simulation's fault is to be found and
+worked around first, and the charge-held outputs tried again on top of that.
 
 ## CMFB
 
