@@ -798,6 +798,16 @@ ns apart) may be the same fault. The start-up run's code of 0 in the clean-clone
 8b1ad62 was read from the logic's own code outputs, so it too may be a lost input and not a
 latch flip, which was not traced either.
 
+By the code model's source, when the Verilog model reports an output more than the model's delay
+before the end of the step being replayed, the step is cut short at that output and the input
+changes still queued for the rest of the step are dropped, to be read again when ngspice retakes
+the step. The code model keeps the last input values that it has seen in its own state, so an
+input change that it recorded before the cut is dropped from the queue but not found changed
+again, unless that state is restored with the step. The logic's registers change on the clock
+edge that comes just before the decisions, so such a cut can fall between the comparators'
+changes. This is the first explanation to test, for example with a longer output delay, which
+keeps the replayed outputs inside the step.
+
 The decks therefore keep the set-reset latches. The co-simulation's fault is to be found and
 worked around first, and the charge-held outputs tried again on top of that.
 
