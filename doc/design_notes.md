@@ -786,30 +786,27 @@ Whole runs on the first quantizer and bias (schematic, extracted DAC, `signoff s
 No sample was bubbled in any of them. The ff run at 0 FS was made again with the logic's digital
 nodes printed by eprint (same deck, same trajectory). At 404.2999 us comparator 4 fell, and
 comparator 3 fell 0.15 ns later. Both changes reached the digital nodes at the inputs of the
-d_cosim instance, but 10 ns later its outputs raised N and lowered P of element 3 only, and P of
-element 4 stayed high to the end of the run, through every later change of comparator 4. So a
-change of one input was lost between the d_cosim instance and the Verilog model and its outputs,
-when a second input changed a fraction of a nanosecond later. The code model replays input
-changes queued within a timestep once the step is accepted and trims the queue when ngspice
-rejects a step, and which part of that lost the change was not traced. The charge-held outputs
-switch within about 0.1 ns of each other, where the set-reset latches spread their outputs over
-a nanosecond or more. The lost output in the section on d_cosim (comparators 3 and 4 rising 1.2
-ns apart) may be the same fault. The start-up run's code of 0 in the clean-clone run of commit
-8b1ad62 was read from the logic's own code outputs, so it too may be a lost input and not a
-latch flip, which was not traced either.
+d_cosim instance, but 10 ns later its outputs lowered P and raised N of element 3 only, and P of
+element 4 stayed high to the end of the run, through every later change of comparator 4. The
+logic drives element e to P when its level is above e, so no level gives element 3 on N and
+element 4 on P, and an output change of the Verilog model was lost on its way back to the
+digital nodes.
 
-By the code model's source, when the Verilog model reports an output more than the model's delay
-before the end of the step being replayed, the step is cut short at that output and the input
-changes still queued for the rest of the step are dropped, to be read again when ngspice retakes
-the step. The code model keeps the last input values that it has seen in its own state, so an
-input change that it recorded before the cut is dropped from the queue but not found changed
-again, unless that state is restored with the step. The logic's registers change on the clock
-edge that comes just before the decisions, so such a cut can fall between the comparators'
-changes. This is the first explanation to test, for example with a longer output delay, which
-keeps the replayed outputs inside the step.
+By the code model's source, an output that the Verilog model reports more than the model's delay
+before the end of the step being replayed cuts the step short, and is sent during the next step.
+Icarus reports its time in ticks of the 10 ns precision, so an output can be reported up to a
+tick before the input change that caused it, and the 10 ns delay of the section on d_cosim does
+not always cover that. An output sent in a step that ngspice then rejects is gone, because
+Icarus reports a bit only when it changes. The charge-held outputs switch within about 0.1 ns of
+each other, where the set-reset latches spread their outputs over a nanosecond or more, which
+changes where the outputs fall against the steps. The lost output in the section on d_cosim
+(comparators 3 and 4 rising 1.2 ns apart) is the same fault. The start-up run's code of 0 in the
+clean-clone run of commit 8b1ad62 was read from the logic's own code outputs, so it may be such
+a loss too and not a latch flip, which was not traced.
 
-The decks therefore keep the set-reset latches. The co-simulation's fault is to be found and
-worked around first, and the charge-held outputs tried again on top of that.
+The decks therefore keep the set-reset latches. The next step is an output delay longer than a
+tick and the longest step around a decision (for example 30 ns, which still brings the element
+drive about 20 ns before phi2 rises), and then the charge-held outputs again.
 
 ## CMFB
 
