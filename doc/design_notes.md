@@ -787,9 +787,9 @@ No sample was bubbled in any of them. The ff run at 0 FS was made again with the
 nodes printed by eprint (same deck, same trajectory). At 404.2999 us comparator 4 fell, and
 comparator 3 fell 0.15 ns later. Both changes reached the digital nodes at the inputs of the
 d_cosim instance, but 10 ns later its outputs lowered P and raised N of element 3 only, and P of
-element 4 stayed high to the end of the run, through every later change of comparator 4. The
-logic drives element e to P when its level is above e, so no level gives element 3 on N and
-element 4 on P, and an output change of the Verilog model was lost on its way back to the
+element 4 stayed high to the end of the run, where the code never again asked for element 4 on
+P. The logic drives element e to P when its level is above e, so no level gives element 3 on N
+and element 4 on P, and an output change of the Verilog model was lost on its way back to the
 digital nodes.
 
 By the code model's source, an output that the Verilog model reports more than the model's delay
@@ -800,7 +800,7 @@ not always cover that. An output sent in a step that ngspice then rejects is gon
 Icarus reports a bit only when it changes. The charge-held outputs switch within about 0.1 ns of
 each other, where the set-reset latches spread their outputs over a nanosecond or more, which
 changes where the outputs fall against the steps. The lost output in the section on d_cosim
-(comparators 3 and 4 rising 1.2 ns apart) is the same fault. The start-up run's code of 0 in the
+(comparators 3 and 4 rising 1.2 ns apart) is the same kind of loss. The start-up run's code of 0 in the
 clean-clone run of commit 8b1ad62 was read from the logic's own code outputs, so it may be such
 a loss too and not a latch flip, which was not traced.
 
