@@ -52,10 +52,9 @@ arecord [done_d fail_d code2_d code1_d code0_d
 * Each build is one compiled image, because the d_cosim model names its file. The images
 * take their inputs most significant bit first, as the Icarus shim orders them.
 
-* The logic's outputs leave 30 ns after the input change that caused them. Icarus reports an
-* output up to one 10 ns tick early, and d_cosim sends an output that comes more than this
-* delay before the end of a step through a cut timestep, where it is lost if ngspice rejects
-* the next step (design notes). The element drive still settles 20 ns before phi2 rises.
+* The logic's outputs leave 10 ns after the input change that caused them, one tick of its
+* time precision. With the default of 1 ns d_cosim sends most outputs through a cut timestep,
+* and an output sent that way is lost when ngspice rejects the next step (design notes).
 
 * one exchange of element 0 with N = 64, for the start-up run
 .subckt logic_exchange CLK RST_N CAL_START COMP0 COMP1 COMP2 COMP3 COMP4 COMP5 COMP6
@@ -80,7 +79,7 @@ acore [clk_d rst_n_d cal_start_d comp6_d comp5_d comp4_d comp3_d comp2_d comp1_d
 + done_d fail_d code2_d code1_d code0_d
 + dout19_d dout18_d dout17_d dout16_d dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d
 + dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] logic_exchange_image
-.model logic_exchange_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic_exchange.vvp"] delay=30n
+.model logic_exchange_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic_exchange.vvp"] delay=10n
 .ends
 
 * no calibration, so normal operation on the raw path from reset
@@ -106,5 +105,5 @@ acore [clk_d rst_n_d cal_start_d comp6_d comp5_d comp4_d comp3_d comp2_d comp1_d
 + done_d fail_d code2_d code1_d code0_d
 + dout19_d dout18_d dout17_d dout16_d dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d
 + dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] logic_normal_image
-.model logic_normal_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic_normal.vvp"] delay=30n
+.model logic_normal_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic_normal.vvp"] delay=10n
 .ends

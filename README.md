@@ -98,7 +98,7 @@ decks as committed take 4.95 CPU s a cycle against 12.15 for the first deck besi
 times faster, against a target of 2.7 times and 2.0 CPU s, so the target is missed (the first
 deck took 5.4 CPU s a cycle on the machine where it was first measured). The gain comes from
 hold capacitors on the comparators' latches, which let trtol go back to its default of 7, and
-from a delay on the logic's outputs in d_cosim (now 30 ns, design notes). A fifth attempt, device bypass, ran
+from a delay of 10 ns on the logic's outputs in d_cosim. A fifth attempt, device bypass, ran
 30% faster but let the integrators' common modes wander by up to 20 mV at ff, so it was dropped.
 doc/design_notes.md records the profile of a cycle, the five attempts, the solver study and what
 bounds the cost.

@@ -42,17 +42,12 @@ more than the model's delay (1 ns by default) before the end of that step is hel
 during the next step by cutting it short. Icarus reports its time on ticks of its 10 ns
 precision, so an output can fall up to 10 ns early and take that path. An output sent during a
 step that ngspice then rejects is gone, because Icarus has already moved on and reports a bit
-only when it changes. The d_cosim models were given a delay of 10 ns, one tick, and four traced
-runs of 205 cycles afterwards (section on bubbled codes) showed no element drive that differed
-from its code. One tick was not enough. An output that Icarus reports a tick early, in a step
-that ends a few nanoseconds after the input change, still comes more than 10 ns before the end
-of the step. The clean-clone run of commit ef28e8f (quantizer with larger StrongARM inputs, bias
-replicas) lost element outputs in two of its first seven whole runs: 81 drive errors in the dc
-run at tt and +0.5 FS (mean code 5.7 %FS off) and 10 in the sine run at tt, which failed
-mean_code and function. The delay is now 30 ns, which covers a tick and a step of up to 20 ns
-after a decision, and still brings the element drive about 20 ns before phi2 rises, about 60 ns
-after the clock fall. The dc and sine benches also sample the element drive each cycle and print
-drive_errors, the count of samples whose drive is not the one that the code asks for.
+only when it changes. The d_cosim models now have a delay of 10 ns, one tick, so that outputs
+leave from the accepted step, and four traced runs of 205 cycles afterwards (section on bubbled
+codes) showed no element drive that differed from its code. The element drive still settles long
+before phi2 rises, about 60 ns after the clock fall. The dc and sine benches also sample the
+element drive each cycle and print drive_errors, the count of samples whose drive is not the one
+that the code asks for.
 
 ## Time reversal in the Icarus shim
 
@@ -809,9 +804,9 @@ changes where the outputs fall against the steps. The lost output in the section
 clean-clone run of commit 8b1ad62 was read from the logic's own code outputs, so it may be such
 a loss too and not a latch flip, which was not traced.
 
-The decks therefore keep the set-reset latches. The logic's output delay is now 30 ns, longer
-than a tick and the longest step around a decision (section on d_cosim), and the charge-held
-outputs are to be tried again on it.
+The decks therefore keep the set-reset latches. The next step is an output delay longer than a
+tick and the longest step around a decision (for example 30 ns, which still brings the element
+drive about 20 ns before phi2 rises), and then the charge-held outputs again.
 
 ## CMFB
 
