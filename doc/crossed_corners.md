@@ -36,15 +36,9 @@ step count and runs its full 41 steps a threshold. The dc deck runs at +0.5 FS w
 to settle and a 32-cycle weighted mean (`settle = 32` and `window = 32` in the rows), in place
 of the 256 cycles of the locked row.
 
-The cm_offset bench holds both integrators with their switched CMFBs, the clock generator and every
-DAC element parked, with the input at VCM. It starts from the operating point of an ideal CMFB and
-runs 16 cycles, and prints each integrator's output common mode at that operating point (balance)
-and at the end (offset), in millivolts from VCM. No row judges it.
-
 ## Results
 
-The table below holds the runs of the first decks, before the bias replicas of the section
-With the replica bias. All figures are from the schematic netlists, since no layout is extracted. Each cell holds the
+All figures are from the schematic netlists, since no layout is extracted. Each cell holds the
 worst value of the row at that corner (the least for a lower limit, the greatest for an upper
 one). A blank cell is a corner that the row does not cover, and "not run" a run that was left
 out of this set.
@@ -98,11 +92,15 @@ not in the generated table above.
 | startup (cycles) | 13 | 12 | 13 | no value | 12 |
 | thermometer_dc (samples) | 0 | 0 | 0 | no value | **1 (miss)** |
 
-At fs_1v9_70c the first integrator's output common mode settled 23 to 24 mV below VCM and stayed
-there, so it never came within the 20 mV that start-up is judged by, and the post script refused
-the run. The same deck gave 10 to 15 mV below VCM at the locked ff corner. The cause and the fix
-are in the section With the replica bias. The bubble at fs_1v7_0c came back on the decks of
-commit f4b60f9.
+At fs_1v9_70c the first integrator's output common mode settles 23 to 24 mV below VCM and stays
+there, so it never comes within the 20 mV that start-up is judged by, and the post script refuses
+the run. In steady state the switched-capacitor CMFB holds the output common mode's distance
+from VCM equal to the distance of its control node from VBN1, so the OTA needs its control 23 mV
+below the bias network's VBN1 at fast PMOS, slow NMOS, 1.9 V and 70 C (design notes, crossed
+corners). The same deck gives 10 to 15 mV
+below VCM at the locked ff corner. A VBN1 that tracks the control voltage, or a common-mode loop
+with gain, is the fix. It has not been made, and the miss stands in
+signoff/pending. The bubble at fs_1v7_0c came back on the new decks.
 
 The quantizer bench then ran at all eight corners on the netlists of commit afcffd6 (`signoff sim
 signoff/crossed/corvel.toml quantizer -j 2`, schematic, 378 to 518 CPU s a corner), and its three
@@ -112,61 +110,6 @@ largest errors fall where the MIM capacitors are low (ff_1v7_70c and ss_rc_low, 
 follow the capacitor corner, as at the locked ff corner. The narrowest phase gap is 25.7 ns at
 fs_1v9_70c, against 20.3 ns at the locked ff corner, where the low capacitors of the clock
 generator's delay chain shorten it. No decision was bubbled.
-
-## With the replica bias
-
-The OTA needed its control voltage CMC away from the VBN1 and VBN2 that the bias network gave,
-because the currents of its sinks and of its tail and top sources were set by devices of unlike
-geometry, and the switched-capacitor CMFB passes that distance on to the output common mode one
-to one. VBN1 and VBN2 now come from a replica of one side of each OTA, and each CMFB device is two
-fingers of the folding sink's geometry (design notes, CMFB). The runs below are on the schematic
-netlists of that design.
-
-| Row | Limit | Unit | ss_1v9_0c | ff_1v7_70c | ss_rc_low | ff_rc_high | sf_1v7_0c | sf_1v9_70c | fs_1v7_0c | fs_1v9_70c |
-|---|---|---|---|---|---|---|---|---|---|---|
-| pm_dm | at least 55 | deg | 82.32 | 79.78 | 85.29 | 80.33 | 81.05 | 80 | 82.31 | 81.43 |
-| pm_cm | at least 55 | deg | 80.99 | 81.34 | 81.78 | 81.03 | 81.57 | 81.22 | 81.16 | 81.18 |
-| settling | at most 1.5 | us | not run | not run | not run | not run |  |  |  |  |
-| noise | at most 50 | uV | not run | not run | not run | not run |  |  |  |  |
-| psrr_1k | at least 55 | dB | not run | not run | not run | not run |  |  |  |  |
-| psrr_1m | at least 35 | dB | not run | not run | not run | not run |  |  |  |  |
-| quantizer_trip | at most 0.3 | eu | not run | not run | not run | not run | not run | not run | not run | not run |
-| clock_gap | at least 20 | ns | not run | not run | not run | not run | not run | not run | not run | not run |
-| clock_gap_back | at least 20 | ns | not run | not run | not run | not run | not run | not run | not run | not run |
-| mean_code | at most 1.5 | %FS | not run | not run | not run | not run | not run | not run | not run | 0.1116 |
-| startup | at most 32 | cycles | not run | not run | not run | not run | not run | not run | not run | 21 |
-| thermometer_dc | at most 0 | samples | not run | not run | not run | not run | not run | not run | not run | 0 |
-
-No row is missed where it was run. Settling, noise, PSRR and the quantizer were not run again.
-
-The common mode of both integrators from the cm_offset bench, in millivolts from VCM, with the
-balance of the netlists of commit afcffd6 beside it. The balance is CMC - VBN at the operating
-point of an ideal CMFB, and the offset is the common mode after 16 cycles of the switched CMFB.
-The rows tt, ss and ff come from signoff/corvel.toml, with the extracted DAC. On the old netlists
-the same bench ends with CMC 26.6 mV below VBN1 and the first integrator 23.1 mV below VCM at
-fs_1v9_70c, which confirms the cause.
-
-| Corner | OTA 1 balance before | OTA 1 balance | OTA 1 offset | OTA 2 balance before | OTA 2 balance | OTA 2 offset |
-|---|---|---|---|---|---|---|
-| tt | -6.4 | 0.9 | 5.5 | -0.4 | 0.5 | 1.6 |
-| ss | 0.3 | -0.3 | 1.8 | 0.5 | -0.7 | -0.1 |
-| ff | -17.1 | 2.1 | 8.5 | -0.8 | 1.7 | 3.2 |
-| ss_1v9_0c | 0.7 | -0.1 | 3.6 | 0.7 | -0.6 | 0.3 |
-| ff_1v7_70c | -17.5 | 1.9 | 6.8 | -1.1 | 1.5 | 2.8 |
-| ss_rc_low | 0.3 | -0.3 | 2.3 | 0.5 | -0.7 | 0.1 |
-| ff_rc_high | -17.1 | 2.1 | 6.9 | -0.8 | 1.7 | 3.0 |
-| sf_1v7_0c | 8.5 | 5.7 | 9.4 | 4.5 | 5.0 | 6.0 |
-| sf_1v9_70c | -7.8 | 6.2 | 11.2 | 5.2 | 5.2 | 6.7 |
-| fs_1v7_0c | -9.2 | -4.4 | -1.2 | -6.4 | -4.4 | -3.7 |
-| fs_1v9_70c | -26.6 | -4.2 | 0.5 | -5.8 | -4.2 | -3.1 |
-
-At fs_1v9_70c the dc deck now starts in 21 cycles with a mean code error of 0.112 %FS and no
-bubbled code, and over the last 33 cycles of its record the first integrator's common mode stays
-within 1.2 mV of VCM and the second's within 3.7 mV. The worst offset on the cm_offset bench is
-11.2 mV, the first integrator at sf_1v9_70c, where the corner files' dependence on the finger
-count leaves a balance of 6.2 mV and the CMFB's switches add 5.0 mV. Start-up takes 20 to 26
-cycles at the corners where the dc deck ran, against 12 or 13 before, because the larger CMFB
-devices load CMC. The dc deck has not been run again at the other seven crossed corners.
 
 ## Runs
 
@@ -180,15 +123,3 @@ table printed by the last command:
     python3 scripts/crossed_table.py signoff/crossed/corvel.toml build/crossed_a build/crossed_c build/crossed_q build/crossed_dc
 
 `make crossed` makes the same runs at every corner in one `signoff run`, and was not run whole.
-
-The runs with the replica bias, on two cores, with the table printed by the last command:
-
-    signoff sim signoff/crossed/corvel.toml loop_ota -j 2 --out build/sim_cmref_xloop
-    signoff sim signoff/crossed/corvel.toml dc --corner fs_1v9_70c -j 1 --out build/sim_cmref_dcfs
-    signoff sim signoff/crossed/corvel.toml cm_offset -j 2 --out build/sim_cmref_cm_crossed
-    signoff sim signoff/corvel.toml cm_offset --corner tt,ss,ff -j 2 --out build/sim_cmref_cm_locked
-    python3 scripts/crossed_table.py signoff/crossed/corvel.toml build/sim_cmref_xloop build/sim_cmref_dcfs
-
-The figures before come from `signoff sim signoff/crossed/corvel.toml cm_offset --at cycles=2` and
-`signoff sim signoff/corvel.toml cm_offset --corner tt,ss,ff --at cycles=2`, run in a copy of commit
-afcffd6 with the cm_offset bench added.

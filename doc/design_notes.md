@@ -140,15 +140,6 @@ bias draws 5.09 uA at tt, against 4.63 uA before. In the dc deck cut to 36 cycle
 ngspice at each corner (schematic), both integrators' output common modes stay within 20 mV of
 VCM from cycle 12 at tt and 13 at ss and ff.
 
-The VBN1 and VBN2 diodes later became replicas of one side of each OTA (CMFB, balance of the
-common-mode devices). VBN1 now follows VBP1 instead of feeding it, and VBP1 and VBP2 come from
-mirrors of the VBNC diode, so every bias line follows from IBIAS without a loop. The start-up
-branches are kept as they were. At the operating point their sense nodes sit at 16 to 21 mV
-(VBN1) and 29 to 39 mV (VBN2), and their devices pass 0.5 pA at most, at tt, ss and ff at 0 C and
-70 C and at the eight crossed corners (operating points of the bias cell and both OTAs in a
-short deck). From the 10 us ramp of the dc deck, start-up takes 20 to 26
-cycles at tt, ss, ff and fs_1v9_70c, and the CMFB, not the bias network, sets that time.
-
 ngspice stops at ss with 'Pclm is not positive' for pfet_01v8 of W = 1 um and L = 10 um and for
 nfet_01v8 of W = 0.42 um and L = 20 um, so the bias avoids those sizes.
 
@@ -837,114 +828,6 @@ gain does not regulate and has no phase margin, so the script now prints its DC 
 leaves out the row figure of that mode (pm_cm_deg or pm_dm_deg), and the row fails as not
 measured. A loop that starts below one and rises through it is still an error.
 
-### Balance of the common-mode devices
-
-The switched-capacitor CMFB has no gain of its own. In steady state it holds the distance of the
-output common mode from VCM equal to the distance of CMC from VBN, because each refresh capacitor
-carries VCM - VBN into the sense branch. An OTA therefore converts at VCM only if its folding
-sinks and CMFB devices, with CMC at VBN, take exactly the current of its tail and top sources.
-Any error in that balance appears one to one in the output common mode.
-
-The first bias network did not hold the balance. VBN1 came from a diode of four stacked 5 um
-fingers fed from IBIAS, VBP1 from a diode fed by a copy of it, and each CMFB device was a single
-device of W 3.3 um and L 20 um beside folding sinks of two stacked 20 um halves. The split of
-the current between the PMOS and NMOS sides rested on unlike geometries, and it held only near
-0 C at tt. Two effects of the kit's models set the error. A finger of two stacked halves carries
-3.3% more than twice a finger of four stacked halves at the same gate voltage (tt, 0 C), and the
-difference moves with temperature. At every corner other than tt the corner files also make the
-current per finger depend on the finger count of the instance, by up to 1.3% for nfet_01v8
-between nf = 1 and nf = 4 at fs and up to 2.6% for pfet_01v8 between nf = 1 and nf = 16 at sf.
-These figures come from operating points of single devices and of the bias cell with both OTAs
-in short ngspice decks, which are not kept.
-With the switched CMFB running for 16 cycles on the cm_offset bench below, the old netlists end
-with CMC 26.6 mV below VBN1 and the first integrator's common mode 23.1 mV below VCM at
-fs_1v9_70c, and 17.1 and 12.2 mV below at ff, as the dc deck showed (`signoff sim
-signoff/crossed/corvel.toml cm_offset --corner fs_1v9_70c` and `signoff sim signoff/corvel.toml
-cm_offset --corner ff` in a copy of commit afcffd6 with the bench added).
-
-Each CMFB device is now two fingers of the folding sink's own geometry (W 10 um in two fingers,
-two 20 um halves stacked), so that with CMC at VBN the four sink fingers and the two CMFB fingers
-of one side are six equal fingers. VBN1 (VBN2) comes from a replica of one side at a sixth. Two
-5 um fingers of the top source's geometry on VBP1 (VBP2), behind the VBPC cascode, feed one sink
-finger of two stacked halves through a cascode on VBNC, which holds the finger's drain at the
-folding node's voltage, and the gate of that finger is VBN1 (VBN2). VBN1 is then the gate voltage
-at which six equal fingers take the current of the top sources and the tail, which is the CMC that
-the OTA needs. VBP1 and VBP2 now come from mirrors of the VBNC diode, because a VBP1 set by VBN1
-and a VBN1 set by VBP1 would leave the current undefined. The input pair, the tail, the top
-sources, the cascodes and the folding sinks are unchanged. What the replica leaves is the
-finger-count effect, because its fingers are single instances while those of the OTA come in
-instances of 2 to 16, and it gives the balance of 4 to 6 mV at the skewed corners. A replica at a
-third, built from instances of the top source's and the CMFB device's own finger counts, would by
-the figures above leave about a quarter of that, for about 1.5 uA more in the bias network. It
-has not been tried.
-
-The table gives CMC - VBN at the operating point of an ideal CMFB (balance) and the output
-common mode after 16 clock cycles of the switched CMFB with every DAC element parked (offset),
-in millivolts from VCM, from the bench cm_offset (schematic,
-`signoff sim signoff/corvel.toml cm_offset --corner tt,ss,ff` and
-`signoff sim signoff/crossed/corvel.toml cm_offset`). The figures before are the balance of the
-netlists of commit afcffd6 in the same bench, run for two cycles (`--at cycles=2`).
-
-| Corner | OTA 1 balance before | OTA 1 balance | OTA 1 offset | OTA 2 balance before | OTA 2 balance | OTA 2 offset |
-|---|---|---|---|---|---|---|
-| tt | -6.4 | 0.9 | 5.5 | -0.4 | 0.5 | 1.6 |
-| ss | 0.3 | -0.3 | 1.8 | 0.5 | -0.7 | -0.1 |
-| ff | -17.1 | 2.1 | 8.5 | -0.8 | 1.7 | 3.2 |
-| ss_1v9_0c | 0.7 | -0.1 | 3.6 | 0.7 | -0.6 | 0.3 |
-| ff_1v7_70c | -17.5 | 1.9 | 6.8 | -1.1 | 1.5 | 2.8 |
-| ss_rc_low | 0.3 | -0.3 | 2.3 | 0.5 | -0.7 | 0.1 |
-| ff_rc_high | -17.1 | 2.1 | 6.9 | -0.8 | 1.7 | 3.0 |
-| sf_1v7_0c | 8.5 | 5.7 | 9.4 | 4.5 | 5.0 | 6.0 |
-| sf_1v9_70c | -7.8 | 6.2 | 11.2 | 5.2 | 5.2 | 6.7 |
-| fs_1v7_0c | -9.2 | -4.4 | -1.2 | -6.4 | -4.4 | -3.7 |
-| fs_1v9_70c | -26.6 | -4.2 | 0.5 | -5.8 | -4.2 | -3.1 |
-
-The switched CMFB adds 2.1 to 6.4 mV of its own to the first integrator's common mode and 0.6 to
-1.5 mV to the second's, the charge that its switches leave on the sense capacitors, so the offset
-after 16 cycles exceeds the balance by that much. The dc deck at +0.5 FS agrees. Over its last 33
-cycles the first integrator's common mode stays 0.6 to 3.1 mV above VCM at ss, 4.7 to 6.9 mV at
-tt, 6.7 to 10.0 mV at ff and within 1.2 mV at fs_1v9_70c, and the second integrator's within
-3.7 mV at each (`signoff sim signoff/corvel.toml dc --corner C --at dc_input=0.5 --at settle=32
---at window=32` for tt, ss and ff, and the crossed configuration's dc row at fs_1v9_70c).
-
-The larger CMFB devices put about 6 pF of gate on CMC against about 1 pF before. After the supply
-ramp the outputs start at VDD with CMC low, and each refresh raises CMC by a share of the refresh
-capacitors' charge that is now about a third as large, so the outputs leave the rail after about
-nine cycles. Start-up in the same dc runs takes 23 cycles at tt, 20 at ss, 26 at ff and 21 at
-fs_1v9_70c, against 12 or 13 before, within the 32 of the row. The common-mode loops keep a
-phase margin of 81.0 degrees or more, with unity-gain frequencies of 0.18 to 0.42 MHz and DC loop
-gains of 32 to 50 dB, and the differential loops 78.4 degrees or more, against 78.6 and 79.8
-degrees before (`signoff sim signoff/corvel.toml loop_ota --corner tt,ss,ff`, schematic with the
-extracted DAC).
-
-The sinks now carry two thirds of the fold current instead of about three quarters, and the
-CMFB fingers the rest, so the noise and the supply rejection were run again at one corner each.
-The noise at ff and 70 C reads 41.3 uV against 41.0 uV, with the folded OTA term at 32.2 against
-31.3 uV (`signoff sim signoff/corvel.toml noise --corner ff`). PSRR at ss reads 84.4 and 72.5 dB
-at 1 kHz and 48.5 and 44.8 dB at 1 MHz for mismatch samples 1 and 2 (`signoff sim
-signoff/corvel.toml psrr --corner ss --samples 2`), within the rows, and the 1 MHz stretch of
-45 dB stays missed as before. Both are schematic runs with the extracted DAC.
-
-The planted fault (tests/faults/cmfb_polarity.patch) still fails pm_cm. On the patched copy the
-four common-mode loops reach DC loop gains of -58.6 to -72.7 dB at tt, ss and ff, at 0 C and
-70 C, so no margin is printed and the row fails as not measured (loop_ota in the patched copy
-of `signoff run signoff/corvel.toml --only faults`). The clean-spec part of that check, which runs
-every row on a clean copy, was stopped after the patched runs because of its length, so the
-check's own verdict was not printed. The clean pm_cm is the loop_ota run above.
-
-The bias network draws 5.47 uA at tt against 5.09 uA before, above the plan's 4 uA line as it
-already was, and OTA 1 and OTA 2 draw 11.76 and 5.03 uA, so the three stay within the 23 uA of
-their three lines together (operating point of the bias cell and both OTAs with ideal
-common-mode paths, in one of the short decks above). The dc deck at tt reads 53.1 uW over its
-32-cycle window, against 52.3 uW over 256 cycles in the clean-clone run.
-
-Both schematics were redrawn with wires while they changed. The redrawn cells netlist to the
-same sorted device lines, with continuation lines joined and internal net names included, as a
-label-joined copy of the old drawings carrying the same changes. Against commit afcffd6 the OTA
-differs only in MC1 and MC2, now MC1A, MC1B, MC2A and MC2B with the nets CN and CP, and the bias
-cell only in MRA, MRB, MDN11, MDN12, MDN21, MNA1, MNA2, MNB1 and MNB2, the new cascodes MFR1 and
-MFR2 and the removed MDN13, MDN14, MNA3, MNA4, MNAC, MNB3, MNB4 and MNBC.
-
 ## Sampled kT/C of the whole top plate
 
 The noise bench counted kT/C on the seven active elements only. The parked element's half
@@ -1457,18 +1340,17 @@ the mean code stayed exact. The cause is not found, and the row stands in signof
 the other crossed-corner runs still to be made (doc/crossed_corners.md). The decks of commit
 f4b60f9 gave one bubble there again.
 
-At fs, 1.9 V and 70 C the first integrator's output common mode settled 23 to 24 mV below VCM
-and stayed there (`signoff sim signoff/crossed/corvel.toml dc --corner fs_1v9_70c`, schematic), so
-start-up, judged against 20 mV, was never reached and the post script refused the run. At the
-locked ff corner the same deck sat 10 to 15 mV below VCM, and at ss_rc_low, ff_rc_high and
-sf_1v9_70c start-up took 12 or 13 cycles. The OTA needed its control voltage CMC below the VBN1
-that the bias network gave, because the currents of its sinks and of its top sources and tail
-were set by devices of unlike geometry (CMFB, balance of the common-mode devices). VBN1 and VBN2
-now come from replicas of one side of each OTA. The same deck then starts in 21 cycles, with the
-first integrator's common mode within 1.2 mV of VCM and the second's within 3.7 mV over the
-last 33 cycles of the record, and the locked ff corner starts in 26 cycles with offsets of 10.0
-and 3.4 mV at most (schematic, `signoff sim signoff/crossed/corvel.toml dc --corner fs_1v9_70c` and
-`signoff sim signoff/corvel.toml dc --corner ff --at dc_input=0.5 --at settle=32 --at window=32`).
+At fs, 1.9 V and 70 C the first integrator's output common mode settles 23 to 24 mV below VCM
+and stays there (`signoff sim signoff/crossed/corvel.toml dc --corner fs_1v9_70c`, schematic), so
+start-up, judged against 20 mV, is never reached and the post script refuses the run. At the
+locked ff corner the same deck sits 10 to 15 mV below VCM, and at ss_rc_low, ff_rc_high and
+sf_1v9_70c start-up takes 12 or 13 cycles. In steady state the switched-capacitor CMFB holds
+the output common mode's distance from VCM equal to the distance of its control node CMC from
+VBN, because each refresh capacitor carries VCM - VBN into the sense branch. An offset of 23 mV
+therefore means that the OTA needs CMC 23 mV below the VBN1 that the bias network gives at this
+corner (CMC was not saved in the run, so this is the circuit's rule and not a reading). The fix
+is a VBN1 that tracks the control voltage, from a replica of the OTA's current balance, or a
+common-mode loop with gain. It has not been made or simulated.
 
 ## Mismatch records
 
