@@ -7,7 +7,7 @@ RTL := $(wildcard rtl/*.sv)
 
 SIGNOFF := signoff sim signoff/corvel.toml
 
-.PHONY: all netlists rtl test typ speed solver-study layout picture corners corners-record pex pex-record crossed quantizer-sweep mc mc-psrr mc-dc mc-record clean
+.PHONY: all netlists rtl test typ speed solver-study layout picture corners corners-record pex pex-record crossed quantizer-sweep mc mc-psrr mc-quantizer mc-dc mc-record clean
 
 all: netlists rtl layout
 
@@ -124,6 +124,7 @@ quantizer-sweep: all
 # mismatch records too long for CI, written to doc/mismatch.md with their misses
 MC_JOBS ?= $(shell nproc)
 MC_PSRR_SAMPLES ?= 30
+MC_QUANTIZER_SAMPLES ?= 20
 MC_DC_SAMPLES ?= 10
 MC_DC_AT ?=
 
@@ -134,11 +135,14 @@ define mc_part
 	signoff sim $(2) -j $(MC_JOBS) --out build/mc/$(1)/sim >build/mc/$(1)/sim.log 2>&1; echo $$? >build/mc/$(1)/exit
 endef
 
-mc: mc-psrr mc-dc
+mc: mc-psrr mc-quantizer mc-dc
 	$(MAKE) mc-record
 
 mc-psrr: all
 	$(call mc_part,psrr,signoff/corvel.toml psrr --samples $(MC_PSRR_SAMPLES))
+
+mc-quantizer: all
+	$(call mc_part,quantizer,mc/corvel_mc.toml quantizer_mismatch --samples $(MC_QUANTIZER_SAMPLES))
 
 mc-dc: all
 	$(call mc_part,dc,mc/corvel_mc.toml dc --corner tt --at dc_input=0.5 --samples $(MC_DC_SAMPLES) $(MC_DC_AT))

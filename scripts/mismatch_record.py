@@ -16,6 +16,7 @@ from spicedata import DataError  # noqa: E402
 
 PARTS = {
     "psrr": "First-integrator supply rejection with the integrating phase held (psrr bench).",
+    "quantizer": "Trip points of the quantizer referred to Y, found by bisection with phi1 held (quantizer_mismatch bench).",
     "dc": "Whole modulator at a DC input of +0.5 of full scale (dc bench).",
 }
 CORNERS = ["tt", "ss", "ff"]
@@ -176,7 +177,7 @@ def part_section(name, folder, rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("runs", type=Path, help="folder with one subfolder a part (psrr, dc)")
+    parser.add_argument("runs", type=Path, help="folder with one subfolder a part (psrr, quantizer, dc)")
     parser.add_argument("output", type=Path)
     parser.add_argument("--config", default="signoff/corvel.toml")
     parser.add_argument("--mismatch-config", default="mc/corvel_mc.toml")

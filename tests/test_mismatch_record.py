@@ -9,12 +9,11 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import mismatch_record  # noqa: E402
 
 RUNS = ROOT / "tests" / "cases" / "mismatch_runs"
-ROWS = "tests/cases/mismatch_rows.toml"
 
 
 def record(runs, tmp_path, capsys):
     output = tmp_path / "mismatch.md"
-    status = mismatch_record.main([str(runs), str(output), "--root", str(ROOT), "--mismatch-config", ROWS])
+    status = mismatch_record.main([str(runs), str(output), "--root", str(ROOT)])
     return status, output.read_text() if output.is_file() else "", capsys.readouterr().err
 
 
@@ -27,17 +26,17 @@ def test_worst_mean_and_sigma(tmp_path, capsys):
     cells = [cell.strip() for cell in table_line(text, "psrr_1k", "ss").split("|")[1:-1]]
     assert cells[3:8] == ["3", "57", "59", "2", "0"]
     assert cells[8] == "met on the schematic"
-    assert "| mean_code_mismatch | at most 0.3 %FS | ss | 3 | 0.25 |" in text
-    assert "| mean_code_sigma | sigma at most 0.1 %FS | ss | 3 | 0.2 |" in text
-    assert "| mean_code_sigma | sigma at most 0.1 %FS | tt | 3 | 0.05 |" in text
+    assert "| quantizer_trip | at most 0.3 eu | ss | 3 | 0.25 |" in text
+    assert "| trip0_sigma | sigma at most 0.1 eu | ss | 3 | 0.2 |" in text
+    assert "| trip0_sigma | sigma at most 0.1 eu | tt | 3 | 0.05 |" in text
 
 
 def test_misses_are_listed(tmp_path, capsys):
     text = record(RUNS, tmp_path, capsys)[1]
     assert "| psrr_1m | ss | 2 | 33.5 |" in text
     assert table_line(text, "psrr_1m", "ss").split("|")[8].strip() == "1"
-    assert table_line(text, "mean_code_sigma", "ss").split("|")[8].strip() == "1"
-    assert table_line(text, "mean_code_sigma", "tt").split("|")[8].strip() == "0"
+    assert table_line(text, "trip0_sigma", "ss").split("|")[8].strip() == "1"
+    assert table_line(text, "trip0_sigma", "tt").split("|")[8].strip() == "0"
 
 
 def test_worst_in_either_order(tmp_path, capsys):
@@ -61,10 +60,7 @@ def test_missing_run_fails_and_is_named(tmp_path, capsys):
 
 
 def test_part_not_run_is_said(tmp_path, capsys):
-    runs = tmp_path / "runs"
-    shutil.copytree(RUNS, runs)
-    shutil.rmtree(runs / "dc")
-    text = record(runs, tmp_path, capsys)[1]
+    text = record(RUNS, tmp_path, capsys)[1]
     dc = text[text.index("## dc"):]
     assert "has not been run yet" in dc
 
@@ -82,7 +78,7 @@ def test_garbled_values_fail(tmp_path, capsys):
 def test_part_without_command_fails(tmp_path, capsys):
     runs = tmp_path / "runs"
     shutil.copytree(RUNS, runs)
-    (runs / "dc" / "command").unlink()
+    (runs / "quantizer" / "command").unlink()
     status, _, error = record(runs, tmp_path, capsys)
     assert status == 1
     assert "no such file" in error

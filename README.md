@@ -23,8 +23,7 @@ matching runs in normal operation. Full scale is 1.6 V peak to peak differential
 The DAC core is drawn, and every bench that holds the first integrator simulates its extracted
 array (extracted DAC in the table). Every other block is a transistor-level schematic. Unless the
 table says otherwise, each figure comes from one clean-clone run of `.ci/run` on this machine
-(commit 2f321f2, whose circuits and decks are those committed except the quantizer and its held
-bench, see below), and doc/corners.md holds every
+(commit 2f321f2, whose circuits and decks are those committed), and doc/corners.md holds every
 figure of that run at every corner. doc/pex.md is the record of the earlier run of commit
 bb15b82, on the first drawn array. The worst corner is given. The corners
 are tt (1.8 V, 27 C), ss (1.7 V, 0 C, high resistors and capacitors) and ff (1.9 V, 70 C, low
@@ -45,20 +44,14 @@ resistors and capacitors).
 | noise | 41.0 uV | at most 50 | ff, 70 C | extracted DAC | noise, .noise estimate with the kT/C of the whole top plate, tt ss ff at 70 C |
 | psrr_1k | 67.0 dB | at least 55 | ss, sample 16 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff |
 | psrr_1m | 43.3 dB | at least 35 (stretch 45, missed) | ss, sample 10 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff |
-| quantizer_trip (project) | 0.155 eu | at most 0.3 | ss | schematic | quantizer by bisection, tt ss ff without mismatch, present quantizer (`signoff sim`) |
-| quantizer_trip_mismatch (project) | 0.406 eu, missed in 6 of 60 samples (2 at ss, 4 at ff) | at most 0.3 | ss, sample 8 | schematic | quantizer_mismatch with phi1 held, 20 mismatch samples at each of tt ss ff, present quantizer (`signoff sim`); see signoff/pending |
-| trip0_sigma to trip6_sigma (project) | sigma 0.087 to 0.137 eu, 14 of 21 missed | sigma at most 0.1 | tt ss ff | schematic | quantizer_mismatch with phi1 held, 20 mismatch samples at each of tt ss ff, present quantizer (`signoff sim`); see signoff/pending |
-| clock_gap, clock_gap_back (project) | 20.3 and 20.3 ns | at least 20 | ff | schematic | quantizer, tt ss ff, present quantizer (`signoff sim`) |
-| clock_early, clock_early_back (project) | 19.7 and 19.5 ns | at least 5 | ff | schematic | quantizer, tt ss ff, present quantizer (`signoff sim`) |
+| quantizer_trip (project) | 0.217 eu | at most 0.3 | ff | schematic | quantizer by bisection, tt ss ff without mismatch |
+| quantizer_trip_mismatch (mc) | 0.344 eu, missed in 2 of 20 samples | at most 0.3 | tt, samples 13 and 17 | schematic | quantizer_mismatch with phi1 held, 20 mismatch samples at tt; ss and ff not run yet, see signoff/pending |
+| trip0_sigma to trip6_sigma (mc) | sigma 0.093 to 0.162 eu, six of seven missed | sigma at most 0.1 | tt | schematic | quantizer_mismatch with phi1 held, 20 mismatch samples at tt; ss and ff not run yet |
+| clock_gap, clock_gap_back (project) | 23.2 and 20.3 ns | at least 20 | ff | schematic | quantizer, tt ss ff |
+| clock_early, clock_early_back (project) | 21.1 and 19.5 ns | at least 5 | ff | schematic | quantizer, tt ss ff |
 | thermometer_sine (project) | unmet: 1 sample | 0 | ss | extracted DAC | sine, tt ss ff; see signoff/pending |
 | thermometer_dc (project) | unmet: 1 sample | 0 | ff, 0 FS | extracted DAC | dc at -0.5, 0 and +0.5 FS, tt ss ff |
 | element_error (dac) | 0.0045 % | at most 0.1 | ff | extracted layout | dac_elements, tt ss ff, `signoff run signoff/dac.toml`, SIGNOFF PASS |
-
-The quantizer's rows come from `signoff sim` runs of the present quantizer, whose ladder is
-fitted to the summing gain at tt and whose StrongARM input pairs are four times larger than in
-the clean-clone run. Every other row comes from that run, on the first quantizer. A dc window of
-96 cycles at tt and +0.5 FS on the present quantizer gave a mean code error of 0.056 %FS,
-start-up in 12 cycles and no bubbled sample (design notes, whole loop on the present quantizer).
 
 Every dc and sine run also prints drive_errors, the samples whose element drive from the logic
 differs from the code, and it is 0 in each. The start-up run at tt raised cal_fail: with the
@@ -130,10 +123,10 @@ core and `make picture` its picture. `make crossed` runs the shortest benches at
 corners of doc/crossed_corners.md, outside CI.
 
 `make mc` runs the mismatch records that are too long for CI (psrr with more seeds at every
-corner, and the dc bench at +0.5 FS at tt) and writes them, misses included, to doc/mismatch.md.
-The quantizer's 20 samples at every corner run in CI on the held bench quantizer_mismatch. The
-parts of `make mc` run `MC_JOBS` simulations at once, the machine's cores by default, and each
-can be run alone (`make mc-psrr`, `make mc-dc`, then `make mc-record`).
+corner, the quantizer's trip points with 20 samples at every corner on the held bench
+quantizer_mismatch, and the dc bench at +0.5 FS at tt) and writes them, misses included, to
+doc/mismatch.md. Its parts run `MC_JOBS` simulations at once, the machine's cores by default, and
+each can be run alone (`make mc-psrr`, `make mc-quantizer`, `make mc-dc`, then `make mc-record`).
 `make quantizer-sweep` runs the 41-step trip-point sweep that the quantizer bench was checked
 against.
 

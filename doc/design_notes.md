@@ -170,8 +170,7 @@ the trip point and the common-mode difference between taps and summing node canc
 SUMP with SUMN would drive both pairs 150 mV out of balance at the outer thresholds and multiply
 the tail mismatch about fifteen times. The loads are res_high_po of about 1 MOhm for a gain of
 about 3.8, biased from one res_high_po and diode shared by the seven cells, so that the gain
-tracks the load resistors over corners. The ladder was scaled for a summing gain of 0.80 and is
-now fitted to the 0.794 of tt (section on the budget of the trip points).
+tracks the load resistors over corners. The ladder is scaled for the new summing gain of 0.80.
 
 A decided StrongARM flipped during long timesteps. It held its decision for all of phi2 while
 the timestep grew to about 8 ns, and the solver then landed on the metastable point. The latch now
@@ -449,11 +448,12 @@ The whole-modulator runs cost 6.1 to 6.6 CPU s a cycle at tt and ss and 8 to 9 a
 runs sharing the cores, and the start-up run, at 2,325 CPU s the longest, is no longer on the
 critical path. The runs sum to about 34,500 CPU s, so a 2-core machine would need about 4.8
 hours, more than CI allows. The dc runs are 53% of the total, because model_agreement needs the
-dc deck at three inputs and three corners over the 256 cycles that mean_code is judged on. The
-quantizer's 60 mismatch samples now run in CI on the held bench, which adds about 5,600 CPU s at
-the 60 to 120 CPU s a sample of their first record (section on the cost of a sample), where the
-clocked bench would have needed about six CPU hours. The clocked bench stays in CI for its three
-nominal runs, because the clock rows need the clock generator with the quantizer as its load.
+dc deck at three inputs and three corners over the 256 cycles that mean_code is judged on.
+The quantizer's 60 mismatch samples would cost about 8,400 CPU s on the held bench (130 to 150
+CPU s a sample on a loaded machine), where the clocked bench would have needed about six CPU
+hours, so they run in `make mc-quantizer` and not in CI. The clocked bench stays in CI for its
+three nominal runs, because the clock rows need the clock generator with the quantizer as its
+load.
 
 ## Supply rejection of the drawn DAC
 
@@ -958,25 +958,18 @@ other of this work). The patched copy was not run at ss or ff.
 ## Trip points with phi1 held
 
 The quantizer's mismatch rows run benches/quantizer_mismatch.sp, which finds the same seven trip
-points as the clocked bench at a fraction of its cost, and they run in CI with 20 samples at each
-corner. The summing node is reset once in phi2 and sampled as phi2e, phi2 and phi1 change in
-the clock generator's order, from ideal sources with 0.5 ns edges. Phi1 then stays high, so the
-top plates float and the summing node follows Y, as it does in phi1 when the bottom plates take
-the inputs. After the 500 ns reset slot each threshold gets a group of four 500 ns slots, each
-ending in a decision with the latch clock high for 35 ns. Y takes up the next threshold 20 ns
-into the group's first slot, and between decisions it moves by 0.25, 0.125 and 0.0625 eu, so
-each trip point is bracketed within 0.0625 eu and the figure lies within 0.031 eu of it, over
-0.44 eu either side of its threshold. A trip point farther out reads about 1 eu off, which
-fails both rows. The post script is the clocked bench's, told that there is no warm-up
-(`--warmup 0`). The clock generator is not in the bench, and the clock rows stay on the
-clocked bench.
-
-The first held bench gave each threshold six slots, one to settle and five decisions that moved
-Y by 0.5 eu first, so that it bracketed a trip point over 0.94 eu either side. The nominal trip
-points stay within 0.16 eu of their thresholds at every corner and the worst sample of the
-record reads 0.41 eu, inside the range. A trip point beyond 0.44 eu misses the 0.3 eu row
-either way, so the fifth decision only told how far out such a trip point lies. Read about 1 eu
-off, such a sample also inflates its trip point's sigma.
+points as the clocked bench at about a quarter of its cost. At about 134 CPU s a sample, the 60
+samples of the rows would still add some 8,400 CPU s to a CI run that is already over its 45
+minutes, so the rows stay in mc/corvel_mc.toml and run in `make mc-quantizer`. The summing node is reset once in phi2
+and sampled as phi2e, phi2 and phi1 change in the clock generator's order, from ideal sources
+with 0.5 ns edges. Phi1 then stays high, so the top plates float and the summing node follows Y,
+as it does in phi1 when the bottom plates take the inputs. Each threshold gets a group of six
+500 ns slots, one to settle on the threshold and five that each end in a decision, with the
+latch clock high for 35 ns. Between decisions Y moves by 0.5, 0.25, 0.125 and 0.0625 eu as in
+the clocked bench, so each trip point is bracketed within 0.0625 eu and the figure lies within
+0.031 eu of it. The post script is the clocked bench's, told that there is no warm-up
+(`--warmup 0`). The clock generator is not in the bench, and the clock rows stay on the clocked
+bench.
 
 ### Where the clocked bench spends its time
 
@@ -1025,58 +1018,43 @@ clocked bench does not, because the clock generator's edges come just before. Th
 source now has corners 0.5, 1, 2, 4 and 8 ns after each of its edges, which are breakpoints that
 keep the steps short while the latches decide and reset. Driving the latch clock through a kit
 clkinv_2 without those corners still gave two wrong trip points at ff and a bubble. The corners
-added about 2,400 accepted timepoints a run. Those at 1, 2 and 8 ns were later dropped, which
-saved about 850 timepoints at ff with the same trip points, and the corners at 0.5 and 4 ns stay.
-Without any corner the ff run also decided right, with 2% fewer Newton iterations, which was not
-worth the risk that the section on bubbled codes describes.
+add about 2,400 accepted timepoints a run.
 
 ### Check against the clocked bench
 
-Both benches without mismatch (schematic), as distances from the ideal thresholds in eu, on
-the present circuit (ladder fitted to a gain of 0.794, StrongARM input pair W 4, L 1) and the
-committed held bench of four decisions a threshold. The clocked bench ran by `signoff sim
-signoff/corvel.toml quantizer --corner tt,ss,ff -j 2` and the held one by `signoff sim
-signoff/corvel.toml quantizer_mismatch --samples 0` at each corner:
+Both benches without mismatch (schematic), as distances from the ideal thresholds in eu. The
+clocked bench ran by `signoff sim signoff/corvel.toml quantizer` and the held one by
+`signoff sim signoff/corvel.toml quantizer_mismatch --samples 0`, at each corner:
 
 | Trip point | tt, clocked | tt, held | ss, clocked | ss, held | ff, clocked | ff, held |
 |---|---|---|---|---|---|---|
-| 0 | -0.030 | -0.031 | +0.155 | +0.156 | -0.155 | -0.156 |
-| 1 | -0.030 | -0.031 | +0.093 | +0.094 | -0.092 | -0.093 |
-| 2 | -0.031 | -0.031 | +0.030 | +0.031 | -0.092 | -0.031 |
-| 3 | -0.030 | -0.031 | +0.030 | -0.031 | -0.030 | -0.031 |
-| 4 | +0.031 | +0.031 | -0.031 | -0.031 | +0.092 | +0.031 |
-| 5 | +0.031 | +0.031 | -0.093 | -0.094 | +0.092 | +0.093 |
-| 6 | +0.030 | +0.031 | -0.155 | -0.156 | +0.155 | +0.156 |
-| largest | 0.031 | 0.031 | 0.155 | 0.156 | 0.155 | 0.156 |
-| summing gain | 0.7959 | 0.7958 | 0.8137 | 0.8140 | 0.7755 | 0.7754 |
-| CPU s | 438 | 83 | 503 | 60 | 309 | 82 |
+| 0 | -0.030 | -0.031 | +0.093 | +0.094 | -0.217 | -0.219 |
+| 1 | -0.030 | -0.031 | +0.092 | +0.031 | -0.155 | -0.156 |
+| 2 | -0.030 | -0.031 | +0.031 | +0.031 | -0.092 | -0.094 |
+| 3 | +0.030 | -0.031 | +0.031 | -0.031 | +0.030 | -0.031 |
+| 4 | +0.030 | +0.031 | -0.031 | -0.031 | +0.092 | +0.094 |
+| 5 | +0.030 | +0.031 | -0.093 | -0.031 | +0.155 | +0.156 |
+| 6 | +0.030 | +0.031 | -0.093 | -0.094 | +0.217 | +0.219 |
+| largest | 0.030 | 0.031 | 0.093 | 0.094 | 0.217 | 0.219 |
+| summing gain | 0.7960 | 0.7960 | 0.8138 | 0.8139 | 0.7756 | 0.7756 |
+| CPU s | 459 | 115 | 609 | 140 | 550 | 146 |
 
 Every pair of figures lies within one bracket (0.0625 eu) of each other. Trip point 3 sits
-exactly on its ideal threshold, so either side of it is read. At ff trip points 2 and 4 read one
-bracket nearer their thresholds in the held bench, as the first held bench read trip points 1
-and 5 at ss, where a slot of 1 us in place of 500 ns changed nothing, so they are not a matter
-of the preamplifiers' settling. The held bench decides 0.5 to 15 us after the summing node was
-sampled, where the clocked bench decides 3.9 us after, and the summing node's common mode stayed
-within 1.5 mV of VCM over a run of the first held bench at ff. The CPU times come from runs with
-one other simulation of the same work and four to six others sharing the machine.
-
-On the first circuit and the first held bench the same check agreed within one bracket as well,
-with the largest errors 0.030, 0.093 and 0.217 eu (clocked) against 0.031, 0.094 and 0.219 eu
-(held) at tt, ss and ff. The clock rows moved on the present circuit: the gap from the fall of
-phi1 to the rise of phi2 at ff reads 20.28 ns against 23.22 ns in the clean-clone run of commit
-2f321f2, and phi1e leads phi1 by 19.69 against 21.06 ns there. Nothing that the clock generator
-drives was changed, and the cause was not traced. The other gap at ff, 20.27 ns, is the same
-as before, and both stay above their limits.
+exactly on its ideal threshold, so either side of it is read. At ss trip points 1
+and 5 read 0.062 eu apart, which a slot of 1 us in place of 500 ns did not change, so they are
+not a matter of the preamplifiers' settling. The held bench decides 0.5 to 20 us after the
+summing node was sampled, where the clocked bench decides 3.9 us after, and the summing node's
+common mode stayed within 1.5 mV of VCM over a held run at ff. The CPU times come from runs
+with one or two other simulations of the same work and six to eight others sharing the machine.
 
 ### Mismatch samples
 
-This check was made on the first held bench and the first circuit. signoff draws the kit's
-mismatch parameters in the order in which the deck instantiates its devices. The clocked bench
-places the clock generator and its phase loads before the quantizer and the held bench does not,
-so sample n of the two benches holds different offsets. With the idle clock generator and its
-loads placed first in a copy of the held deck (a check run outside the project's
-configurations), its samples 1 and 2 line up with those of the clocked bench (`signoff sim` with
-a sampled row on each bench, tt, schematic):
+signoff draws the kit's mismatch parameters in the order in which the deck instantiates its
+devices. The clocked bench places the clock generator and its phase loads before the quantizer
+and the held bench does not, so sample n of the two benches holds different offsets. With the
+idle clock generator and its loads placed first in a copy of the held deck (a check run outside
+the project's configurations), its samples 1 and 2 line up with those of the clocked bench
+(`signoff sim` with a sampled row on each bench, tt, schematic):
 
 | Trip point | sample 1, clocked | sample 1, held | sample 2, clocked | sample 2, held |
 |---|---|---|---|---|
@@ -1102,76 +1080,24 @@ and its samples are draws of their own.
 
 ### Cost of a sample
 
-The first held bench took 114 to 209 CPU s a sample, 138 CPU s on average, over the first
-record of 20 samples at tt on a machine shared with six to nine other simulations, and it ran
-21,300 Newton iterations at 5,575 accepted timepoints (tt, without mismatch). Three changes cut
-the timepoints to 3,057 and the iterations to 19,400:
-
-| Change | Iterations | Accepted timepoints |
-|---|---|---|
-| first bench on the present circuit, four decisions a threshold (ff) | 22,419 | 4,942 |
-| Y's window a triangle in place of a pulse with a 1 ps flat top | 21,347 | 4,258 |
-| latch clock corners at 0.5 and 4 ns only | 21,222 | 4,090 |
-| both | 19,733 | 3,394 |
-| both, and no settling slot (the committed bench) | 19,141 | 3,042 |
-
-The window's flat top of 1 ps was a design failure of the bench. Its two corners, 1 ps apart,
-are breakpoints, and after them ngspice restarted from steps of a fraction of a picosecond and
-took about 145 timepoints to grow back, in every slot, which was a third of the run's
-timepoints. The triangle integrates to the same move.
-
-The decisions set the rest. With the latch clock held low the same run takes 4,406 iterations,
-so each decision costs about 525, and the larger StrongARM input pair (section on the budget of
-the trip points) made a decision about 15% dearer than before. Two things did not help:
-`.option itl4=3` changed no count, and a StrongARM input pair of W 2, L 2 in place of W 4, L 1
-(the same area) gave 20,879 iterations at ff and 18,900 at tt. Looser tolerances were not
-taken. Reltol 2e-3 saved only 4% of the iterations (18,442 at ff).
-
-Side by side at tt, with the machine at a load of about seven (`rusage all`, plain ngspice on
-the decks that signoff writes, schematic):
-
-| Deck | Iterations | Accepted timepoints | CPU s |
-|---|---|---|---|
-| first held bench, first circuit | 21,313 | 5,575 | 98.7 |
-| committed held bench, present circuit | 19,397 | 3,057 | 91.6 |
-
-The committed bench costs 9% fewer iterations than the first one did on the first circuit, and
-its 60 mismatch samples took 60 to 120 CPU s each, 94 on average, with two runs of this work at
-once and the machine at a load of six to seven. Sample 1 at tt, run again by plain ngspice as
-the only run of this work with the machine at a load of about 5.5 from other work, took 86.5
-CPU s (19,311 iterations) against 95.6 CPU s in the record. The nominal run at ss took 59.6 CPU
-s beside one other run of this work. So one CPU minute a sample is missed by about 45%, and no
-idle machine was at hand to measure it without other load.
+The twenty samples took 114 to 209 CPU s each, 138 CPU s on average, on a machine shared with
+six to nine other simulations. One other run of the same work ran beside samples 1 to 14, and
+samples 16 and 17, the slowest, overlapped a few minutes of eight. Sample 1 run again alone by
+ngspice from the same deck, with two to four other simulations on the machine, took 134 CPU s
+and gave the same figures. The bench runs 21,300 Newton iterations at 5,575 accepted timepoints
+(tt, without mismatch), about 600 a decision, and three quarters of its analysis time is the
+matrix load, the evaluation of some 500 MOSFETs at each iteration. One CPU minute a sample is
+therefore missed by a factor of about two. What would bring it down is fewer decisions (four a
+threshold save a fifth, at a bracket of 0.125 eu), `bypass` once it has been shown not to flip
+latches, and a latch clock that needs no breakpoints to keep the solver's steps short.
 
 ### Offsets over mismatch
 
-Twenty samples at each corner on the present circuit (`signoff sim signoff/corvel.toml
-quantizer_mismatch --corner C --samples 20 -j 1` for each corner, two of them at once,
-schematic). A sigma is taken over the 20 samples with n - 1, and the mean is the trip point's
-distance from its ideal threshold:
-
-| Trip point | tt sigma | tt mean | ss sigma | ss mean | ff sigma | ff mean |
-|---|---|---|---|---|---|---|
-| 0 | 0.093 | -0.022 | 0.096 | +0.122 | 0.103 | -0.175 |
-| 1 | 0.096 | +0.006 | 0.105 | +0.087 | 0.108 | -0.103 |
-| 2 | 0.099 | +0.012 | 0.102 | +0.056 | 0.105 | -0.037 |
-| 3 | 0.126 | +0.044 | 0.118 | +0.037 | 0.137 | +0.044 |
-| 4 | 0.087 | +0.003 | 0.094 | -0.028 | 0.091 | +0.050 |
-| 5 | 0.115 | +0.006 | 0.107 | -0.087 | 0.114 | +0.106 |
-| 6 | 0.119 | +0.019 | 0.111 | -0.112 | 0.111 | +0.178 |
-
-quantizer_trip_mismatch is met at tt (worst 0.281 eu, sample 9) and missed at ss in samples 8
-and 10 (worst 0.406 eu, sample 8) and at ff in samples 9, 12, 17 and 18 (worst 0.343 eu, sample
-17). Every miss lies at trip point 0, 1, 5 or 6 and on the side to which the gain error of its
-corner moves that trip point. Seven of the 21 sigmas are met, and the largest is that of trip
-point 3 at ff, 0.137 eu. The pooled sigma, 0.107 eu, is the 0.11 eu that the budget below
-predicts, against 0.13 eu for the first circuit at tt. The summing gain stayed within 0.7944
-to 0.7969 at tt, 0.8123 to 0.8166 at ss and 0.7740 to 0.7766 at ff, no decision was bubbled,
-and every bracket was 0.0625 eu.
-
-The first record, 20 samples at tt on the first circuit and the first held bench, missed both
-rows. Samples 13 and 17 put a trip point 0.344 eu from its threshold, and six of the seven
-sigmas exceeded 0.1 eu:
+Twenty samples at tt (`signoff sim signoff/corvel.toml quantizer_mismatch --corner tt --samples
+20 -j 1`, schematic) miss both rows. Samples 13 and 17 put a trip point 0.344 eu from its
+threshold, past the 0.3 eu of quantizer_trip_mismatch, and six of the seven sigmas exceed
+0.1 eu. The summing gain stayed between 0.7945 and 0.7970 and no decision was bubbled. The
+samples at ss and ff have not been run.
 
 | Trip point | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|
@@ -1190,98 +1116,14 @@ trip points of the record:
 | ladder, outer thresholds | res_high_po 0.35/5 | 0.6 mV |
 | preamplifier loads | res_high_po 0.35/1000 | 0.1 mV |
 
-This is a calculation for the first circuit and leaves out the StrongARM's other devices. The
-section below gives it for the present one.
-
-### Budget of the trip points
-
-A trip point misses quantizer_trip_mismatch when its gain error, its offset and the half
-bracket of the bench add up past 0.3 eu. At an outer threshold a record of 20 samples draws 40
-trip points, whose largest offset is about 2.3 sigma, so with 0.031 eu for the bracket the
-gain error and the offset sigma there must satisfy gain error + 2.3 sigma < 0.27 eu.
-
-The gain error comes from the summing node. The MIM capacitors move by 11% over corners
-(cap_mim_m3_1, 2.0 fF/um2 by 0.22 either way) and the gate oxide by 3.6% the other way, so the
-preamplifiers' gate capacitance, a fixed share of the summing capacitance at tt, is a larger
-share at ff and a smaller one at ss. The summing gain was read with phi1 held and Y ramped over
-7 us with the latches idle (plain ngspice on the kit's corner files, schematic), with the
-comparators in and out:
-
-| Corner | Gain at Y = 6 eu | Without the comparators | Gate share of the summing capacitance |
-|---|---|---|---|
-| tt | 0.7966 | 0.9713 | 0.230 |
-| ss | 0.8160 | 0.9738 | 0.203 |
-| ff | 0.7762 | 0.9720 | 0.262 |
-
-At ff the gain is low over the whole range (0.773 at Y = 1 eu), while at ss it rises from
-0.792 at 1 eu to 0.816 at 6 eu, because the gate capacitance falls as Y steers the pairs of the
-other comparators, more steeply at 0 C. At tt it rises from 0.792 to 0.797. The ladder
-was scaled for a gain of 0.80, which put the outer trip points 0.103 eu inside their
-thresholds at ss and 0.189 eu outside at ff. Its end units are now a quarter unit longer
-(res_high_po 0.35/6.25), which fits the thresholds to a gain of 0.794 and leaves about 0.145
-eu at the outer trip points at both ss and ff, 0.097 eu at trip points 1 and 5 and 0.048 eu
-at 2 and 4. This is the floor of the gain error while the gate share stays near 0.23.
-
-The offsets, from the kit's mismatch coefficients, as rms at the summing node, where one eu is
-22.7 mV at tt:
-
-| Source | Devices | Offset (mV) | Offset (eu) |
-|---|---|---|---|
-| preamplifier input pairs | four of W 6, L 2 | 1.9 | 0.085 |
-| StrongARM input pair, over the preamplifier gain of 3.8 | two of W 4, L 1 (W 2, L 0.5 before, 1.6 mV) | 0.8 | 0.035 |
-| ladder, outer thresholds | res_high_po 0.35/5 | 0.6 | 0.026 |
-| preamplifier loads | res_high_po 0.35/1000 | 0.1 | 0.004 |
-| all | | 2.2 | 0.098 |
-
-The first record came out 1.12 times its calculation (0.13 against 0.116 eu pooled), so about
-0.11 eu is to be expected now, against a sigma of 0.052 eu that the outer trip points need
-beside a gain error of 0.15 eu.
-
-Sizes alone cannot close that gap. A preamplifier input area A times the present and summing
-capacitors s times the present put the gate share at 0.23 A/s. The gain error scales with that
-share over its sum with 1.03, and the offset of the pairs with the root of 1/A, while one eu
-at the summing node shrinks as the gain falls. Estimated with the factor of 1.12:
-
-| A | s | Gain error, outer (eu) | Offset sigma (eu) | Outer worst with 2.3 sigma and the half bracket (eu) |
-|---|---|---|---|---|
-| 1 | 1 | 0.145 | 0.108 | 0.42 |
-| 2 | 2 | 0.145 | 0.084 | 0.37 |
-| 1 | 2 | 0.080 | 0.099 | 0.34 |
-| 2 | 4 | 0.080 | 0.077 | 0.29 |
-| 4 | 4 | 0.145 | 0.069 | 0.33 |
-
-Only summing capacitors four times larger meet the row, and they would load the first integrator
-with about 1.8 pF more a side in phi1, far past the settling row. What is left is thresholds
-that follow the summing gain. A reference network per comparator, one seventh of the summing
-capacitors from a switched ladder tap onto each reference gate, gives those gates the same
-capacitive divider as the summing node, so that the gain error falls to the pairs' own
-nonlinearity (about 0.03 eu at the outer thresholds at tt). With it, pairs and summing
-capacitors twice the present size give about 0.03 + 0.031 + 2.3 x 0.084 = 0.25 eu, and a sigma
-of about 0.084 eu. It costs 14 MIM capacitors of about 170 fF at the present size, 42 switches
-on the phase lines and floating nodes that the held bench must also hold, and it has not been
-built. Offset storage on the preamplifier outputs would remove the pairs' share too, but its
-coupling capacitors would have to hold their charge for the whole held bench, about 15 us.
-
-Two other changes were tried at ff on the held bench and dropped. Preamplifier loads of twice
-the length (gain 7.6) with the first StrongARM pair lowered the summing gain to 0.756 and put
-the outer trip points 0.28 eu out. This was not traced; the lower output level and the larger
-swing raise the Miller share of the input pairs' gate capacitance, which would explain it. A
-StrongARM pair of W 2, L 2 (the same area as W 4, L 1) gave the same trip points and cost more
-(section on the cost of a sample).
-
-### Whole loop on the present quantizer
-
-The dc deck at tt and +0.5 FS over 32 cycles of settling and a 64-cycle window (`signoff sim
-signoff/corvel.toml dc --corner tt --at dc_input=0.5 --at settle=32 --at window=64`, extracted
-DAC, schematic otherwise) ran with the present quantizer. The mean code was 3.4961 eu, an error
-of 0.056 %FS, the integrators' common modes settled in 12 cycles, no sample of the window was
-bubbled, no element drive differed from its code, and the modulator drew 52.36 uW. The run took
-653 CPU s, 6.60 CPU s a cycle over its 99 cycles, beside one mismatch sample of the quantizer.
-The same window on the first quantizer, built from commit afcffd6 in its own folder and run just
-after, beside the same kind of sample, took 696 CPU s (7.03 CPU s a cycle) and gave 3.4941 eu
-(0.084 %FS), 12 cycles, no bubbled sample and 52.33 uW, so the larger StrongARM pairs cost the
-loop no measurable time. The summing capacitors were not changed, so the settling bench was not
-run again.
+This is a calculation and leaves out the StrongARM's other devices. It puts most of the offset
+in the preamplifier's input pairs, so a sigma well under 0.1 eu needs those pairs about four
+times larger in area and more preamplifier gain, to bring the StrongARM's share below a
+quarter. Four times the gate area roughly quadruples the preamplifiers' load on the floating
+summing node, which lowers the summing gain from 0.80 and widens the gain error over corners,
+already 0.22 eu at ff because the gate capacitance does not track the MIM capacitors, so the
+summing capacitors would have to grow with it. That change, with its 20 samples at each corner,
+has not been made, and the rows stand in signoff/pending.
 
 ## Cost of the settling bench
 
@@ -1356,10 +1198,11 @@ common-mode loop with gain. It has not been made or simulated.
 
 `make mc` runs the records that are too long for CI and writes doc/mismatch.md, misses included,
 by scripts/mismatch_record.py. Sample n of a record is mismatch seed n, so the first 20 samples
-of the psrr record are the ones that CI runs. The quantizer's rows run in CI on the held bench
-(section on trip points with phi1 held), so `make mc` has no quantizer part. The dc record takes
-its rows with samples from mc/corvel_mc.toml, which CI does not read, because `--samples` acts
-only on rows that have samples. signoff takes no fewer than two samples.
+of the psrr record are the ones that CI runs. The quantizer's record left `make mc` when its rows
+moved to CI on the held bench (section on trip points with phi1 held), and the quantizer part of
+doc/mismatch.md is the record of the two samples described below. The dc record takes its rows with
+samples from mc/corvel_mc.toml, which CI does not read, because `--samples` acts only on rows
+that have samples. signoff takes no fewer than two samples.
 
 The counts are set by cost. A psrr run takes about 45 CPU s and a dc run of 291 cycles about
 40 CPU min on a loaded machine. The defaults (30 psrr seeds at each corner, 10 dc seeds at tt)
@@ -1374,8 +1217,10 @@ a comparator that decides against its neighbours under mismatch. The cause is no
 
 The committed doc/mismatch.md holds a psrr record of 21 seeds at each corner, whose worst
 samples are the same as in CI's 20 (66.9 dB at 1 kHz, ff sample 18, and 42.4 dB at 1 MHz, ss
-sample 9). It still holds a quantizer record of two seeds at tt on the clocked bench and the
-first circuit, from before the quantizer part left `make mc`, which the next `make mc-record`
-drops. A row with samples and no corners list takes its samples at tt alone, which that run
-showed, so quantizer_trip_mismatch and trip0_sigma to trip6_sigma list all three corners. The
-dc record has not been run.
+sample 9), and a quantizer record of two seeds at tt only. A row with samples and no corners list
+takes its samples at tt alone, which that run showed, so quantizer_trip and trip0_sigma to
+trip6_sigma now list all three corners, and the quantizer record was not run again at ss and
+ff. In the two samples the trip points moved from their nominal places by 0.137 eu rms and by up
+to 0.25 eu (trip point 4 of sample 1, 0.28 eu from its ideal threshold), so offsets near 0.3 eu
+are to be expected at ff, where the gain error alone gives 0.22 eu. The dc record has not been
+run.
