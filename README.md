@@ -57,9 +57,16 @@ Every dc and sine run also prints drive_errors, the samples whose element drive 
 differs from the code, and it is 0 in each. The start-up run at tt raised cal_fail: with the
 input shorted for an accumulation, the logic's code read 0 for one cycle, which the logic takes
 as position 1 off, so the calibration never finished and function_tt, cal_estimate and cal_fail
-have no figure. The code jumped from 6 to 0 and back to 3, which a loop at rest cannot do, so it
-is taken to be the solver's latch flip that also leaves the bubbled sample of the sine run at ss
-(design notes, bubbled codes).
+have no figure. The code jumped from 6 to 0 and back to 3, which a loop at rest cannot do. It is
+either the solver's latch flip that also leaves the bubbled sample of the sine run at ss, or an
+output of the logic lost in d_cosim, which other runs of this work showed (design notes, bubbled
+codes and charge-held comparator outputs).
+
+Comparators that hold their decision as charge, a quantizer whose trip points track the summing
+gain better, and a bias network whose replicas hold the integrators' common modes at every
+crossed corner were built and run, but each moved the comparators' timing enough that d_cosim
+lost element outputs in some whole runs, so they are held back until the co-simulation is fixed
+(design notes).
 
 The model rows (sndr, cal_gain, model_agreement) and the logic rows (logic_bench, logic_reset,
 flow_setup, flow_hold, flow_violations) have no figure yet, because the model, the logic's own
