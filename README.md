@@ -64,9 +64,9 @@ codes and charge-held comparator outputs).
 
 Comparators that hold their decision as charge, a quantizer whose trip points track the summing
 gain better, and a bias network whose replicas hold the integrators' common modes at every
-crossed corner were built and run, but each moved the comparators' timing enough that d_cosim
-lost element outputs in some whole runs, so they are held back until the co-simulation is fixed
-(design notes).
+crossed corner were built and run. With the first, and with the other two together, d_cosim lost
+element outputs in some whole runs, so all three are held back until the co-simulation is fixed
+(design notes, charge-held comparator outputs).
 
 The model rows (sndr, cal_gain, model_agreement) and the logic rows (logic_bench, logic_reset,
 flow_setup, flow_hold, flow_violations) have no figure yet, because the model, the logic's own

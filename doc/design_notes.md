@@ -797,23 +797,22 @@ a loss too and not a latch flip, which was not traced.
 
 The decks therefore keep the set-reset latches.
 
-Two other changes of the same work moved the comparators' timing too, and were held back for the
-same reason. One fitted the ladder to the summing gain at tt and made the StrongARM input pairs
-four times larger (nominal trip error 0.155 eu at ss and ff against 0.217 eu, and the mismatch
-rows run in CI on a held bench of four decisions a threshold at about 86 CPU s a sample, 6 of 60
-samples still past 0.3 eu). The other made VBN1 and VBN2 from replicas of one side of each OTA,
-with CMFB devices of the folding sinks' own geometry, which held both integrators' output common
-modes within 12 mV of VCM at all eleven corners, start-up at fs_1v9_70c included (20 to 26
-cycles). A clean-clone run of both together (commit ef28e8f, stopped after its first seven whole
-runs) lost element outputs in two of them: 81 drive errors in the dc run at tt and +0.5 FS,
-which moved the mean code 5.7 %FS, and 10 in the sine run at tt (tracking error 12.9 %FS), so
-mean_code and function failed. With the logic's output delay raised to 30 ns the next
-clean-clone run (commit d58874e) lost more: the sine run at tt held elements 0 and 1 on N from
-cycle 11, its loop overloaded, and the tracking error was 66.5 %FS. So a longer delay alone does
-not end the loss, and the mechanism in the code model is not yet understood. Both changes wait
-on a co-simulation that no timing of the comparators can upset, for example with every output of
-the logic checked against its code each cycle in the bench and the loss traced in the code
-model's queue with its debug output.
+Two other changes of the same work were held back for the same reason. One fitted the ladder to
+the summing gain at tt and made the StrongARM input pairs four times larger (nominal trip error
+0.155 eu at ss and ff against 0.217 eu, and the mismatch rows run in CI on a held bench of four
+decisions a threshold at about 86 CPU s a sample, 6 of 60 samples still past 0.3 eu). The other
+made VBN1 and VBN2 from replicas of one side of each OTA, with CMFB devices of the folding
+sinks' own geometry, which held both integrators' output common modes within 12 mV of VCM at all
+eleven corners, start-up at fs_1v9_70c included (20 to 26 cycles). A clean-clone run of both
+together (commit ef28e8f, stopped after its first seven whole runs) lost element outputs in two
+of them: 81 drive errors in the dc run at tt and +0.5 FS, which moved the mean code 5.7 %FS, and
+10 in the sine run at tt (tracking error 12.9 %FS), so mean_code and function failed. With the
+logic's output delay raised to 30 ns the next clean-clone run (commit d58874e) lost more: the
+sine run at tt held elements 0 and 1 on N from cycle 11, its loop overloaded, and the tracking
+error was 66.5 %FS. So a longer delay alone does not end the loss, and the mechanism in the code
+model is not yet understood. Both changes wait on a co-simulation that no timing of the
+comparators can upset, for example with every output of the logic checked against its code each
+cycle in the bench and the loss traced in the code model's queue with its debug output.
 
 ## CMFB
 
