@@ -809,8 +809,11 @@ of them: 81 drive errors in the dc run at tt and +0.5 FS, which moved the mean c
 10 in the sine run at tt (tracking error 12.9 %FS), so mean_code and function failed. With the
 logic's output delay raised to 30 ns the next clean-clone run (commit d58874e) lost more: the
 sine run at tt held elements 0 and 1 on N from cycle 11, its loop overloaded, and the tracking
-error was 66.5 %FS. So a longer delay alone does not end the loss, and the mechanism in the code
-model is not yet understood. Both changes wait on a co-simulation that no timing of the
+error was 66.5 %FS. So a longer delay alone does not end the loss. By the code model's source,
+an output that comes within the delay of the end of the replayed step is sent directly from the
+call that replays the accepted step, a path that the source itself calls unlikely, and a longer
+delay sends most outputs that way, which may be why 30 ns lost more. That was not traced, and
+the mechanism is not yet understood. Both changes wait on a co-simulation that no timing of the
 comparators can upset, for example with every output of the logic checked against its code each
 cycle in the bench and the loss traced in the code model's queue with its debug output.
 
