@@ -381,6 +381,16 @@ vntol, about 3 mV at 0.9 V, which is the likely way in: the loop then acts on a 
 solver study at tt did not show it, because there the common modes stayed within the 20 mV
 that start-up is judged by.
 
+### The held-back quantizer and bias
+
+The quantizer and bias changes that were held back (section on charge-held comparator outputs)
+also made the whole-modulator runs cheaper. In the clean-clone run of commit ef28e8f, which
+carried both, the first whole runs took 1,515 to 1,605 s of analysis for the dc runs at tt and
+ss and 1,106 to 1,267 s for the sine runs, against 2,013 to 2,150 s and 1,595 to 2,098 s for the
+same runs of the clean-clone run of commit e72eef2 on the present circuits, with the same runs
+sharing the machine in the same order. That is about a quarter less. Which of the two changes
+saves the time was not measured.
+
 ### What bounds it
 
 The budget of 2.0 CPU s and the factor of 2.7 are both missed after five attempts. What bounds
