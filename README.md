@@ -23,8 +23,9 @@ matching runs in normal operation. Full scale is 1.6 V peak to peak differential
 The DAC core is drawn, and every bench that holds the first integrator simulates its extracted
 array (extracted DAC in the table). Every other block is a transistor-level schematic. Unless the
 table says otherwise, each figure comes from one clean-clone run of `.ci/run` on this machine
-(commit 2f321f2, whose circuits and decks are those committed), and doc/corners.md holds every
-figure of that run at every corner. doc/pex.md is the record of the earlier run of commit
+(commit e72eef2, whose circuits and decks are those committed, and which gave every figure of
+the run of commit 2f321f2 again), and doc/corners.md holds every figure of that run at every
+corner. doc/pex.md is the record of the earlier run of commit
 bb15b82, on the first drawn array. The worst corner is given. The corners
 are tt (1.8 V, 27 C), ss (1.7 V, 0 C, high resistors and capacitors) and ff (1.9 V, 70 C, low
 resistors and capacitors).

@@ -443,6 +443,15 @@ DAC configuration alone then ended SIGNOFF PASS in a fresh clone of the same cir
 The whole run is still far over the 45 minutes asked for, and a 2-core machine would need about
 4.5 hours.
 
+The clean-clone run of commit e72eef2, whose circuits and decks are those of commit 2f321f2,
+gave every figure of that run again to the digits printed. It took 4,863 s on this machine (28 s
+to install, build and test, 4,816 s for `signoff run signoff/corvel.toml`, which ended SIGNOFF
+OPEN with every failure on the pending list and the planted CMFB fault caught, and 19 s for the
+DAC's configuration, SIGNOFF PASS). Its 22 transient runs took 30,196 CPU s of analysis between
+them (ngspice's own count in each run.log), and the short benches add a few thousand more. So
+the run is still about 81 minutes against the 45 asked for, and a 2-core machine would need over
+four hours.
+
 The first run's stages:
 
 | Runs | Count | CPU s (summed) |
