@@ -802,17 +802,13 @@ P. The logic drives element e to P when its level is above e, so no level gives 
 and element 4 on P, and an output change of the Verilog model was lost on its way back to the
 digital nodes.
 
-By the code model's source, an output that the Verilog model reports more than the model's delay
-before the end of the step being replayed cuts the step short, and is sent during the next step.
-Icarus reports its time in ticks of the 10 ns precision, so an output can be reported up to a
-tick before the input change that caused it, and the 10 ns delay of the section on d_cosim does
-not always cover that. An output sent in a step that ngspice then rejects is gone, because
-Icarus reports a bit only when it changes. The charge-held outputs switch within about 0.1 ns of
-each other, where the set-reset latches spread their outputs over a nanosecond or more, which
-changes where the outputs fall against the steps. The lost output in the section on d_cosim
-(comparators 3 and 4 rising 1.2 ns apart) is the same kind of loss. The start-up run's code of 0
-in the clean-clone run of commit 8b1ad62 was read from the logic's own code outputs, so it may be such
-a loss too and not a latch flip, which was not traced.
+This is the loss of the section on d_cosim, where an output reported more than the model's delay
+before the end of a step is sent through a cut step and lost if ngspice rejects it, and the 10
+ns delay does not always cover the tick by which Icarus may report an output early. The
+charge-held outputs switch within about 0.1 ns of each other, where the set-reset latches spread
+their outputs over a nanosecond or more, which changes where the outputs fall against the steps.
+The start-up run's code of 0 in the clean-clone run of commit 8b1ad62 was read from the logic's
+own code outputs, so it may be such a loss too and not a latch flip, which was not traced.
 
 The decks therefore keep the set-reset latches.
 
