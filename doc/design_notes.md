@@ -781,7 +781,9 @@ first version used pfet_01v8 of L 0.15 um as the pull-ups, which at ff and 70 C 
 with 0.95 V across it, so q and open drifted to 0.3 to 1.0 V within microseconds and the
 quantizer bench at ff drew 315 uW against 13.4 uW. With pfet_01v8_hvt pull-ups (5.5 pA there)
 the quantizer bench at ff gave the same trip points and clock gaps as before at 13.3 uW, and
-psrr and loop_ota at tt gave the same figures to the digits printed.
+psrr (two samples) and loop_ota at tt gave the same figures to the digits printed (schematic
+with the extracted DAC, `signoff sim signoff/corvel.toml quantizer --corner ff`, `psrr --corner
+tt --samples 2` and `loop_ota --corner tt`).
 
 Whole runs on the first quantizer and bias (schematic, extracted DAC, `signoff sim`):
 
