@@ -43,6 +43,7 @@ module corvel_sequencer #(
   logic signed [WIDE-1:0] scaled;
   logic signed [19:0] estimate;
   logic [2:0] next_element;
+  logic [1:0] restarts;
 
   assign calibrating = state != IDLE;
 
@@ -93,6 +94,7 @@ module corvel_sequencer #(
       cal_done <= !ANY_ELEMENT;
       cal_fail <= 1'b0;
       cal_table <= '0;
+      restarts <= '0;
     end else if (start_sync) begin
       state <= ANY_ELEMENT ? SETTLE : IDLE;
       count <= COUNT_WIDTH'(FIRST_WAIT);
@@ -102,6 +104,7 @@ module corvel_sequencer #(
       cal_done <= !ANY_ELEMENT;
       cal_fail <= 1'b0;
       cal_table <= '0;
+      restarts <= '0;
     end else begin
       case (state)
         SETTLE: begin
@@ -115,10 +118,19 @@ module corvel_sequencer #(
 
         ACCUMULATE: begin
           if (level == 3'd0) begin
-            // position 1 was off, so the estimate would be meaningless
-            state <= IDLE;
-            cal_fail <= 1'b1;
-            cal_table <= '0;
+            // A code of 0 is several wrong decisions at once, and the DAC followed it with an
+            // error of about 8 eu, so the pair in progress is discarded and run again.
+            if (restarts == 2'd3) begin
+              state <= IDLE;
+              cal_fail <= 1'b1;
+              cal_table <= '0;
+            end else begin
+              restarts <= restarts + 1'b1;
+              sum <= '0;
+              exchange <= 1'b0;
+              state <= SETTLE;
+              count <= COUNT_WIDTH'(WAIT);
+            end
           end else if (count != COUNT_WIDTH'(ACC_LENGTH - 2)) begin
             sum <= sum_next;
             count <= count + 1'b1;
@@ -132,6 +144,7 @@ module corvel_sequencer #(
               cal_table[k] <= k > int'(element) ? cal_table[k] + estimate : cal_table[k] - estimate;
             sum <= '0;
             exchange <= 1'b0;
+            restarts <= '0;
             element <= next_element;
             count <= COUNT_WIDTH'(WAIT);
             if (next_element == 3'd7) begin

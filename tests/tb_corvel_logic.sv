@@ -50,6 +50,13 @@ module tb_corvel_logic;
   real integ1 = 0.0, integ2 = 0.0;
   int history[$];
 
+  // upsets: a code of 0 in place of the loop's own decision at one count of an accumulation
+  int upsets = 0;
+  int upset_at = 30;
+  int upset_phase = 0;
+  int upsets_done = 0;
+  bit restart_pending = 1'b0;
+
   task automatic fail(input string what);
     failures++;
     if (failures <= 20) $display("FAIL at %0t: %s", $time, what);
@@ -76,6 +83,12 @@ module tb_corvel_logic;
       real y;
       y = (cal_short ? 0.0 : input_level) + 2.0 * integ1 + integ2;
       for (int j = 0; j < 7; j++) comp[j] = y > 2.0 * j - 6.0;
+      if (upsets_done < upsets && dut.sequencer.state == 2'd2 &&
+          int'(dut.sequencer.exchange) == upset_phase && int'(dut.sequencer.count) == upset_at) begin
+        comp = 7'b0;
+        upsets_done++;
+        restart_pending = 1'b1;
+      end
     end
   end
 
@@ -141,6 +154,11 @@ module tb_corvel_logic;
         if ({elem_p[6:0], elem_n[6:0]} !== {7'((1 << level) - 1), ~7'((1 << level) - 1)} || parked != 7)
           fail($sformatf("normal mapping wrong for code %0d", level));
       end else begin
+        if (parked == 7 && restart_pending) begin
+          // a restarted pair begins again with accumulation A of the same element
+          exchanged = 1'b0;
+          restart_pending = 1'b0;
+        end
         if (parked == 7 && under_test >= 0 && exchanged) begin
           // back from an exchange: the next element of the mask
           under_test++;
@@ -195,6 +213,11 @@ module tb_corvel_logic;
     return FIRST_WAIT + count * 2 * (N - 1) + (2 * count - 1) * WAIT;
   endfunction
 
+  // cycles that one restarted pair adds: the accumulations run until the upset, then a wait
+  function automatic int restart_edges();
+    return upset_phase * (N - 1 + WAIT) + upset_at + 1 + WAIT;
+  endfunction
+
   // dout after two cycles of a held code is V + T(k)
   real entries[0:7];
   task automatic read_table;
@@ -220,9 +243,11 @@ module tb_corvel_logic;
     while (!CAL_ELEMENTS[element]) element++;
     forced = 1'b0;
     release_reset();
-    wait_calibration(calibration_edges() + 10);
+    wait_calibration(calibration_edges() + upsets * restart_edges() + 10);
     if (!cal_done || cal_fail) fail("calibration did not finish");
-    if (edges != calibration_edges()) fail($sformatf("done after %0d cycles, not %0d", edges, calibration_edges()));
+    if (upsets_done != upsets) fail($sformatf("%0d upsets injected, not %0d", upsets_done, upsets));
+    if (edges != calibration_edges() + upsets * restart_edges())
+      fail($sformatf("done after %0d cycles, not %0d", edges, calibration_edges() + upsets * restart_edges()));
     cycles(1);
     #2 if (cal_short) fail("cal_short still high after calibration");
 
@@ -241,8 +266,10 @@ module tb_corvel_logic;
       fail($sformatf("estimate %f against %f beyond %f", estimate, expected, bound));
   endtask
 
-  // a code of 0 in an accumulation, after one in the first wait that must be ignored
+  // four codes of 0 in the accumulations of one element, after one in the first wait that
+  // must be ignored; the fourth ends the calibration
   task automatic run_failure;
+    int expected;
     forced = 1'b0;
     release_reset();
     cycles(10);
@@ -250,14 +277,13 @@ module tb_corvel_logic;
     forced_level = 0;
     cycles(1);
     forced = 1'b0;
-    cycles(FIRST_WAIT + N - 1 + WAIT + N / 2 - 11);
-    if (cal_fail || cal_done) fail("calibration ended early");
-    forced = 1'b1;
-    forced_level = 0;
-    cycles(2);
-    #2;
-    if (!cal_fail) fail("cal_fail not raised by a code of 0");
+    upsets = 4;
+    expected = FIRST_WAIT + 3 * restart_edges() + restart_edges() - WAIT;
+    wait_calibration(expected + 10);
+    if (!cal_fail) fail("cal_fail not raised by four codes of 0");
     if (cal_done) fail("cal_done raised after a failure");
+    if (upsets_done != 4) fail($sformatf("%0d upsets injected, not 4", upsets_done));
+    if (edges != expected) fail($sformatf("failed after %0d cycles, not %0d", edges, expected));
     cycles(1);
     #2 if (cal_short) fail("cal_short still high after a failure");
     check_raw_path();
@@ -354,6 +380,9 @@ module tb_corvel_logic;
       real value;
       if ($value$plusargs($sformatf("error%0d=%%f", e), value)) mismatch[e] = value;
     end
+    void'($value$plusargs("upsets=%d", upsets));
+    void'($value$plusargs("upset_at=%d", upset_at));
+    void'($value$plusargs("upset_phase=%d", upset_phase));
 
     if ($test$plusargs("estimate")) run_estimate();
     else if ($test$plusargs("failure")) run_failure();

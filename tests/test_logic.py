@@ -7,7 +7,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
-CORE = [path for path in RTL if path.name != "corvel_cosim.sv"]
 BENCH = ROOT / "tests" / "tb_corvel_logic.sv"
 
 OTHER_ERRORS = {1: 0.011, 2: -0.008, 3: 0.004, 4: -0.013, 5: 0.006, 6: 0.009}
@@ -26,7 +25,7 @@ def compile_bench(tmp_path, length, mask):
         "iverilog", "-g2012", "-Wall", "-o", str(image), "-s", "tb_corvel_logic",
         "-P", f"tb_corvel_logic.ACC_LENGTH={length}",
         "-P", f"tb_corvel_logic.CAL_ELEMENTS={mask}",
-        str(BENCH), *map(str, CORE),
+        str(BENCH), *map(str, RTL),
     ]
     result = subprocess.run(command, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -34,10 +33,12 @@ def compile_bench(tmp_path, length, mask):
     return image
 
 
-def run_bench(image, scenario, errors=None):
+def run_bench(image, scenario, errors=None, options=None):
     arguments = [f"+{scenario}"]
     for element, error in (errors or {}).items():
         arguments.append(f"+error{element}={error}")
+    for name, value in (options or {}).items():
+        arguments.append(f"+{name}={value}")
     result = subprocess.run(["vvp", "-n", str(image), *arguments],
                             capture_output=True, text=True, timeout=60)
     output = result.stdout + result.stderr
@@ -76,9 +77,34 @@ def test_estimate_in_loop(tmp_path, length, element, error, reference):
     assert abs(figure(output, "estimate") - (error - reference)) <= bound
 
 
-def test_failure_leaves_table_zero(tmp_path):
+# a code of 0 at sample 30 of accumulation A or B: the pair runs again after its wait, and the
+# estimate holds the same bound as a run without the upset
+@pytest.mark.parametrize("phase", [0, 1])
+def test_code_of_zero_restarts_the_pair(tmp_path, phase):
+    errors = dict(OTHER_ERRORS)
+    errors[0] = 0.0993
+    errors[7] = 0.0
     image = compile_bench(tmp_path, 64, 1)
-    output = run_bench(image, "failure", {0: 0.01, 7: -0.01})
+    clean = figure(run_bench(image, "estimate", errors), "estimate")
+    upset = run_bench(image, "estimate", errors, {"upsets": 1, "upset_at": 30, "upset_phase": phase})
+
+    bound = 32.0 / 64 ** 2 + 2.0 ** -15
+    assert abs(figure(upset, "estimate") - 0.0993) <= bound
+    assert abs(figure(upset, "estimate") - clean) <= 2 * bound
+
+
+def test_three_restarts_still_finish(tmp_path):
+    errors = {0: 0.02, 7: -0.005}
+    image = compile_bench(tmp_path, 64, 1)
+    output = run_bench(image, "estimate", errors, {"upsets": 3, "upset_at": 5, "upset_phase": 1})
+    assert abs(figure(output, "estimate") - 0.025) <= 32.0 / 64 ** 2 + 2.0 ** -15
+
+
+# the fourth code of 0 on one element raises cal_fail and leaves the table at zero
+@pytest.mark.parametrize("phase", [0, 1])
+def test_fourth_code_of_zero_fails(tmp_path, phase):
+    image = compile_bench(tmp_path, 64, 1)
+    output = run_bench(image, "failure", {0: 0.01, 7: -0.01}, {"upset_at": 12, "upset_phase": phase})
     assert figure(output, "cal_fail") == 1
 
 
@@ -95,20 +121,6 @@ def test_build_without_calibration(tmp_path):
     image = compile_bench(tmp_path, 2048, 0)
     output = run_bench(image, "normal")
     assert figure(output, "cal_done") == 1
-
-
-def test_cosim_wrapper_compiles(tmp_path):
-    tools_present()
-    image = tmp_path / "logic_cosim.vvp"
-    command = [
-        "iverilog", "-g2012", "-Wall", "-o", str(image), "-s", "corvel_cosim",
-        "-P", "corvel_cosim.ACC_LENGTH=64", "-P", "corvel_cosim.CAL_ELEMENTS=1",
-        *map(str, RTL),
-    ]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert "warning" not in (result.stdout + result.stderr).lower(), result.stderr
-    assert image.stat().st_size > 0
 
 
 def test_synthesis():
