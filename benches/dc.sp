@@ -7,7 +7,10 @@ Corvel dc: whole modulator from a supply ramp at a DC input
 .param period=7.8125u
 .param ramp=10u
 .param settle=32
-.param window=256
+* Only the mean code at +0.5 FS is held over 256 cycles. The runs at -0.5 and 0 FS serve the
+* bubble count and the agreement with the model, where a 64-cycle triangle leaves a residue of
+* 0.004 eu against the 0.035 eu of the agreement row, so they stop after 64 cycles.
+.param window={abs(dc_input - 0.5) < 1e-3 ? 256 : 64}
 .param tstop={(settle + window + 3) * period}
 
 * supply ramp, then references, input and bias through their bench impedances
@@ -38,6 +41,10 @@ xlogic clk rst_n cal_start comp0 comp1 comp2 comp3 comp4 comp5 comp6
 * klu and relaxed tolerances
 .options klu reltol=3e-3 vntol=1e-5 abstol=1e-10
 .tran {period} {tstop}
+
+* window length for the post script
+.meas tran settle_cycles param='settle'
+.meas tran window_cycles param='window'
 
 * power while converting, over the mean-code window
 .meas tran isup avg i(vsup) from={(settle + 2) * period} to={(settle + window + 2) * period}

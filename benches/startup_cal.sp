@@ -6,7 +6,9 @@ Corvel startup_cal: start-up sequence with one exchange, then the corrected mean
 .param period=7.8125u
 .param ramp=10u
 .param window=128
-.param tstop={362 * period}
+* A code of 0 restarts a pair of accumulations, which costs up to 158 cycles, so the run
+* leaves room for one restart before the corrected window at its end.
+.param tstop={520 * period}
 * the input steps to -0.5 FS during accumulation A and to +0.5 FS during B, which must not
 * reach the loop while the input is shorted
 .param step_low={100 * period}
@@ -51,8 +53,8 @@ xextran xdut.xint1.xcore.xdac.botn0 xdut.xint1.xcore.xdac.topn sky130_fd_pr__cap
 set xtrtol=7
 run
 rusage time
-linearize cal_done cal_fail code0 code1 code2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
-wrdata cycles.txt cal_done cal_fail code0 code1 code2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
+linearize cal_done cal_fail code0 code1 code2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 comp0 comp1 comp2 comp3 comp4 comp5 comp6 ep0 ep1 ep2 ep3 ep4 ep5 ep6 ep7 en0 en1 en2 en3 en4 en5 en6 en7
+wrdata cycles.txt cal_done cal_fail code0 code1 code2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 comp0 comp1 comp2 comp3 comp4 comp5 comp6 ep0 ep1 ep2 ep3 ep4 ep5 ep6 ep7 en0 en1 en2 en3 en4 en5 en6 en7
 quit
 .endc
 .end

@@ -76,9 +76,8 @@ def drive_errors(code, drive_p, drive_n, vdd):
     """Samples whose element drive from the logic is not the one that the code asks for.
 
     Without calibration the logic turns element e to P when the code is above e and to N
-    otherwise, and parks element 7 with both low. The logic runs in d_cosim, which can lose an
-    output change when ngspice rejects a timestep, and a lost change holds an element on the
-    wrong side until that bit changes again.
+    otherwise, and parks element 7 with both low. A logic simulation that loses an output
+    change holds an element on the wrong side until that bit changes again.
     """
     code = np.asarray(code)
     positive = levels_to_word(drive_p, vdd, signed=False)
@@ -177,6 +176,7 @@ def logged_value(folder, name):
 def startup_cal_figures(folder, vdd, dc_input, window):
     known_error = logged_value(folder, "known_error_eu")
     names = ["cal_done", "cal_fail"] + [f"code{index}" for index in range(3)] + [f"dout{index}" for index in range(20)]
+    names += [f"comp{index}" for index in range(ELEMENTS)] + DRIVE
     table = read_wrdata(Path(folder) / "cycles.txt", names)
     if len(table["scale"]) < window:
         raise DataError(f"{len(table['scale'])} cycles recorded, where the last {window} are measured")
@@ -193,7 +193,12 @@ def startup_cal_figures(folder, vdd, dc_input, window):
     if not steady.any():
         raise DataError("no three successive codes above 0 in the window, so the estimate can't be read")
     estimate = float(np.median((corrected - raw)[2:][steady]))
+    # the window follows the calibration, so the drive has its normal mapping
+    live, bubbles = codes(_levels(table, "comp", ELEMENTS)[last], vdd)
     yield figure("cal_fail", float(failed.any()))
+    yield figure("bubbles", bubbles)
+    yield figure("drive_errors", drive_errors(live, _levels(table, "ep", 8)[last],
+                                              _levels(table, "en", 8)[last], vdd))
     yield figure("estimate_eu", estimate)
     yield figure("estimate_error_eu", abs(estimate - known_error))
     yield figure("raw_error_pct", mean_error_pct(raw, dc_input, window))
@@ -211,15 +216,17 @@ def cycles(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("bench", choices=["dc", "sine", "startup_cal"])
-    parser.add_argument("--settle", type=cycles, default=32, help="cycles left out at the start")
-    parser.add_argument("--window", type=cycles, default=256, help="cycles of the weighted mean")
+    parser.add_argument("--settle", type=cycles, default=32, help="cycles left out at the start (sine)")
+    parser.add_argument("--window", type=cycles, default=128, help="cycles of the corrected mean (startup_cal)")
     parser.add_argument("--sinc", type=cycles, default=16, help="sinc3 length")
     args = parser.parse_args(argv)
     try:
         folder = _environment("SIGNOFF_DIR")
         vdd = float(_environment("SIGNOFF_VDD"))
         if args.bench == "dc":
-            lines = dc_figures(folder, vdd, float(_environment("SIGNOFF_DC_INPUT")), args.settle, args.window)
+            settle = cycles(str(logged_value(folder, "settle_cycles")))
+            window = cycles(str(logged_value(folder, "window_cycles")))
+            lines = dc_figures(folder, vdd, float(_environment("SIGNOFF_DC_INPUT")), settle, window)
         elif args.bench == "sine":
             lines = sine_figures(folder, vdd, args.settle, args.sinc)
         else:

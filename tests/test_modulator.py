@@ -173,12 +173,22 @@ def test_startup_cal_reads_the_estimate(tmp_path):
     columns = [[VDD] * 200, [0.0] * 200]
     columns += [[VDD * ((code >> bit) & 1) for code in codes] for bit in range(3)]
     columns += [[VDD * ((word >> bit) & 1) for word in corrected % (1 << 20)] for bit in range(20)]
+    columns += [[thermometer(code)[bit] for code in codes] for bit in range(7)] + drive(codes)
     write_cycles(tmp_path / "cycles.txt", columns)
     (tmp_path / "run.log").write_text(f"known_error_eu = {known}\n")
     figures = dict(line.split(" = ") for line in modulator.startup_cal_figures(tmp_path, VDD, 0.5, window))
     assert float(figures["estimate_eu"]) == pytest.approx(known, abs=1e-4)
     assert float(figures["estimate_error_eu"]) < 1e-4
     assert float(figures["cal_fail"]) == 0
+    assert float(figures["drive_errors"]) == 0
+    assert float(figures["bubbles"]) == 0
+
+    # element 2 held on N for the last five samples of the window
+    columns[25 + 7 + 2][-5:] = [0.0] * 5
+    columns[25 + 7 + 8 + 2][-5:] = [VDD] * 5
+    write_cycles(tmp_path / "cycles.txt", columns)
+    figures = dict(line.split(" = ") for line in modulator.startup_cal_figures(tmp_path, VDD, 0.5, window))
+    assert float(figures["drive_errors"]) == np.count_nonzero(codes[-5:] > 2)
     # raw codes average 5.5, so V is 4 eu; the corrected mean is higher by the estimate
     assert float(figures["raw_error_pct"]) == pytest.approx(100 * 0.5 / 7, rel=1e-3)
     assert float(figures["corrected_error_pct"]) == pytest.approx(100 * (0.5 + known) / 7, rel=1e-3)
@@ -216,3 +226,24 @@ def test_dc_reads_no_code_before_the_window(tmp_path):
     write_cycles(tmp_path / "cycles.txt", columns)
     with pytest.raises(DataError, match="undecided"):
         list(modulator.dc_figures(tmp_path, VDD, 0.5, 32, 256))
+
+
+def test_dc_window_comes_from_the_deck(tmp_path, monkeypatch, capsys):
+    codes = np.tile([5, 6, 5, 6], 25)
+    columns = [[thermometer(code)[bit] for code in codes] for bit in range(7)]
+    columns += [[0.9] * 100, [0.9] * 100] + drive(codes)
+    write_cycles(tmp_path / "cycles.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DC_INPUT", "0")
+
+    # 100 samples hold 32 + 64 but not 32 + 256
+    (tmp_path / "run.log").write_text("settle_cycles = 3.200000e+01\nwindow_cycles = 6.400000e+01\n")
+    assert modulator.main(["dc"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(figures["mean_code_eu"]) == pytest.approx(4.0)
+    (tmp_path / "run.log").write_text("settle_cycles = 32\nwindow_cycles = 256\n")
+    assert modulator.main(["dc"]) == 1
+    (tmp_path / "run.log").write_text("settle_cycles = 32\n")
+    assert modulator.main(["dc"]) == 1
+    assert "window_cycles" in capsys.readouterr().err
