@@ -2,7 +2,7 @@
 """Effect of each solver setting of the whole-modulator decks on the dc bench's figures.
 
 Each variant is the deck of one signoff run of the dc bench with one setting put back to the
-kit's default, run by ngspice in a folder of its own beside it.
+kit's default, or one looser setting added, run by ngspice in a folder of its own beside it.
 """
 
 import argparse
@@ -24,13 +24,16 @@ from spicedata import DataError, read_wrdata  # noqa: E402
 OPTIONS = re.compile(r"(?m)^\.options\b.*$")
 EU_VOLTS = 0.8 / 7
 
-# setting, as the decks write it, and the kit's default that the variant puts back (None: dropped)
+# setting, as the decks write it, and the kit's default that the variant puts back (None: dropped);
+# the settings whose deck form is None are looser ones that the variant adds
 SETTINGS = [
     ("reltol", "reltol=3e-3", "reltol=1e-3"),
     ("vntol", "vntol=1e-5", "vntol=1e-6"),
     ("abstol", "abstol=1e-10", "abstol=1e-12"),
     ("klu", "klu", "sparse"),
     ("xtrtol", "set xtrtol=7", None),
+    ("xmu", None, "xmu=0.45"),
+    ("bypass", None, "bypass=1"),
 ]
 
 # the figures compared, with the limit whose margin bounds a move
@@ -46,8 +49,16 @@ FIGURES = [
 
 
 def variant_deck(text, setting):
-    """The deck with one setting put back to its default."""
+    """The deck with one setting put back to its default, or one looser setting added."""
     used, default = {name: (used, default) for name, used, default in SETTINGS}[setting]
+    if used is None:
+        match = OPTIONS.search(text)
+        if not match:
+            raise DataError("the deck has no .options line")
+        key = default.split("=")[0]
+        if any(word.split("=")[0] == key for word in match.group(0).split()[1:]):
+            raise DataError(f"the deck's .options line already sets {key}")
+        return text[: match.end()] + " " + default + text[match.end():]
     if used.startswith("set "):
         if f"\n{used}\n" not in text:
             raise DataError(f"the deck does not {used}")
@@ -107,7 +118,7 @@ def run(folder, environment):
 
 
 def table(results, reference):
-    lines = ["| Setting put back | " + " | ".join(label for _, label, _ in FIGURES) + " |",
+    lines = ["| Setting changed | " + " | ".join(label for _, label, _ in FIGURES) + " |",
              "|---|" + "---|" * len(FIGURES)]
     for name, values in results:
         cells = []
@@ -134,7 +145,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--settings", nargs="+", choices=[name for name, _, _ in SETTINGS],
-                        help="put back only these settings (all when not given)")
+                        help="change only these settings (all when not given)")
     args = parser.parse_args(argv)
     try:
         deck = args.base / "run.sp"

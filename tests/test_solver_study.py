@@ -38,6 +38,13 @@ def test_each_setting_goes_back_to_its_default():
     assert options(solver_study.variant_deck(DECK, "vntol"))[-1] == "vntol=1e-6"
 
 
+def test_a_looser_setting_is_added_once():
+    assert options(solver_study.variant_deck(DECK, "xmu"))[-1] == "xmu=0.45"
+    assert "bypass=1" in options(solver_study.variant_deck(DECK, "bypass"))
+    with pytest.raises(DataError, match="already"):
+        solver_study.variant_deck(DECK.replace("klu ", "klu bypass=0 "), "bypass")
+
+
 def test_a_setting_the_deck_lacks_fails():
     with pytest.raises(DataError):
         solver_study.variant_deck(DECK.replace(" vntol=1e-5", ""), "vntol")
