@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases through it by hand. A second reading of the plan and the specification later added six
 cases (S1 to S6), which were then checked against the circuit by the shortest simulation that
-shows each. The review of the first circuit added eight more (C1 to C8). The table keeps each
-failing case, its severity, the fix, and what covers it now.
+shows each. The review of the first circuit added eight more (C1 to C8). The review of the
+change that runs the logic as gates and holds the comparators' decisions on charge added five
+more (D1 to D5), three from the loop equations and a trial gate netlist and two from reading the
+landed project. The table keeps each failing case, its severity, the fix, and what covers it
+now.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +196,49 @@ failing case, its severity, the fix, and what covers it now.
        to that of its control node from VBN1, so VBN1 must track the control voltage that the
        OTA needs (a replica of its current balance), or the loop needs gain of its own.
      - dc at the crossed corners (doc/crossed_corners.md), outside CI
+   * - D1
+     - A code of 0 was to be counted and tolerated, but the DAC follows the wrong level too, so
+       one such code moves the 64-cycle estimate by up to 0.023 eu. With the extracted run's
+       0.0094 eu already low, 52 of 126 single-upset positions miss cal_estimate with cal_fail
+       low.
+     - endangers cal_estimate
+     - On a code of 0 the logic discards the pair of accumulations in progress and starts it
+       again after its wait, and raises cal_fail only after three restarts of one element. The
+       start-up run leaves room for one restart.
+     - the logic's test (one code of 0 in each accumulation restarts the pair and the estimate
+       stays within 0.01 eu of the error built in, and four in a row on one element raise
+       cal_fail), startup_cal (cal_estimate, cal_fail, function_tt)
+   * - D2
+     - Whole runs cost 6.9 CPU s a cycle under load (25,326 CPU s over 3,656 cycles in the last
+       clean-clone run), and the solver levers left reach about 3.4 CPU s a cycle at best, so
+       the planned runs need about 19,100 CPU s, 40 minutes on 8 cores and 159 on 2.
+     - endangers CI on 2 cores
+     - Only mean_code needs 256 cycles, at +0.5 FS, so the dc runs at -0.5 and 0 FS use a
+       64-cycle triangle window after their settling (residue 0.004 eu against the 0.035 eu of
+       model_agreement). That removes about 1,150 cycles and leaves about 15,000 CPU s, 32
+       minutes on 8 cores. The 2-core time is recorded and aimed at, not promised.
+     - the clean-clone CI time with its summed CPU time in the README, ``make speed``
+   * - D3
+     - The charge hold was sized at ff, but the pfet is the fast device of the fs model. A
+       pfet_01v8_hvt pull-up of 0.42/0.15 um leaks 0.90 nA at 1.9 V and 70 C, so a low q on 55
+       fF droops about 128 mV in one period, against 1 mV at L = 0.5 um.
+     - minor
+     - hvt pull-ups of at least 0.5 um length, the 55 fF kept, and the droop checked at fs and
+       sf, 1.9 V, 70 C as well as ff.
+     - the quantizer bench at the crossed corners (``make crossed``), with the hold nodes read
+       over a whole period
+   * - D4
+     - function_tt, met in the first circuit's CI, stands in signoff/pending with cal_estimate
+       and cal_fail since a clean-clone run raised cal_fail, where the specification makes a row
+       once met fail CI when it is missed.
+     - process
+     - The three rows must be met again in CI and taken off the pending list.
+     - startup_cal in CI, with function_tt, cal_estimate and cal_fail off the pending list
+   * - D5
+     - The design notes ran to 1,261 lines, most of them the history of the solver work, and
+       five of the nine schematics were still devices joined by labels.
+     - style
+     - The design notes keep each failure with its cause, fix and run, and one line for each
+       dropped attempt, and leave the history to git. The schematics that this work touches
+       (strongarm, ladder, bias, ota) are drawn with wires.
+     - reading them
