@@ -34,16 +34,27 @@ picture: doc/dac_layout.png
 doc/dac_layout.png: build/dac.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py build/dac.gds $@
 
-rtl: build/logic_exchange.vvp build/logic_normal.vvp
+rtl: build/logic_exchange.spice build/logic_normal.spice
 
-# one exchange of element 0 with N = 64 for the transistor run, and a build with no calibration
-build/logic_exchange.vvp: $(RTL)
-	@mkdir -p build
-	iverilog -g2012 -o $@ -s corvel_cosim -P corvel_cosim.ACC_LENGTH=64 -P corvel_cosim.CAL_ELEMENTS=1 $(RTL)
+# the logic as two-input gates and flops with an asynchronous set or reset, for the transistor
+# runs: one exchange of element 0 with N = 64, and a build with no calibration
+LOGIC_exchange := -G ACC_LENGTH=64 -G CAL_ELEMENTS=1
+LOGIC_normal := -G CAL_ELEMENTS=0
+LOGIC_FLOPS := -cell $$_DFF_?_ x -cell $$_DFF_??0_ x -cell $$_DFF_??1_ x
+LOGIC_SYNTH := synth -flatten -top corvel_logic; dfflegalize $(LOGIC_FLOPS); \
+	abc -g AND,NAND,OR,NOR,XOR,XNOR; opt_clean; check -assert; stat
 
-build/logic_normal.vvp: $(RTL)
+# the test plants its generator faults on the kept gate netlist
+.PRECIOUS: build/logic_%.json
+
+build/logic_%.json: $(RTL)
 	@mkdir -p build
-	iverilog -g2012 -o $@ -s corvel_cosim -P corvel_cosim.CAL_ELEMENTS=0 $(RTL)
+	yosys -l build/logic_$*.yosys.log -p 'read_slang $(LOGIC_$*) --top corvel_logic $(RTL); $(LOGIC_SYNTH); write_json $@' \
+		>/dev/null || (tail -20 build/logic_$*.yosys.log; exit 1)
+
+build/logic_%.spice: build/logic_%.json scripts/gate_netlist.py
+	$(PYTHON) scripts/gate_netlist.py $< logic_$*_gates >$@.tmp
+	mv $@.tmp $@
 
 test: all
 	$(PYTHON) -m pytest -q tests
