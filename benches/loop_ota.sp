@@ -134,7 +134,7 @@ lb2c bd2c bc2 1e12
 * First guess of the operating point, which every ac run repeats. Without it each one reaches
 * the point only through gmin stepping and leaves the quantizer's held set-reset latches
 * metastable. The phase lines sit at the rails and the references at their sources. The bias
-* outputs hold within about 0.1 V of these values at every corner (vbn1 0.79 to 0.83 V, vbpc
+* outputs hold within about 0.1 V of these values at every corner (vbn1 0.77 to 0.81 V, vbpc
 * 0.81 to 1.03 V below vdd), and each preamplifier output sits 0.28 to 0.36 V below vdd at
 * balance. A nodeset only starts Newton, so the summing and cmfb nodes are still set by the
 * paths above.

@@ -2,9 +2,9 @@ quantizer trip points referred to Y by bisection with phi1 held, for mismatch sa
 .include ../spice/quantizer.spice
 
 .param eu = {0.8 / 7}
-.param reach = 1
+.param reach = 0.5
 .param slot = 500n
-.param group = {6 * slot}
+.param group = {4 * slot}
 .param edge = 0.5n
 
 vddq vddq 0 {vdd}
@@ -30,25 +30,29 @@ vphi1e PHI1E 0 0
 vphi1eb PHI1E_B 0 {vdd}
 vcal CAL_SHORT 0 0
 
-* each threshold takes a group of six slots, the first to settle on it and the others ending in
-* a decision. The latch clock is high for 35 ns, as from the fall of phi1e to that of phi1, and
-* mark falls at each decision for the post script. Its corners after each edge, 0.5 to 8 ns apart,
-* are breakpoints, which keep the solver's steps short while the latches decide and reset: with
-* one long step after the edge, the self-timed pair of a comparator was found flipped at ff
-* before its latch had decided.
-.func count(t) {floor(t / slot)}
-.func place(t) {count(t) - 6 * floor(count(t) / 6 + 0.1)}
-.func band(t) {floor(count(t) / 6 + 0.1)}
-vtrain train 0 pwl(0 0 {slot - 50n} 0 {slot - 50n + edge} 1 {slot - 49n} 1 {slot - 48n} 1 {slot - 46n} 1 {slot - 42n} 1
-+ {slot - 15n} 1 {slot - 15n + edge} 0 {slot - 14n} 0 {slot - 13n} 0 {slot - 11n} 0 {slot - 7n} 0 {slot} 0) r=0
-blatch LATCH 0 v = vdd * v(train) * (place(time) > 0.5)
+* after the reset slot each threshold takes a group of four slots, each ending in a decision.
+* The latch clock is high for 35 ns, as from the fall of phi1e to that of phi1, and mark falls at
+* each decision for the post script. Its corners 0.5 and 4 ns after each edge are breakpoints,
+* which keep the solver's steps short while the latches decide and reset: with one long step
+* after the edge, the self-timed pair of a comparator was found flipped at ff before its latch
+* had decided.
+.func count(t) {floor(t / slot) - 1}
+.func place(t) {count(t) - 4 * floor(count(t) / 4 + 0.1)}
+.func band(t) {floor(count(t) / 4 + 0.1)}
+vtrain train 0 pwl(0 0 {slot - 50n} 0 {slot - 50n + edge} 1 {slot - 46n} 1
++ {slot - 15n} 1 {slot - 15n + edge} 0 {slot - 11n} 0 {slot} 0) r=0
+blatch LATCH 0 v = vdd * v(train) * (count(time) > -0.5)
 bmark mark 0 v = vdd - v(LATCH)
 
 * y moves 20 to 140 ns into the slot after a decision, by reach / 2 and then by half the move
 * before, against the decision of the latch under search. The window is a triangle, which the
-* trapezoidal rule integrates exactly between its breakpoints.
-.func move(t, j) {(abs(band(t) - j) < 0.5) * (place(t) > 1.5) * reach * pow(2, 1 - place(t)) / 60n}
-vwindow window 0 pulse(0 1 20n 60n 60n 1p {slot})
+* trapezoidal rule integrates exactly between its breakpoints. A pulse with a flat top of 1 ps
+* cost a third of the run's timepoints in the steps after its two close corners.
+* With reach 0.5 the four decisions bracket a trip point within 0.0625 eu over 0.44 eu either
+* side of its threshold. One farther out is split against the next group's decisions and reads
+* about 1 eu off, so it fails the rows.
+.func move(t, j) {(abs(band(t) - j) < 0.5) * (place(t) > 0.5) * reach * pow(2, -place(t)) / 60n}
+vwindow window 0 pwl(0 0 20n 0 80n 1 140n 0 {slot} 0) r=0
 bmove0 0 s0 i = v(window) * move(time, 0) * (1 - 2 * v(COMP0) / vdd)
 bmove1 0 s1 i = v(window) * move(time, 1) * (1 - 2 * v(COMP1) / vdd)
 bmove2 0 s2 i = v(window) * move(time, 2) * (1 - 2 * v(COMP2) / vdd)
@@ -74,8 +78,8 @@ cstate6 s6 0 1
 rstate6 s6 0 1e12
 
 * y at the threshold under search plus its state, taking up the next threshold over 20 ns from
-* 100 ns into its group
-.func on(t, j) {min(1, max(0, (t - j * group - 100n) / 20n))}
+* 20 ns into its group, which leaves the preamplifiers 310 ns to settle before the first decision
+.func on(t, j) {min(1, max(0, (t - slot - j * group - 20n) / 20n))}
 by y 0 v = eu * ((1 - on(time, 1)) * (v(s0) - 6) + (on(time, 1) - on(time, 2)) * (v(s1) - 4)
 + + (on(time, 2) - on(time, 3)) * (v(s2) - 2) + (on(time, 3) - on(time, 4)) * v(s3)
 + + (on(time, 4) - on(time, 5)) * (v(s4) + 2) + (on(time, 5) - on(time, 6)) * (v(s5) + 4) + on(time, 6) * (v(s6) + 6))
@@ -113,7 +117,7 @@ xin6 COMP6 vddq logicin
 
 * seven groups and the last decision's output
 .control
-tran 50n 21.1u
+tran 50n 14.6u
 rusage time
 let sumdiff = v(xq.SUMP) - v(xq.SUMN)
 wrdata quantizer.txt v(mark) v(y) sumdiff v(COMP0) v(COMP1) v(COMP2) v(COMP3) v(COMP4) v(COMP5) v(COMP6)

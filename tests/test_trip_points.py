@@ -22,12 +22,12 @@ def sweep_levels():
     return 2.0 * (step % 7) - 6 + ((step // 7) / (STEPS - 1) - 0.5)
 
 
-def search_levels(trips, reach=1.0):
-    """Y (eu) of each decision of a bisection of TESTS decisions a threshold, as the search bench runs it."""
+def search_levels(trips, reach=1.0, tests=TESTS):
+    """Y (eu) of each decision of a bisection of some decisions a threshold, as the search benches run it."""
     levels = []
     for j, trip in enumerate(trips):
         state = 0.0
-        for k in range(TESTS):
+        for k in range(tests):
             level = 2.0 * j - 6 + state
             levels.append(level)
             state += reach * 2.0 ** -(k + 1) * (-1 if level > trip else 1)
@@ -127,6 +127,22 @@ def test_search_out_of_reach_shows_coarse_bracket(tmp_path):
     found, brackets, _, _ = trip_points.measure(read_wrdata(path, trip_points.NAMES))
     assert found[3] > 0.98
     assert brackets[3] > 0.5
+
+
+def test_held_search_of_four_decisions(tmp_path):
+    trips = [-6.16, -4.09, -2.03, 0.03, 1.97, 4.11, 6.2]
+    path = table(tmp_path / "quantizer.txt", trips, levels=search_levels(trips, reach=0.5, tests=4), warmup=0)
+    found, brackets, _, _ = trip_points.measure(read_wrdata(path, trip_points.NAMES), warmup=0)
+    assert found == pytest.approx(trips, abs=0.0313)
+    assert np.max(brackets) == pytest.approx(0.0625)
+
+
+def test_held_search_beyond_its_range_reads_far_off(tmp_path):
+    trips = [-6.0, -4.0, -2.0, 0.0, 2.0, 4.5, 6.0]
+    path = table(tmp_path / "quantizer.txt", trips, levels=search_levels(trips, reach=0.5, tests=4), warmup=0)
+    found, brackets, _, _ = trip_points.measure(read_wrdata(path, trip_points.NAMES), warmup=0)
+    assert found[5] - 4.0 > 0.9
+    assert brackets[5] > 1.0
 
 
 def test_figures_are_distances_from_ideal(case):

@@ -14,11 +14,12 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=T4}
 C {opin.sym} -400 280 0 0 {name=p8 lab=T5}
 C {opin.sym} -400 320 0 0 {name=p9 lab=T6}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=6.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l11 lab=n0}
 C {lab_pin.sym} 0 30 0 0 {name=l12 lab=VREFN}
 C {lab_pin.sym} -20 0 0 0 {name=l13 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 70 40 0 0 0.2 0.2 {}
+T {a quarter unit longer at each end, so the
+thresholds fit the typical summing gain of 0.794} 70 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l14 lab=n1}
 C {lab_pin.sym} 400 30 0 0 {name=l15 lab=n0}
@@ -359,11 +360,12 @@ C {lab_pin.sym} 800 3270 0 0 {name=l215 lab=n68}
 C {lab_pin.sym} 800 3330 0 0 {name=l216 lab=n67}
 C {lab_pin.sym} 780 3300 0 0 {name=l217 lab=VSS}
 T {unit resistor, equal units keep the tap ratios} 870 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 3300 0 0 {name=R70 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 3300 0 0 {name=R70 W=0.35 L=6.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 3270 0 0 {name=l218 lab=VREFP}
 C {lab_pin.sym} 1200 3330 0 0 {name=l219 lab=n68}
 C {lab_pin.sym} 1180 3300 0 0 {name=l220 lab=VSS}
-T {unit resistor, equal units keep the tap ratios} 1270 3340 0 0 0.2 0.2 {}
+T {a quarter unit longer at each end, so the
+thresholds fit the typical summing gain of 0.794} 1270 3340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 3300 0 0 {name=C0 model=cap_mim_m3_1 W=26.0 L=26.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 3270 0 0 {name=l221 lab=T0}
 C {lab_pin.sym} 1600 3330 0 0 {name=l222 lab=VSS}

@@ -133,10 +133,11 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1620 -300 0 1 {name=M10 L=0.3 W=1 nf=1 mult=1 mo
 C {sky130_fd_pr/nfet3_01v8.sym} 1860 -300 0 0 {name=M11 L=0.3 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
 T {regeneration, longer than
 minimum for matching} 1970 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1580 -100 0 0 {name=M7 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 1860 -100 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
-T {inputs small, the preamp
-gain divides their offset} 1970 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1580 -100 0 0 {name=M7 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1860 -100 0 0 {name=M8 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+T {four times the area of the first inputs,
+whose offset over the preamp gain was
+1.6 mv at the summing node} 1970 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1720 40 0 0 {name=M9 L=2 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
 N 1740 70 1740 90 {lab=VSS}
 C {lab_pin.sym} 1740 90 0 1 {name=l12 lab=VSS}
