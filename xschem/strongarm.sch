@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -900 0 1 {name=p9 lab=VDD}
-C {iopin.sym} -400 700 0 1 {name=p10 lab=VSS}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=INP}
-C {ipin.sym} -400 -250 0 0 {name=p7 lab=NBIAS}
+C {ipin.sym} -400 0 0 0 {name=p2 lab=INN}
 C {ipin.sym} -400 -100 0 0 {name=p3 lab=REFP}
 C {ipin.sym} -400 -50 0 0 {name=p4 lab=REFN}
-C {ipin.sym} -400 0 0 0 {name=p2 lab=INN}
 C {ipin.sym} -400 410 0 0 {name=p5 lab=LATCH}
 C {ipin.sym} -400 450 0 0 {name=p6 lab=PHI1}
+C {ipin.sym} -400 -250 0 0 {name=p7 lab=NBIAS}
 C {opin.sym} 4300 -450 0 0 {name=p8 lab=COMP}
+C {iopin.sym} -400 -900 0 1 {name=p9 lab=VDD}
+C {iopin.sym} -400 700 0 1 {name=p10 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 250 -760 0 0 {name=R2 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 750 -760 0 0 {name=R1 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 230 -760 0 0 {name=l1 lab=VSS}
