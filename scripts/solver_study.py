@@ -158,12 +158,7 @@ def main(argv=None):
             folder = args.out / name
             folder.mkdir(parents=True, exist_ok=True)
             folder.joinpath("run.sp").write_text(text if name == "none" else variant_deck(text, name))
-            for link in args.base.iterdir():
-                if link.name.startswith("cosim") or link.name == "cells.spice":
-                    target = folder / link.name
-                    if target.exists() or target.is_symlink():
-                        target.unlink()
-                    shutil.copy(link, target, follow_symlinks=False)
+            shutil.copy(args.base / "cells.spice", folder / "cells.spice")
             folders[name] = folder
         with ThreadPoolExecutor(args.jobs) as pool:
             list(pool.map(lambda folder: run(folder, environment), folders.values()))

@@ -181,6 +181,26 @@ d58874e) lost more, by a path not traced.
 The logic's own Icarus testbench drives rst_n from X to 0, because a variable whose first value is 0
 gives no falling edge at time 0, and an asynchronous reset held low from the start never acts.
 
+## Logic as gates
+
+The logic runs in every transistor deck as its own gate netlist. For each build (one exchange with
+N = 64, and no calibration) Yosys synthesizes rtl/ to two-input gates and flip-flops with an
+asynchronous set or reset, and scripts/gate_netlist.py writes them as XSPICE digital models with
+delays of 0.1 ns (`make rtl`). ngspice backs up the state of these models with the analog solution
+whenever it rejects a timestep, which d_cosim cannot do. The exchange build has 3,202 cells with 222
+flip-flops, and the build without calibration 3,806 with 234. tests/test_gate_netlist.py runs each
+netlist in ngspice beside the RTL in Icarus on seeded codes (codes of 0, bubbles and a cal_start
+pulse) and compares every output twice a cycle. Three planted generator faults (set and reset
+swapped, a reset inverted, a flip-flop dropped) each make it fail.
+
+| Seen | Cause | Fix |
+|---|---|---|
+| a flip-flop switched 1.1 ns after its clock with a clock delay of 0.1 ns | d_dff adds its rise or fall delay (1 ns by default) to the clock, set and reset delays | all five delays 0.1 ns |
+| the 23-cycle dc window at tt cost 101.7 CPU s against 76.5 s for the d_cosim deck run beside it | the element drive glitches while the seven decisions ripple through the mapping (2,456 transitions against 792 changes between samples over 160 cycles of the build without calibration), and every glitch reaches a bridge and a buf_2 | an inertial d_buffer of 3 ns ahead of each drive bridge, which took the window from 114.9 to 98.7 CPU s side by side; dac gates the drive with phi2 about 60 ns after the decision, so no glitch reached a reference anyway |
+
+Dropped: one vector d_buffer for all drive lines, which ngspice refuses ("Scalar connection
+expected").
+
 ## Benches
 
 | Seen | Cause | Fix |
