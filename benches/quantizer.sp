@@ -7,9 +7,10 @@ quantizer trip points referred to Y by bisection, with the clock generator
 .param reach = 1
 .param warmup = 2
 
-* supplies, measured apart
-vddq vddq 0 {vdd}
-vddc vddc 0 {vdd}
+* supplies, measured apart. Both ramp up before the clock starts, so the comparators' held
+* outputs start from the ramp as they do in the modulator runs.
+vddq vddq 0 pwl(0 0 150n {vdd})
+vddc vddc 0 pwl(0 0 150n {vdd})
 
 * references and common mode through 50 ohm
 vrefp refp_src 0 1.3
@@ -108,14 +109,18 @@ xin6 COMP6 vddq logicin
 
 .save v(CLK) v(y) v(xq.SUMP) v(xq.SUMN) v(COMP0) v(COMP1) v(COMP2) v(COMP3) v(COMP4) v(COMP5) v(COMP6)
 .save v(PHI1) v(PHI2) v(PHI1E) v(PHI2E) vddq#branch vddc#branch vrefp#branch vrefn#branch vcm#branch
+.save v(LATCH) v(xq.xlatch0.q) v(xq.xlatch1.q) v(xq.xlatch2.q) v(xq.xlatch3.q) v(xq.xlatch4.q)
++ v(xq.xlatch5.q) v(xq.xlatch6.q) v(xq.xlatch0.open) v(xq.xlatch1.open) v(xq.xlatch2.open)
++ v(xq.xlatch3.open) v(xq.xlatch4.open) v(xq.xlatch5.open) v(xq.xlatch6.open)
 
-* phase gaps in the second cycle
-.meas tran p1fall when v(PHI1)='vdd / 2' fall=2
-.meas tran p2rise when v(PHI2)='vdd / 2' rise=2
-.meas tran p2fall when v(PHI2)='vdd / 2' fall=2
-.meas tran p1rise when v(PHI1)='vdd / 2' rise=2
-.meas tran e1fall when v(PHI1E)='vdd / 2' fall=2
-.meas tran e2fall when v(PHI2E)='vdd / 2' fall=2
+* phase gaps in the second cycle, whose clock rises at 8.0125 us; the edges are counted from
+* there because the phases cross mid-supply once more on the supply ramp
+.meas tran p1fall when v(PHI1)='vdd / 2' fall=1 td=8u
+.meas tran p2rise when v(PHI2)='vdd / 2' rise=1 td=8u
+.meas tran p2fall when v(PHI2)='vdd / 2' fall=1 td=8u
+.meas tran p1rise when v(PHI1)='vdd / 2' rise=1 td=8u
+.meas tran e1fall when v(PHI1E)='vdd / 2' fall=1 td=8u
+.meas tran e2fall when v(PHI2E)='vdd / 2' fall=1 td=8u
 .meas tran gap12_ns param='(p2rise - p1fall) * 1e9'
 .meas tran gap21_ns param='(p1rise - p2fall) * 1e9'
 .meas tran early1_ns param='(p1fall - e1fall) * 1e9'
@@ -141,6 +146,21 @@ tran 195.3125n 287.5u
 rusage time
 let sumdiff = v(xq.SUMP) - v(xq.SUMN)
 wrdata quantizer.txt v(CLK) v(y) sumdiff v(COMP0) v(COMP1) v(COMP2) v(COMP3) v(COMP4) v(COMP5) v(COMP6)
+let q0 = v(xq.xlatch0.q)
+let q1 = v(xq.xlatch1.q)
+let q2 = v(xq.xlatch2.q)
+let q3 = v(xq.xlatch3.q)
+let q4 = v(xq.xlatch4.q)
+let q5 = v(xq.xlatch5.q)
+let q6 = v(xq.xlatch6.q)
+let open0 = v(xq.xlatch0.open)
+let open1 = v(xq.xlatch1.open)
+let open2 = v(xq.xlatch2.open)
+let open3 = v(xq.xlatch3.open)
+let open4 = v(xq.xlatch4.open)
+let open5 = v(xq.xlatch5.open)
+let open6 = v(xq.xlatch6.open)
+wrdata hold.txt v(PHI1) v(LATCH) q0 q1 q2 q3 q4 q5 q6 open0 open1 open2 open3 open4 open5 open6
 quit
 .endc
 .end
