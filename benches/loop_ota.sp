@@ -132,11 +132,10 @@ lb2n bd2n bs2n 1e12
 lb2c bd2c bc2 1e12
 
 * First guess of the operating point, which every ac run repeats. Without it each one reaches
-* the point only through gmin stepping and leaves the quantizer's held set-reset latches
-* metastable. The phase lines sit at the rails and the references at their sources. The bias
-* outputs hold within about 0.1 V of these values at every corner (vbn1 0.77 to 0.81 V, vbpc
-* 0.81 to 1.03 V below vdd), and each preamplifier output sits 0.28 to 0.36 V below vdd at
-* balance. A nodeset only starts Newton, so the summing and cmfb nodes are still set by the
+* the point only through gmin stepping. The phase lines sit at the rails and the references at
+* their sources. The bias outputs hold within about 0.1 V of these values at every corner (vbn1
+* 0.77 to 0.81 V, vbpc 0.81 to 1.03 V below vdd), and each preamplifier output sits 0.28 to
+* 0.36 V below vdd at balance. A nodeset only starts Newton, so the summing and cmfb nodes are still set by the
 * paths above.
 .nodeset v(lo)=0 v(hi)={vdd} v(vrefp)=1.3 v(vrefn)=0.5 v(vcm)=0.9 v(vinp)=0.9 v(vinn)=0.9
 .nodeset v(aphi1)={vdd} v(aphi1_b)=0 v(aphi1e)={vdd} v(aphi1e_b)=0 v(aphi2)=0 v(aphi2_b)={vdd}

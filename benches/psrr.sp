@@ -65,11 +65,10 @@ l2n d2n s2n 1e12
 l2c d2c c2 1e12
 
 * First guess of the operating point, which every ac run repeats. Without it each one reaches
-* the point only through gmin stepping and leaves the quantizer's held set-reset latches
-* metastable. The phase lines sit at the rails and the references at their sources. The bias
-* outputs hold within about 0.1 V of these values at every corner (vbn1 0.77 to 0.81 V, vbpc
-* 0.81 to 1.03 V below vdd), and each preamplifier output sits 0.28 to 0.36 V below vdd at
-* balance. A nodeset only starts Newton, so the summing and cmfb nodes are still set by the
+* the point only through gmin stepping. The phase lines sit at the rails and the references at
+* their sources. The bias outputs hold within about 0.1 V of these values at every corner (vbn1
+* 0.77 to 0.81 V, vbpc 0.81 to 1.03 V below vdd), and each preamplifier output sits 0.28 to
+* 0.36 V below vdd at balance. A nodeset only starts Newton, so the summing and cmfb nodes are still set by the
 * paths above.
 .nodeset v(phi1)=0 v(phi1_b)={vdd} v(phi1e)=0 v(phi1e_b)={vdd} v(phi2)={vdd} v(phi2_b)=0
 + v(phi2e)={vdd} v(phi2e_b)=0 v(latch)={vdd} v(lo)=0 v(hi)={vdd}
