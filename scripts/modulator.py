@@ -16,6 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicedata import DataError, figure, read_wrdata  # noqa: E402
 
 ELEMENTS = 7
+# the supply ramp and reset take the startup_cal deck's first two samples
+CALIBRATION_START = 3
 FRACTION_BITS = 14
 DRIVE = [f"ep{index}" for index in range(8)] + [f"en{index}" for index in range(8)]
 
@@ -85,6 +87,27 @@ def drive_errors(code, drive_p, drive_n, vdd):
     active = (1 << ELEMENTS) - 1
     expected = (1 << code) - 1
     wrong = (positive != expected) | (negative != (active & ~expected))
+    return int(np.count_nonzero(wrong))
+
+
+def rotation_errors(code, drive_p, drive_n, vdd, element=0, reference=7):
+    """Samples of the calibration whose element drive breaks the exchange's structure.
+
+    Under rotation the mapping of positions 2 to 7 changes from cycle to cycle, so only its
+    structure is checked: exactly one element parked (the reference in accumulation A, the
+    element under test in B), no element on both sides, and as many on P as the code asks for.
+    """
+    code = np.asarray(code)
+    positive = np.asarray(drive_p, dtype=float) > vdd / 2
+    negative = np.asarray(drive_n, dtype=float) > vdd / 2
+    if positive.shape != negative.shape or positive.shape != (len(code), 8):
+        raise DataError(f"expected 8 P and 8 N drive lines for {len(code)} samples")
+    levels_to_word(drive_p, vdd, signed=False)
+    levels_to_word(drive_n, vdd, signed=False)
+    parked = ~positive & ~negative
+    single = parked.sum(axis=1) == 1
+    allowed = parked[:, reference] | parked[:, element]
+    wrong = (positive & negative).any(axis=1) | ~single | ~allowed | (positive.sum(axis=1) != code)
     return int(np.count_nonzero(wrong))
 
 
@@ -193,12 +216,20 @@ def startup_cal_figures(folder, vdd, dc_input, window):
     if not steady.any():
         raise DataError("no three successive codes above 0 in the window, so the estimate can't be read")
     estimate = float(np.median((corrected - raw)[2:][steady]))
-    # the window follows the calibration, so the drive has its normal mapping
+    # the drive has its normal mapping in the window and the exchange's while cal_short is high,
+    # from the first sample after reset
+    every_done = table["cal_done"] > vdd / 2
+    if not every_done.any():
+        raise DataError("cal_done never rose")
+    calibration = slice(CALIBRATION_START, int(np.argmax(every_done)))
     live, bubbles = codes(_levels(table, "comp", ELEMENTS)[last], vdd)
+    during, _ = codes(_levels(table, "comp", ELEMENTS)[calibration], vdd)
+    errors = drive_errors(live, _levels(table, "ep", 8)[last], _levels(table, "en", 8)[last], vdd)
+    errors += rotation_errors(during, _levels(table, "ep", 8)[calibration],
+                              _levels(table, "en", 8)[calibration], vdd)
     yield figure("cal_fail", float(failed.any()))
     yield figure("bubbles", bubbles)
-    yield figure("drive_errors", drive_errors(live, _levels(table, "ep", 8)[last],
-                                              _levels(table, "en", 8)[last], vdd))
+    yield figure("drive_errors", errors)
     yield figure("estimate_eu", estimate)
     yield figure("estimate_error_eu", abs(estimate - known_error))
     yield figure("raw_error_pct", mean_error_pct(raw, dc_input, window))

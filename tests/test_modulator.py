@@ -189,6 +189,13 @@ def test_startup_cal_reads_the_estimate(tmp_path):
     write_cycles(tmp_path / "cycles.txt", columns)
     figures = dict(line.split(" = ") for line in modulator.startup_cal_figures(tmp_path, VDD, 0.5, window))
     assert float(figures["drive_errors"]) == np.count_nonzero(codes[-5:] > 2)
+
+    # a calibration over the first 40 samples, with element 4 left without a side in sample 20
+    columns[0][:40] = [0.0] * 40
+    columns[25 + 7 + 4][20] = columns[25 + 7 + 8 + 4][20] = 0.0
+    write_cycles(tmp_path / "cycles.txt", columns)
+    figures = dict(line.split(" = ") for line in modulator.startup_cal_figures(tmp_path, VDD, 0.5, window))
+    assert float(figures["drive_errors"]) == np.count_nonzero(codes[-5:] > 2) + 1
     # raw codes average 5.5, so V is 4 eu; the corrected mean is higher by the estimate
     assert float(figures["raw_error_pct"]) == pytest.approx(100 * 0.5 / 7, rel=1e-3)
     assert float(figures["corrected_error_pct"]) == pytest.approx(100 * (0.5 + known) / 7, rel=1e-3)
@@ -247,3 +254,38 @@ def test_dc_window_comes_from_the_deck(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text("settle_cycles = 32\n")
     assert modulator.main(["dc"]) == 1
     assert "window_cycles" in capsys.readouterr().err
+
+
+def rotation_drive(codes, parked):
+    """Drive of an exchange: the parked element has neither side, the others fill P from the lowest."""
+    positive, negative = [[0.0] * len(codes) for _ in range(8)], [[0.0] * len(codes) for _ in range(8)]
+    for index, (code, park) in enumerate(zip(codes, parked)):
+        active = [element for element in range(8) if element != park]
+        for rank, element in enumerate(active):
+            (positive if rank < code else negative)[element][index] = VDD
+    return positive + negative
+
+
+def test_rotation_errors_check_the_exchange_structure():
+    codes = np.array([3, 4, 2, 5, 3, 4])
+    parked = [7, 7, 7, 0, 0, 0]
+    columns = np.array(rotation_drive(codes, parked)).T
+    positive, negative = columns[:, :8].copy(), columns[:, 8:].copy()
+    assert modulator.rotation_errors(codes, positive, negative, VDD) == 0
+
+    # element 3 neither P nor N in sample 1, as a lost output leaves it
+    negative[1, 3] = positive[1, 3] = 0.0
+    # element 5 on both sides in sample 4
+    positive[4, 5] = negative[4, 5] = VDD
+    assert modulator.rotation_errors(codes, positive, negative, VDD) == 2
+
+    # a code one above the elements on P, and another element parked in place of the reference
+    assert modulator.rotation_errors(codes + np.array([0, 0, 1, 0, 0, 0]), columns[:, :8], columns[:, 8:], VDD) == 1
+    moved = np.array(rotation_drive(codes, [7, 2, 7, 0, 0, 0])).T
+    assert modulator.rotation_errors(codes, moved[:, :8], moved[:, 8:], VDD) == 1
+
+    with pytest.raises(DataError):
+        modulator.rotation_errors(codes, positive[:, :7], negative, VDD)
+    positive[0, 0] = 0.9
+    with pytest.raises(DataError):
+        modulator.rotation_errors(codes, positive, negative, VDD)
