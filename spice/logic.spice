@@ -19,31 +19,9 @@ aread [CLK RST_N CAL_START COMP0 COMP1 COMP2 COMP3 COMP4 COMP5 COMP6]
 + [clk_d rst_n_d cal_start_d comp0_d comp1_d comp2_d comp3_d comp4_d comp5_d comp6_d] logic_read
 .model logic_read adc_bridge in_low={vdd / 2} in_high={vdd / 2}
 
-* The drive glitches while the seven decisions ripple through the mapping. A pulse shorter
-* than 3 ns is dropped before the bridges, because each one costs the analog solver steps in
-* the buffers, and dac gates the drive with phi2, some 60 ns after the decision.
-afilter_elem_p0 elem_p0_d elem_p0_f glitch_filter
-afilter_elem_p1 elem_p1_d elem_p1_f glitch_filter
-afilter_elem_p2 elem_p2_d elem_p2_f glitch_filter
-afilter_elem_p3 elem_p3_d elem_p3_f glitch_filter
-afilter_elem_p4 elem_p4_d elem_p4_f glitch_filter
-afilter_elem_p5 elem_p5_d elem_p5_f glitch_filter
-afilter_elem_p6 elem_p6_d elem_p6_f glitch_filter
-afilter_elem_p7 elem_p7_d elem_p7_f glitch_filter
-afilter_elem_n0 elem_n0_d elem_n0_f glitch_filter
-afilter_elem_n1 elem_n1_d elem_n1_f glitch_filter
-afilter_elem_n2 elem_n2_d elem_n2_f glitch_filter
-afilter_elem_n3 elem_n3_d elem_n3_f glitch_filter
-afilter_elem_n4 elem_n4_d elem_n4_f glitch_filter
-afilter_elem_n5 elem_n5_d elem_n5_f glitch_filter
-afilter_elem_n6 elem_n6_d elem_n6_f glitch_filter
-afilter_elem_n7 elem_n7_d elem_n7_f glitch_filter
-afilter_cal_short cal_short_d cal_short_f glitch_filter
-.model glitch_filter d_buffer rise_delay=3n fall_delay=3n inertial_delay=true
-
 * element drive through standard cells, as the routed logic would drive it
-adrive [elem_p0_f elem_p1_f elem_p2_f elem_p3_f elem_p4_f elem_p5_f elem_p6_f elem_p7_f
-+ elem_n0_f elem_n1_f elem_n2_f elem_n3_f elem_n4_f elem_n5_f elem_n6_f elem_n7_f cal_short_f]
+adrive [elem_p0_d elem_p1_d elem_p2_d elem_p3_d elem_p4_d elem_p5_d elem_p6_d elem_p7_d
++ elem_n0_d elem_n1_d elem_n2_d elem_n3_d elem_n4_d elem_n5_d elem_n6_d elem_n7_d cal_short_d]
 + [p0_a p1_a p2_a p3_a p4_a p5_a p6_a p7_a n0_a n1_a n2_a n3_a n4_a n5_a n6_a n7_a short_a] logic_write
 xbp0 p0_a VSS VSS VDD VDD ELEM_P0 sky130_fd_sc_hd__buf_2
 xbp1 p1_a VSS VSS VDD VDD ELEM_P1 sky130_fd_sc_hd__buf_2
