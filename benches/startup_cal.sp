@@ -5,10 +5,11 @@ Corvel startup_cal: start-up sequence with one exchange, then the corrected mean
 
 .param period=7.8125u
 .param ramp=10u
-.param window=128
+.param window=64
 * A code of 0 restarts a pair of accumulations, which costs up to 158 cycles, so the run
-* leaves room for one restart before the corrected window at its end.
-.param tstop={520 * period}
+* leaves room for one restart before the corrected window at its end. The window is 64 cycles,
+* whose triangle leaves at most 0.004 eu (0.06 %FS), to keep this longest run of CI short.
+.param tstop={456 * period}
 * the input steps to -0.5 FS during accumulation A and to +0.5 FS during B, which must not
 * reach the loop while the input is shorted
 .param step_low={100 * period}

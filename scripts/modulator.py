@@ -248,7 +248,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("bench", choices=["dc", "sine", "startup_cal"])
     parser.add_argument("--settle", type=cycles, default=32, help="cycles left out at the start (sine)")
-    parser.add_argument("--window", type=cycles, default=128, help="cycles of the corrected mean (startup_cal)")
+    parser.add_argument("--window", type=cycles, default=64, help="cycles of the corrected mean (startup_cal)")
     parser.add_argument("--sinc", type=cycles, default=16, help="sinc3 length")
     args = parser.parse_args(argv)
     try:
