@@ -196,7 +196,8 @@ swapped, a reset inverted, a flip-flop dropped) each make it fail.
 | Seen | Cause | Fix |
 |---|---|---|
 | a flip-flop switched 1.1 ns after its clock with a clock delay of 0.1 ns | d_dff adds its rise or fall delay (1 ns by default) to the clock, set and reset delays | all five delays 0.1 ns |
-| the 23-cycle dc window at tt cost 101.7 CPU s against 76.5 s for the d_cosim deck run beside it | the element drive glitches while the seven decisions ripple through the mapping (2,456 transitions against 792 changes between samples over 160 cycles of the build without calibration), and every glitch reaches a bridge and a buf_2 | an inertial d_buffer of 3 ns ahead of each drive bridge, which took the window from 114.9 to 98.7 CPU s side by side; dac gates the drive with phi2 about 60 ns after the decision, so no glitch reached a reference anyway |
+| the 23-cycle dc window at tt cost 101.7 CPU s against 76.5 s for the d_cosim deck run beside it | the element drive glitches while the seven decisions ripple through the mapping (2,456 transitions against 792 changes between samples over 160 cycles of the build without calibration), and every glitch reaches a bridge and a buf_2 | open; the glitches are the logic's own and stay |
+| the exchange estimated 0.0488 eu against the 0.0993 eu built in, with cal_fail low (`signoff sim signoff/corvel.toml startup_cal --corner tt`, 520 cycles) | an inertial d_buffer of 3 ns ahead of each drive bridge, tried against the glitches, left an element without a side in 6 cycles of accumulation A (9 samples that break the exchange's mapping in its first 138 cycles, none with the filter at 0.1 ns and no inertia on the same deck, which took 807 against 677 CPU s) | filter dropped; startup_cal now counts every sample of the calibration whose drive breaks the exchange's mapping in drive_errors |
 
 Dropped: one vector d_buffer for all drive lines, which ngspice refuses ("Scalar connection
 expected").
