@@ -31,95 +31,70 @@ belong at the skewed corners too. The first integrator's settling, noise and PSR
 speed of one device type and the capacitors, so they run at the four corners of equal skew,
 PSRR with the nominal sample only.
 
-The quantizer deck fixes its transient length in its control block, so it takes no shorter
-step count and runs its full 41 steps a threshold. The dc deck runs at +0.5 FS with 32 cycles
-to settle and a 32-cycle weighted mean (`settle = 32` and `window = 32` in the rows), in place
-of the 256 cycles of the locked row.
+The quantizer bench also reads every comparator's held node (q) over one whole period and after
+the supply ramp, so the rows hold_droop and hold_start check the charge hold at the hot corners,
+where the pull-ups and pull-downs leak most. The dc deck runs at +0.5 FS with 32 cycles to settle
+and a 32-cycle weighted mean (`settle = 32` and `window = 32` in the rows), in place of the 256
+cycles of the locked row. cm_offset, which parks every element and reads both integrators'
+output common modes, runs at all eight corners and has no row.
 
 ## Results
 
-All figures are from the schematic netlists, since no layout is extracted. Each cell holds the
-worst value of the row at that corner (the least for a lower limit, the greatest for an upper
-one). A blank cell is a corner that the row does not cover, and "not run" a run that was left
-out of this set.
+All figures are from the schematic netlists of the circuits with charge-held comparator outputs,
+bias replicas and the logic as XSPICE gates, since this configuration holds no layout. Each cell
+holds the worst value of the row at that corner (the least for a lower limit, the greatest for an
+upper one). A blank cell is a corner that the row does not cover.
 
 | Row | Limit | Unit | ss_1v9_0c | ff_1v7_70c | ss_rc_low | ff_rc_high | sf_1v7_0c | sf_1v9_70c | fs_1v7_0c | fs_1v9_70c |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pm_dm | at least 55 | deg | 83.45 | 80.6 | 86.11 | 81.2 | 82.53 | 80.94 | 83.36 | 82.01 |
-| pm_cm | at least 55 | deg | 79.59 | 79.18 | 80.85 | 79.51 | 79.76 | 79.43 | 79.8 | 79.56 |
-| settling | at most 1.5 | us | 0.9806 | 0.8792 | 0.8006 | 1.097 |  |  |  |  |
-| noise | at most 50 | uV | 30.83 | 40.97 | 36.03 | 35.12 |  |  |  |  |
-| psrr_1k | at least 55 | dB | 107.4 | 120.2 | 114.2 | 113.7 |  |  |  |  |
-| psrr_1m | at least 35 | dB | 51.75 | 64.84 | 57.96 | 59.07 |  |  |  |  |
-| quantizer_trip | at most 0.3 | eu | 0.0922 | 0.1547 | 0.1553 | 0.0922 | 0.0305 | 0.0312 | 0.0305 | 0.0311 |
-| clock_gap | at least 20 | ns | 43.98 | 27.42 | 45.29 | 27.2 | 46.5 | 30.42 | 35.15 | 26.71 |
-| clock_gap_back | at least 20 | ns | 42.84 | 27.24 | 47.04 | 26.78 | 47.27 | 29.57 | 35.45 | 25.72 |
-| mean_code | at most 1.5 | %FS | 0 | 0.1116 | not run | not run | 0 | not run | 0 | not run |
-| startup | at most 32 | cycles | 12 | 13 | not run | not run | 13 | not run | 12 | not run |
-| thermometer_dc | at most 0 | samples | 0 | 0 | not run | not run | 0 | not run | **1 (miss)** | not run |
+| pm_dm | at least 55 | deg | 82.32 | 79.79 | 85.29 | 80.34 | 81.05 | 80.01 | 82.32 | 81.43 |
+| pm_cm | at least 55 | deg | 80.99 | 81.34 | 81.78 | 81.03 | 81.57 | 81.22 | 81.16 | 81.18 |
+| settling | at most 1.5 | us | 0.9117 | 0.8405 | 0.7316 | 1.056 |  |  |  |  |
+| noise | at most 50 | uV | 30.85 | 41.31 | 36.25 | 35.25 |  |  |  |  |
+| psrr_1k | at least 55 | dB | 107.6 | 120.6 | 114.9 | 114 |  |  |  |  |
+| psrr_1m | at least 35 | dB | 56.42 | 69.3 | 62.93 | 63.41 |  |  |  |  |
+| quantizer_trip | at most 0.3 | eu | 0.09297 | 0.1547 | 0.1563 | 0.1553 | 0.03049 | 0.03125 | 0.0309 | 0.03121 |
+| clock_gap | at least 20 | ns | 41.03 | 26.81 | 45.07 | 26.8 | 48.93 | 31.17 | 35.62 | 27.87 |
+| clock_gap_back | at least 20 | ns | 40.88 | 27.19 | 45.34 | 26.79 | 46.05 | 29.57 | 35.75 | 25.65 |
+| hold_droop | at most 20 | mV | 0.576 | 5.965 | 0.6605 | 3.49 | 0.7138 | 6.912 | 0.5746 | 2.168 |
+| hold_start | at most 0 | comparators | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| mean_code | at most 1.5 | %FS | 0 | 0.2232 | 0 | 0 | 0 | 0 | 0 | 0.1116 |
+| startup | at most 32 | cycles | 18 | 26 | 25 | 20 | 21 | 23 | 23 | 22 |
+| thermometer_dc | at most 0 | samples | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-- thermometer_dc at fs_1v7_0c: 1 samples, limit at most 0
+No row is missed, and the dc runs had no drive error at any corner.
 
 ## Findings
 
-One row is missed. At fs_1v7_0c one sample of the 32-cycle window gave the thermometer code
-1111010 (comparators 0 to 6), with comparator 5 high above a low comparator 4, while the
-logic's count of ones kept the mean code exact. The quantizer bench at fs_1v7_0c later put every
-trip point within 0.031 eu of its threshold with no bubbled decision, so comparator 5 does not
-trip out of order there, and the bubble is taken to be the solver's latch flip of the locked
-corners' runs (design notes, bubbled codes).
+The two misses of the earlier circuits are gone. At fs_1v7_0c the dc window has no bubbled code,
+where the set-reset latches had left one, and at fs_1v9_70c the whole modulator starts in 22
+cycles with a mean code error of 0.11 %FS, where the first integrator's output common mode had
+settled 23 to 24 mV below VCM. The bias network now sets VBN1 and VBN2 from replicas of one OTA
+side, so the CMFB's control node sits where the OTA needs it (design notes, crossed corners).
+cm_offset puts the first integrator's common mode between -1.2 mV (fs_1v7_0c) and 11.2 mV
+(sf_1v9_70c) from VCM and the second's between -3.7 and 6.7 mV. Only sf_1v9_70c still drifts,
+by -0.45 mV a cycle, against less than 0.06 mV elsewhere.
 
-Every other row is met where it was run. The worst common-mode margin is 79.2 degrees and the
-worst differential margin 80.6 degrees, both at ff_1v7_70c, against 78.6 and 79.9 degrees at
-the locked corners. Settling is slowest at ff_rc_high (1.10 us), where the high
-capacitors load an OTA that the hot end has slowed, and stays within the 1.5 us limit. The
-noise is highest at ff_1v7_70c (41.0 uV), as at the locked ff corner, because it follows the
-capacitors and the temperature and hardly the supply. PSRR here is the nominal sample only,
-so it reads far above the mismatch rows (107 dB at 1 kHz and 51.8 dB at 1 MHz at worst) and says
-nothing about them. The whole modulator starts within 13 cycles and converts +0.5 FS with no
-bubbled code at three of the four corners that were run, with a mean code error of at most
-0.11 %FS.
+The comparators hold their decisions within 7 mV over a period at every crossed corner, and within
+8.0 mV at the locked ff corner. The largest moves are not leakage toward the other state. When a
+driver turns off, its gate coupling leaves q up to 0.1 V past the rail it was driven to, and the
+junction then pulls it back. Measured past the rail toward the other state, the move is 0.67 mV
+or less at every hot corner. After the supply ramp q reads 0.12 to 0.18 V, its capacitive share of
+the ramp, and no comparator reads high before its first decision.
 
-The dc deck was later run at the four corners that were left and again at fs_1v7_0c, on the
-schematic netlists of commit f4b60f9 (`signoff sim signoff/crossed/corvel.toml dc --corner
-ss_rc_low,ff_rc_high,sf_1v9_70c,fs_1v9_70c,fs_1v7_0c -j 5`). signoff wrote no values.csv for that
-run, because one post script refused its run, so the figures below are read from its log and are
-not in the generated table above.
-
-| Row | ss_rc_low | ff_rc_high | sf_1v9_70c | fs_1v9_70c | fs_1v7_0c |
-|---|---|---|---|---|---|
-| mean_code (%FS) | 0.223 | 0.112 | 0 | no value | 0.223 |
-| startup (cycles) | 13 | 12 | 13 | no value | 12 |
-| thermometer_dc (samples) | 0 | 0 | 0 | no value | **1 (miss)** |
-
-At fs_1v9_70c the first integrator's output common mode settles 23 to 24 mV below VCM and stays
-there, so it never comes within the 20 mV that start-up is judged by, and the post script refuses
-the run. In steady state the switched-capacitor CMFB holds the output common mode's distance
-from VCM equal to the distance of its control node from VBN1, so the OTA needs its control 23 mV
-below the bias network's VBN1 at fast PMOS, slow NMOS, 1.9 V and 70 C (design notes, crossed
-corners). The same deck gives 10 to 15 mV
-below VCM at the locked ff corner. A VBN1 that tracks the control voltage, or a common-mode loop
-with gain, is the fix. It has not been made, and the miss stands in
-signoff/pending. The bubble at fs_1v7_0c came back on the new decks.
-
-The quantizer bench then ran at all eight corners on the netlists of commit afcffd6 (`signoff sim
-signoff/crossed/corvel.toml quantizer -j 2`, schematic, 378 to 518 CPU s a corner), and its three
-rows are met at every one. The trip points stay within 0.155 eu of their thresholds, and the
-largest errors fall where the MIM capacitors are low (ff_1v7_70c and ss_rc_low, summing gain
-0.779 and 0.776), because the preamplifiers' gate capacitance on the summing node does not
-follow the capacitor corner, as at the locked ff corner. The narrowest phase gap is 25.7 ns at
-fs_1v9_70c, against 20.3 ns at the locked ff corner, where the low capacitors of the clock
-generator's delay chain shorten it. No decision was bubbled.
+The trip points stay within 0.156 eu of their thresholds, the largest where the MIM capacitors
+are low (ff_1v7_70c, ss_rc_low, ff_rc_high), because the preamplifiers' gate capacitance on the
+summing node does not follow the capacitor corner. The narrowest phase gap is 25.65 ns at
+fs_1v9_70c. The worst margins of both OTAs' loops are 79.8 degrees (differential, ff_1v7_70c)
+and 81.0 degrees (common mode, ss_1v9_0c). Settling is slowest at ff_rc_high (1.056 us), where
+the high capacitors load an OTA that the hot end has slowed. PSRR here is the nominal sample
+only, so it reads far above the mismatch rows and says nothing about them.
 
 ## Runs
 
-The figures come from these runs on the same schematic netlists, each on one core, with the
-table printed by the last command:
-
-    signoff sim signoff/crossed/corvel.toml loop_ota settling psrr -j 1 --out build/crossed_a
-    signoff sim signoff/crossed/corvel.toml noise -j 1 --out build/crossed_c
-    signoff sim signoff/crossed/corvel.toml quantizer -j 2 --out build/crossed_q
-    signoff sim signoff/crossed/corvel.toml dc --corner ss_1v9_0c,ff_1v7_70c,sf_1v7_0c,fs_1v7_0c -j 1 --out build/crossed_dc
-    python3 scripts/crossed_table.py signoff/crossed/corvel.toml build/crossed_a build/crossed_c build/crossed_q build/crossed_dc
-
-`make crossed` makes the same runs at every corner in one `signoff run`, and was not run whole.
+Each bench ran once at each corner where it applies, one corner a run, with `signoff sim
+signoff/crossed/corvel.toml BENCH --corner CORNER` for loop_ota, settling, noise, psrr, quantizer
+and cm_offset, and the dc deck at all eight corners with `signoff sim signoff/crossed/corvel.toml
+dc --corner ss_1v9_0c,ff_1v7_70c,ss_rc_low,ff_rc_high,sf_1v7_0c,sf_1v9_70c,fs_1v7_0c,fs_1v9_70c
+-j 6`. The table was printed by `scripts/crossed_table.py` from the values.csv files of those
+runs. `make crossed` makes the same runs in one `signoff run`, and was not run whole.

@@ -331,19 +331,12 @@ commit 2f321f2 started the same deck in 12 cycles and stayed within 20 mV. The c
 
 ## Crossed corners
 
-At fs, 1.7 V and 0 C the dc deck gave one bubbled code (1111010) in its 32-cycle window at +0.5 FS
-(`signoff sim signoff/crossed/corvel.toml dc --corner fs_1v7_0c`), on the first decks and on those
-of commit f4b60f9. The logic counts ones, so the mean code stayed exact. The cause is not traced,
-and the row stands in signoff/pending.
+| Seen | Cause | Fix |
+|---|---|---|
+| one bubbled code (1111010) in the dc deck's 32-cycle window at fs, 1.7 V, 0 C and +0.5 FS (`signoff sim signoff/crossed/corvel.toml dc --corner fs_1v7_0c`, decks of commit f4b60f9) | the set-reset latches' flips of the locked corners' runs (see Bubbled codes); the quantizer bench put every trip point there within 0.031 eu | charge-held comparator outputs; the same run on them has no bubbled code |
+| at fs, 1.9 V, 70 C the first integrator's common mode settled 23 to 24 mV below VCM, so start-up, judged against 20 mV, was never reached (10 to 15 mV below at the locked ff corner) | the switched-capacitor CMFB holds the output common mode as far from VCM as its control node CMC is from VBN, because each refresh capacitor carries that difference into the sense branch, and the bias's VBN1 did not follow the control voltage that the OTA needs there | VBN1 and VBN2 from replicas of one OTA side, with CMFB devices of the folding sinks' geometry; the dc deck there now starts in 22 cycles and cm_offset reads 11.2 mV at worst (sf_1v9_70c) |
 
-At fs, 1.9 V and 70 C (`--corner fs_1v9_70c`) the first integrator's common mode settles 23 to 24 mV
-below VCM, so start-up, judged against 20 mV, is never reached (10 to 15 mV below at the locked ff
-corner). The switched-capacitor CMFB holds the output common mode as far from VCM as CMC is from
-VBN, because each refresh capacitor carries that difference into the sense branch, so the OTA needs
-CMC 23 mV below the bias's VBN1 there (the circuit's rule, as CMC was not saved). The fix is a VBN1
-that tracks the control voltage, from a replica of the OTA's current balance, or a common-mode loop
-with gain. The replica bias held back with the charge-held outputs started there in 20 to 26 cycles,
-and the decks do not carry it.
+doc/crossed_corners.md holds every figure at the eight crossed corners.
 
 ## Cost of a simulated cycle
 
