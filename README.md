@@ -106,8 +106,8 @@ bounds the cost.
 
 ## Setting up
 
-The project needs the machine's EDA tools on the PATH (xschem, ngspice with XSPICE and d_cosim,
-Icarus Verilog, Yosys with read_slang) and the SKY130 kit under PDK_ROOT. Its sign-off is the
+The project needs the machine's EDA tools on the PATH (xschem, ngspice with XSPICE, Icarus
+Verilog, Yosys with read_slang, Magic and netgen) and the SKY130 kit under PDK_ROOT. Its sign-off is the
 `signoff` command, a tool that the project needs and does not contain. Only a run whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, `signoff/pending`, which CI prints.
@@ -117,14 +117,15 @@ On a fresh machine, two commands convert at the typical corner and run the tests
     make typ
     make test
 
-`make typ` netlists the schematics, builds the logic for ngspice's d_cosim, and runs the dc, sine
-and startup_cal benches at tt, printing their figures. `make test` runs the measurement code's
-tests and the logic's test. CI (`.ci/run`) runs `make test` and then `signoff run` on every
+`make typ` netlists the schematics, synthesizes the logic with Yosys into its gate netlists for
+ngspice, and runs the dc, sine and startup_cal benches at tt, printing their figures. `make test`
+runs the measurement code's tests, the logic's testbench, and each gate netlist in ngspice beside
+the RTL in Icarus. CI (`.ci/run`) runs `make test` and then `signoff run` on every
 configuration in `signoff/`.
 
 `make speed` runs the dc deck at tt over 23 cycles beside the deck of the first circuit and
 prints the CPU seconds a cycle of both. `make solver-study` puts each solver setting of the
-whole-modulator decks back to the kit's default in turn. `make corners` runs every bench at every
+whole-modulator decks back to the kit's default in turn, or adds a looser one (xmu, bypass). `make corners` runs every bench at every
 corner as CI does and writes doc/corners.md, and `make pex` runs the drawn DAC core's own
 configuration and the benches that load it and writes doc/pex.md. `make layout` draws the DAC
 core and `make picture` its picture. `make crossed` runs the shortest benches at the crossed
@@ -144,8 +145,8 @@ against.
 |---|---|
 | xschem/ | leaf cells: bias, ota, cmfb, dacdrv, dac, ffsum, ladder, strongarm, clkgen |
 | layout/ | Magic Tcl of the DAC core (`make layout`) and the script of its picture (`make picture`) |
-| spice/ | hand-written levels above them: integrator, quantizer, the top corvel, and the logic's d_cosim wrapper |
-| rtl/ | SystemVerilog of the switch matrix, start-up calibration and correction |
+| spice/ | hand-written levels above them: integrator, quantizer, the top corvel, and the logic's bridges and drivers around its gate netlists |
+| rtl/ | SystemVerilog of the switch matrix, start-up calibration and correction, synthesized by `make rtl` into build/ for the transistor runs |
 | benches/ | ngspice decks, one a bench |
 | scripts/ | measurement code that the benches' post scripts run, with its tests in tests/ |
 | signoff/ | the configurations (corvel, dac), the locked limits and the pending list |

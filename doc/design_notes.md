@@ -307,9 +307,27 @@ changes reached the d_cosim inputs. 10 ns later its outputs moved element 3 from
 element 4 on P, a state that no level of the logic gives, so an output was lost on its way back from
 Icarus (see Logic in d_cosim). The charge-held outputs switch within about 0.1 ns of each other,
 where the set-reset latches spread theirs over a nanosecond or more, which moves where the outputs
-fall against the steps. The decks kept the set-reset latches. The charge-held outputs are being
-built again on the gate logic, with hvt pull-ups of at least 0.5 um length (design review case D3),
-and have no figures yet.
+fall against the steps. The decks kept the set-reset latches until the logic ran as gates.
+
+The comparators now hold their outputs on charge in every deck. q is pulled up by a pfet_01v8_hvt
+of 4/0.5 um and down by an nfet_01v8 of 2/0.5 um onto a 5 x 5 um MIM capacitor, and open is
+precharged by a pfet_01v8_hvt of 1/0.5 um onto a 3 x 3 um one and pulled down through two nfet_01v8
+of 1/0.15 um in series. With hvt pull-ups of 0.5 um length (design review case D3) the quantizer
+bench meets every row at tt, ss and ff, with trip errors of 0.030, 0.155 and 0.155 eu, and at all
+eight crossed corners (`signoff sim signoff/corvel.toml quantizer`, schematic). No held node moves
+by more than 8.0 mV over a period (ff), and measured past the rail toward the other state by no
+more than 0.67 mV at any hot corner. The quantizer bench costs 233 to 265 CPU s against 459 to 609
+before.
+
+| Seen | Cause | Fix |
+|---|---|---|
+| q stopped at 1.42 to 1.52 V at tt with a 2 um pull-up (one comparator with the clock generator, ngspice) | the self-timed reset ends q's drive once q passes mid-supply | a 4 um pull-up, which brings q to the rail |
+| the redrawn StrongARM's netlist began with VDD and VSS | the schematic's pin order sets the subcircuit line, and spice/quantizer.spice connects by position | pins in the order of the instances (commit 81abf19) |
+| gap12 read -7778.8 ns on the quantizer bench with its supply ramp | the phases cross mid-supply on the ramp, so the first phi2 rise counted was the wrong one | edges measured from 8 us |
+| signoff marked hold_droop not measured at ss_1v9_0c and fs_1v7_0c (0.576 mV against 20 mV) | it takes a small value in mV as a figure that lacks its prefix | `as_printed` for the figure in the crossed configuration |
+
+Dropped: an open pull-down of 0.5 um length, which left open floating at 0.35 to 0.48 V at fs, 1.9
+V, 70 C; and a q pull-down of 1 um width, which left a low q at 0.08 to 0.15 V at fs, 70 C.
 
 Two changes were held back with them. One fitted the ladder to the summing gain at tt and made the
 StrongARM input pairs four times larger (trip error 0.155 eu at ss and ff against 0.217 eu, 6 of 60
