@@ -144,14 +144,12 @@ now.
      - Bubbled thermometer codes in steady state at tt and ss in the dc runs, with two or more
        comparators wrong at once.
      - high
-     - The cause is the solver's: the truncation-error test skips charges below chgtol, so a
-       step in which a latch node of a few fC flips passes unseen (traces in the design notes).
-       The set-reset latch and the self-timed pair of each comparator carry hold capacitors of
-       about 55 and 20 fF. They cut the rate to about one sample in 800 cycles without ending it,
-       so thermometer_dc stands in signoff/pending. With trtol 7 the test accepts a flip of any
-       size in one step, so comparator outputs held as charge on driven nodes were tried. Their
-       runs had no bubble, but at ff they exposed a change of the logic's input lost in
-       d_cosim, so they wait for a fix of the co-simulation (design notes).
+     - The cause is the solver's: a latch of two cross-coupled gates has two solutions across a
+       long step, and with trtol 7 the truncation-error test accepts a flip of any size in one
+       step, so hold capacitors of 55 and 20 fF cut the rate to about one sample in 800 cycles
+       without ending it. Each comparator now holds its decision as charge on a node that is
+       driven only while the StrongARM is decided (hvt pull-ups of 0.5 um length, about 55 fF),
+       which has one solution in every step (design notes, charge-held comparator outputs).
      - thermometer_dc at -0.5, 0 and +0.5 FS at every corner, thermometer_sine
    * - C4
      - The whole-modulator decks relaxed reltol, vntol and abstol with no recorded effect on the
@@ -164,20 +162,22 @@ now.
    * - C5
      - The eight schematics were grids of devices joined only by labels.
      - style
-     - The schematics changed since (dac, dacdrv, cmfb, strongarm) are drawn with wires, signal
-       left to right and supplies at top and bottom. The others are redrawn when they next
-       change.
+     - The schematics changed since (dac, dacdrv, cmfb, strongarm, ladder, bias, ota) are drawn
+       with wires, signal left to right and supplies at top and bottom. ffsum and clkgen are
+       redrawn when they next change.
      - reading the schematics
    * - C6
      - In a dc run at tt and 0 FS the logic never raised the P drive of element 3 after
        comparators 3 and 4 rose 1.2 ns apart, so the element stayed on N for 15 cycles and the
        mean code moved by 0.21 eu.
      - high
-     - d_cosim loses an output that it sends during a timestep that ngspice later rejects. The
-       logic's outputs now leave with a delay of one tick of its precision (10 ns), which keeps
-       them in the accepted step, and the dc and sine benches count every sample whose element
-       drive differs from the code.
-     - drive_errors of the dc and sine runs
+     - d_cosim loses an output that it sends during a timestep that ngspice later rejects, and
+       no delay of its outputs ended the loss. The logic now runs as its Yosys gate netlist in
+       native XSPICE models, whose state ngspice backs up on every rejected step, and no deck
+       uses d_cosim. Every dc, sine and startup_cal run counts the samples whose element drive
+       breaks the logic's mapping.
+     - drive_errors_dc, drive_errors_sine and drive_errors_cal at every corner and input where
+       their benches run; the gate netlists against the RTL in make test
    * - C7
      - On the extracted DAC the first integrator's supply rejection from VSS at 1 kHz is about
        56 dB at ff against 71 to 78 dB on the schematic DAC, and psrr_1k misses (54.3 dB in the
@@ -192,9 +192,9 @@ now.
        output common mode settles 23 to 24 mV below VCM, so start-up never comes within 20 mV
        and the dc deck gives no figure there (10 to 15 mV below VCM at the locked ff corner).
      - blocks startup at a crossed corner
-     - Not made yet. The switched-capacitor CMFB holds the output common mode's offset equal
-       to that of its control node from VBN1, so VBN1 must track the control voltage that the
-       OTA needs (a replica of its current balance), or the loop needs gain of its own.
+     - The switched-capacitor CMFB holds the output common mode's offset equal to that of its
+       control node from VBN1, so VBN1 and VBN2 now come from replicas of one OTA side, with
+       CMFB devices of the folding sinks' geometry. The dc deck there starts in 22 cycles.
      - dc at the crossed corners (doc/crossed_corners.md), outside CI
    * - D1
      - A code of 0 was to be counted and tolerated, but the DAC follows the wrong level too, so
