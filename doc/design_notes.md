@@ -383,6 +383,7 @@ machine (good to about 20%), with their codes read for bubbles:
 | 3 | xtrtol 7, bypass, abstol and vntol at the kit's defaults | 1.5 times | dropped, failed function at ss and ff (see Bubbled codes) |
 | 4 | hold capacitors, xtrtol 7, logic outputs delayed 10 ns | 2.45 times in `make speed` (4.95 against 12.15 CPU s) | kept, about one flip in 800 cycles |
 | 5 | attempt 4 with bypass | 30% faster | dropped, the common-mode loops wander at ff |
+| 6 | charge-held comparators and gate logic, then xmu 0.45, bypass or abstol at its default one at a time | 6%, 27% and 1% | none kept (below) |
 
 Bypass keeps a device's last evaluation until its terminals move by reltol times their voltage plus
 vntol, about 3 mV at 0.9 V, so a common-mode loop can act on a stale error. At tt it moved nothing
@@ -397,6 +398,24 @@ moved start-up by 2 cycles, exactly a tenth of its margin, with no bubble or dri
 Putting back reltol, KLU or trtol 1 raised the cost from 6.21 to 10.03, 9.39 and 12.28 CPU s a
 cycle, so every setting is kept. On attempt 3's decks, putting back reltol or bypass moved the mean
 code by 0.14 %FS, just over a tenth of its margin.
+
+With the comparators held on charge and the logic as gates, `make solver-study JOBS=4
+SOLVER_SETTINGS="xmu bypass abstol"` (tt, +0.5 FS, 16 cycles of settling and a 64-cycle window,
+extracted DAC, with five to seven other simulations on the machine) gave:
+
+| Setting changed | mean code error (%FS) | start-up (cycles) | bubbled samples | element drive errors | CPU s a cycle |
+|---|---|---|---|---|---|
+| none | 0.1953 | 23 | 0 | 0 | 5.50 |
+| xmu 0.45 | 0 (-0.195) | 23 | 0 | 0 | 5.16 |
+| bypass | 0.0837 (-0.112) | 80 (+57) | 0 | 0 | 4.04 |
+| abstol 1e-12 | 0.1674 (-0.028) | 23 | 0 | 0 | 5.47 |
+
+No latch flipped with any of them, so the bubbles that ruled xmu out are gone. Bypass again let the
+common-mode loops wander, now at tt too, and its cause is still the one given above, so it stays
+out. xmu moved the mean code of this window by more than a tenth of its margin (0.13 %FS) for a gain
+of 6%. Start-up now takes 23 cycles, so the first 7 cycles of the window still carry it and the
+mean moves more from run to run than before. xmu was not taken further. abstol at the kit's default gains
+nothing. The decks keep their settings.
 
 ### What bounds it
 
