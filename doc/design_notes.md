@@ -419,12 +419,16 @@ nothing. The decks keep their settings.
 
 ### What bounds it
 
-Both the 2.0 CPU s and the factor of 2.7 are missed. Half of a cycle's iterations fall in the
-decisions, and every looser setting tried let a long step carry a latch into its other state. The
-hold capacitors add points at each decision and still leave a flip in about 800 cycles, and chgtol
-1e-16 holds every latch at the first deck's cost. The cost comes down with a comparator whose
-decision has one solution in a step, fewer devices at the decision edges, and logic that can take
-back a rejected step.
+Both the 2.0 CPU s and the factor of 2.7 are missed again. The charge-held comparators took the
+quantizer bench from about 500 to about 250 CPU s and the whole runs to 3.5 to 3.6 CPU s a cycle
+with two or three runs on the machine (startup_cal at tt, 1,616 s for 456 cycles, the dc run at ff
+and +0.5 FS, 1,042 s for 291), but the gate logic costs about a third more than d_cosim did,
+because every glitch of the element drive reaches a bridge and a buffer, and the only filter that
+removed them lost drive changes. `make speed` reads 5.32 CPU s a cycle against 8.50 for the first
+deck (1.6 times), because its 23 cycles are mostly the start-up, which the bias replicas
+lengthened from 13 to 23 cycles. What is left is the devices themselves: about 1,000 BSIM4
+transistors evaluated at each of some 80 timepoints a cycle, which no solver setting tried here
+cuts without moving a figure.
 
 ## CI time
 
