@@ -426,9 +426,9 @@ and +0.5 FS, 1,042 s for 291), but the gate logic costs about a third more than 
 because every glitch of the element drive reaches a bridge and a buffer, and the only filter that
 removed them lost drive changes. `make speed` reads 5.32 CPU s a cycle against 8.50 for the first
 deck (1.6 times), because its 23 cycles are mostly the start-up, which the bias replicas
-lengthened from 13 to 23 cycles. What is left is the devices themselves: about 1,000 BSIM4
-transistors evaluated at each of some 80 timepoints a cycle, which no solver setting tried here
-cuts without moving a figure.
+lengthened from 13 to 23 cycles. What is left is the devices themselves, about 1,000 BSIM4
+transistors evaluated at every timepoint (83 a cycle in the profile of the fifth attempt, not
+measured again), and no solver setting tried here cuts that without moving a figure.
 
 ## CI time
 
