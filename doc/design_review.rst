@@ -123,15 +123,14 @@ now.
        about 90 minutes on 8 cores and a slower machine of the same kind ran past its limits.
        Every XSPICE device had set trtol to 1 for the whole circuit.
      - endangers CI, blocks a 2-core machine
-     - Partly met. Three attempts to loosen the step control alone (trtol 7, bypass, xmu,
-       default or tighter abstol and chgtol) let the comparators' latches settle in the wrong
-       state or cost as much as the first deck. The fourth puts hold capacitors on the latches'
-       state nodes (C3) and trtol back to its default of 7, with the first deck's other settings.
-       It runs the make speed window 2.45 times faster than the first deck beside it (4.95
-       against 12.15 CPU s a cycle), against the factor of 2.7 asked for. A fifth attempt,
-       device bypass, saved 30% of the time but let the common-mode loops wander by up to
-       20 mV at ff and was dropped (design notes). The short benches' operating points now
-       start from nodesets, and the settling bench steps at up to 20 ns.
+     - Partly met. Three attempts to loosen the step control alone let the comparators' latches
+       settle in the wrong state or cost as much as the first deck. Hold capacitors with trtol 7
+       came next, and bypass was dropped twice because the common-mode loops wander with it. The
+       comparators now hold their decisions as charge and the logic runs as gates, and xmu,
+       bypass and abstol were tried again on them without gain worth a moved figure. Whole runs
+       cost 3.5 to 3.6 CPU s a cycle with two or three on the machine, and ``make speed``, whose
+       window is mostly the start-up, reads 1.6 times faster than the first deck. The clean-clone
+       CI run took 36 minutes and 13,322 CPU s on 8 cores (design notes, CI time).
      - ``make speed`` (beside the deck before the change), ``make solver-study``, the stage
        times that .ci/run prints
    * - C2

@@ -21,53 +21,46 @@ matching runs in normal operation. Full scale is 1.6 V peak to peak differential
 ## Results
 
 The DAC core is drawn, and every bench that holds the first integrator simulates its extracted
-array (extracted DAC in the table). Every other block is a transistor-level schematic. Unless the
-table says otherwise, each figure comes from one clean-clone run of `.ci/run` on this machine
-(commit e72eef2, whose circuits and decks are those committed, and which gave every figure of
-the run of commit 2f321f2 again), and doc/corners.md holds every figure of that run at every
-corner. doc/pex.md is the record of the earlier run of commit
-bb15b82, on the first drawn array. The worst corner is given. The corners
-are tt (1.8 V, 27 C), ss (1.7 V, 0 C, high resistors and capacitors) and ff (1.9 V, 70 C, low
-resistors and capacitors).
+array (extracted DAC in the table). Every other block is a transistor-level schematic, and the
+logic runs in the transistor decks as its own Yosys gate netlist in XSPICE digital models. Unless
+the table says otherwise, each figure comes from one clean-clone run of `.ci/run` on this machine
+(commit d95dee7), and doc/corners.md holds every figure of that run at every corner. The worst
+corner is given. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, high resistors and capacitors)
+and ff (1.9 V, 70 C, low resistors and capacitors).
 
 | Row | Figure | Limit | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| mean_code | 0.068 %FS | at most 1.5 | tt | extracted DAC | dc at +0.5 FS, tt ss ff |
-| startup | 13 cycles | at most 32 | ff | extracted DAC | dc at +0.5 FS, tt ss ff |
-| power | 52.3 uW | at most 120 | tt | extracted DAC | dc at +0.5 FS, tt |
-| function | 0.157 %FS | at most 1.0 | ss | extracted DAC | sine, tt ss ff |
-| function_tt | unmet, no figure: the calibration failed (cal_fail) | at most 1.5 | tt | extracted DAC | startup_cal, tt; see signoff/pending |
-| cal_estimate (project) | unmet, no figure | at most 0.01 | tt | extracted DAC | startup_cal, tt; see signoff/pending |
-| cal_fail (project) | unmet: raised | 0 | tt | extracted DAC | startup_cal, tt; see signoff/pending |
-| settling | 1.092 us | at most 1.5 | ss, 70 C | extracted DAC | settling at a step of up to 20 ns, tt ss ff at 0 C and 70 C |
-| pm_dm | 79.8 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C |
-| pm_cm | 78.6 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C |
-| noise | 41.0 uV | at most 50 | ff, 70 C | extracted DAC | noise, .noise estimate with the kT/C of the whole top plate, tt ss ff at 70 C |
-| psrr_1k | 67.0 dB | at least 55 | ss, sample 16 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff |
-| psrr_1m | 43.3 dB | at least 35 (stretch 45, missed) | ss, sample 10 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff |
-| quantizer_trip (project) | 0.217 eu | at most 0.3 | ff | schematic | quantizer by bisection, tt ss ff without mismatch |
-| quantizer_trip_mismatch (mc) | 0.344 eu, missed in 2 of 20 samples | at most 0.3 | tt, samples 13 and 17 | schematic | quantizer_mismatch with phi1 held, 20 mismatch samples at tt; ss and ff not run yet, see signoff/pending |
-| trip0_sigma to trip6_sigma (mc) | sigma 0.093 to 0.162 eu, six of seven missed | sigma at most 0.1 | tt | schematic | quantizer_mismatch with phi1 held, 20 mismatch samples at tt; ss and ff not run yet |
-| clock_gap, clock_gap_back (project) | 23.2 and 20.3 ns | at least 20 | ff | schematic | quantizer, tt ss ff |
-| clock_early, clock_early_back (project) | 21.1 and 19.5 ns | at least 5 | ff | schematic | quantizer, tt ss ff |
-| thermometer_sine (project) | unmet: 1 sample | 0 | ss | extracted DAC | sine, tt ss ff; see signoff/pending |
-| thermometer_dc (project) | unmet: 1 sample | 0 | ff, 0 FS | extracted DAC | dc at -0.5, 0 and +0.5 FS, tt ss ff |
+| mean_code | 0.251 %FS | at most 1.5 | ss | extracted DAC | dc at +0.5 FS, tt ss ff |
+| startup | 24 cycles | at most 32 | ff | extracted DAC | dc at +0.5 FS, tt ss ff |
+| power | 53.0 uW | at most 120 | tt | extracted DAC | dc at +0.5 FS, tt |
+| function | 0.221 %FS | at most 1.0 | ss | extracted DAC | sine, tt ss ff |
+| function_tt | 0.586 %FS | at most 1.5 | tt | extracted DAC | startup_cal, tt |
+| cal_estimate (project) | 0.0016 eu (0.0977 against 0.0993 eu built in) | at most 0.01 | tt | extracted DAC | startup_cal, tt |
+| cal_fail (project) | 0 | 0 | tt | extracted DAC | startup_cal, tt |
+| settling | 1.079 us | at most 1.5 | ss, 70 C | extracted DAC | settling at a step of up to 20 ns, tt ss ff at 0 C and 70 C |
+| pm_dm | 78.4 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C |
+| pm_cm | 81.0 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C |
+| noise | 41.3 uV | at most 50 | ff, 70 C | extracted DAC | noise, .noise estimate with the kT/C of the whole top plate, tt ss ff at 70 C |
+| psrr_1k | 67.5 dB | at least 55 | ff, sample 17 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff |
+| psrr_1m | 40.9 dB | at least 35 (stretch 45, missed) | ss, sample 7 | extracted DAC | psrr, 20 mismatch samples at each of tt ss ff |
+| quantizer_trip (project) | 0.155 eu | at most 0.3 | ss and ff | schematic | quantizer by bisection, tt ss ff without mismatch |
+| clock_gap, clock_gap_back (project) | 22.2 and 20.3 ns | at least 20 | ff | schematic | quantizer, tt ss ff |
+| clock_early, clock_early_back (project) | 21.3 and 19.5 ns | at least 5 | ff | schematic | quantizer, tt ss ff |
+| thermometer_sine (project) | 0 samples | 0 | every corner | extracted DAC | sine, tt ss ff |
+| thermometer_dc (project) | 0 samples | 0 | every corner and input | extracted DAC | dc at -0.5, 0 and +0.5 FS, tt ss ff |
+| drive_errors_dc, drive_errors_sine, drive_errors_cal (project) | 0 samples | 0 | every run | extracted DAC | dc, sine, startup_cal |
 | element_error (dac) | 0.0045 % | at most 0.1 | ff | extracted layout | dac_elements, tt ss ff, `signoff run signoff/dac.toml`, SIGNOFF PASS |
+| quantizer_trip_mismatch and trip0_sigma to trip6_sigma (mc) | not run on the present quantizer | at most 0.3, sigma at most 0.1 | | schematic | `make mc-quantizer`; see signoff/pending |
 
-Every dc and sine run also prints drive_errors, the samples whose element drive from the logic
-differs from the code, and it is 0 in each. The start-up run at tt raised cal_fail: with the
-input shorted for an accumulation, the logic's code read 0 for one cycle, which the logic takes
-as position 1 off, so the calibration never finished and function_tt, cal_estimate and cal_fail
-have no figure. The code jumped from 6 to 0 and back to 3, which a loop at rest cannot do. It is
-either the solver's latch flip that also leaves the bubbled sample of the sine run at ss, or an
-output of the logic lost in d_cosim, which other runs of this work showed (design notes, bubbled
-codes and charge-held comparator outputs).
-
-Comparators that hold their decision as charge, a quantizer whose trip points track the summing
-gain better, and a bias network whose replicas hold the integrators' common modes at every
-crossed corner were built and run. With the first, and with the other two together, d_cosim lost
-element outputs in some whole runs, so all three are held back until the co-simulation is fixed
-(design notes, charge-held comparator outputs).
+Each comparator holds its decision as charge on a node that is driven only while its StrongARM is
+decided, so no long timestep can carry it into the other state, and no run of the record has a
+bubbled code. The logic runs as its gate netlist, whose state ngspice backs up on every rejected
+timestep, and no run has a sample whose element drive breaks the logic's mapping. In the start-up
+run the calibration finished without a restart and estimated element 0 within 0.0016 eu. A code of
+0 during an accumulation would restart that element's pair of accumulations, and the run leaves
+room for one restart. The bias network sets VBN1 and VBN2 from replicas of one OTA side, which
+holds both integrators' common modes at every crossed corner (doc/crossed_corners.md) at the cost of
+a longer start-up, 20 to 24 cycles against 12 to 13 before.
 
 The model rows (sndr, cal_gain, model_agreement) and the logic rows (logic_bench, logic_reset,
 flow_setup, flow_hold, flow_violations) have no figure yet, because the model, the logic's own
@@ -87,22 +80,32 @@ The first drawn array also lowered the supply rejection from VSS, and the clean-
 commit bb15b82 missed psrr_1k with 54.3 dB at ff. Its p-side top plate carried 3.46 fF more to
 VSS than the n side's, because both rows beside the dummies held the p side. The rows now
 alternate between the sides, and the dummy ring is tied to VSS symmetrically, which leaves
-0.13 fF, and psrr_1k reads 67.0 dB in the worst of 60 samples. The design notes give the figures
-of both rails at each corner on both arrays.
+0.13 fF, and psrr_1k reads 67.5 dB in the worst of 60 samples (clean-clone run of commit
+d95dee7). The design notes give the rejection at 1 kHz on both arrays.
 
 ![DAC core layout](doc/dac_layout.png)
 
-### Cost of a simulated cycle
+### Cost of a simulated cycle and of CI
 
-`make speed` runs the dc deck at tt over 23 cycles beside the deck of the first circuit. The
-decks as committed take 4.95 CPU s a cycle against 12.15 for the first deck beside them, 2.45
-times faster, against a target of 2.7 times and 2.0 CPU s, so the target is missed (the first
-deck took 5.4 CPU s a cycle on the machine where it was first measured). The gain comes from
-hold capacitors on the comparators' latches, which let trtol go back to its default of 7, and
-from a delay of 10 ns on the logic's outputs in d_cosim. A fifth attempt, device bypass, ran
-30% faster but let the integrators' common modes wander by up to 20 mV at ff, so it was dropped.
-doc/design_notes.md records the profile of a cycle, the five attempts, the solver study and what
-bounds the cost.
+The clean-clone run of `.ci/run` (commit d95dee7, empty HOME, 8 cores, nothing else running) took
+2,159 s (36 minutes): 41 s to install, build and test (134 tests), 2,109 s for `signoff run
+signoff/corvel.toml`, which ended SIGNOFF OPEN with every failure on the pending list and the
+planted CMFB fault caught, and 9 s for `signoff run signoff/dac.toml`, SIGNOFF PASS with its
+planted layout fault caught. Its processes used 13,322 CPU s as the kernel counts them, of which
+ngspice's own count gives 11,281 s to the 22 transient runs that report it (9 dc runs 5,883 s,
+3 sine 2,504 s, startup_cal 1,947 s, 3 quantizer 573 s, 6 settling 375 s). A 2-core machine would
+need about 13,300 / 2 s, 111 minutes, at the cost that each run has here under eight-way load,
+and somewhat less because two runs at once cost each other less. That is inside CI's 120 minutes
+with little to spare.
+
+The dc runs at -0.5 and 0 FS use a 64-cycle window after their settling, because only mean_code
+is judged over 256 cycles, and the start-up run's corrected window is 64 cycles, because it
+leaves room for one restart of the calibration. `make speed` runs the dc deck at tt over 23
+cycles beside the deck of the first circuit. It gives 5.32 CPU s a cycle against 8.50 (1.6 times
+faster), against a target of 2.7 times and 2.0 CPU s, so the target is missed. That window is
+mostly the start-up, and whole runs cost 3.5 to 3.6 CPU s a cycle with two or three of them on
+the machine. doc/design_notes.md records the six attempts, the solver study and what bounds the
+cost.
 
 ## Setting up
 

@@ -259,6 +259,10 @@ the clean-clone run stuck at code 0 from cycle 110 at ss and -0.5 FS and gave a 
 at all (codes 3 and 4 where the input asked for about 1.4), which was not traced and is the first
 case to read before the step control is loosened again.
 
+With the comparators held on charge (see Charge-held comparator outputs) no run of the clean-clone
+run of commit d95dee7 has a bubbled code: nine dc runs, three sine runs and the start-up run, and
+the dc deck at all eight crossed corners.
+
 ### Hold capacitors
 
 With the hold capacitors and trtol 7, a 104-cycle run at tt and +0.5 FS that had two bubbles and an
@@ -439,10 +443,14 @@ measured again), and no solver setting tried here cuts that without moving a fig
 | bb15b82 | 4,868 s | 30 s build and test, 4,819 s `signoff run signoff/corvel.toml` with its planted fault, 19 s DAC |
 | 2f321f2 | 4,716 s | 36 s build and test, 4,680 s signoff run ending SIGNOFF OPEN, 32,100 CPU s in all, on a machine 1.5 times slower in `make speed` |
 | e72eef2 | 4,863 s | 28 s build and test, 4,816 s signoff run ending SIGNOFF OPEN with the CMFB fault caught, 19 s DAC ending SIGNOFF PASS |
+| d95dee7 | 2,159 s | 41 s build and test, 2,109 s signoff run ending SIGNOFF OPEN with the CMFB fault caught, 9 s DAC ending SIGNOFF PASS, 13,322 CPU s in all |
 
 The DAC stage of 2f321f2 ended in SIGNOFF ERROR, because a stopped earlier run wrote into the same
-build folder. Each run took 78 to 81 minutes against the 45 asked for and the 30 that the
-specification aims at, and a 2-core machine would need over four hours. In the first run the nine dc
+build folder. The first three runs took 78 to 81 minutes against the 45 asked for and the 30 that
+the specification aims at, and a 2-core machine would have needed over four hours. The run of
+d95dee7 took 36 minutes, with the comparators held on charge, the logic as gates, 64-cycle windows
+for the dc runs at -0.5 and 0 FS and a 456-cycle start-up run, whose 1,947 s of analysis were the
+longest single run. .ci/run now prints the CPU seconds of each stage beside its time. In the first run the nine dc
 runs took 18,253 CPU s of about 34,500, because model_agreement needs three inputs at three corners
 over the 256 cycles of mean_code.
 
