@@ -231,7 +231,8 @@ now.
        and cal_fail since a clean-clone run raised cal_fail, where the specification makes a row
        once met fail CI when it is missed.
      - process
-     - The three rows must be met again in CI and taken off the pending list.
+     - The three rows are met again in the clean-clone CI run of commit d95dee7 and are off
+       the pending list, so a miss now fails CI.
      - startup_cal in CI, with function_tt, cal_estimate and cal_fail off the pending list
    * - D5
      - The design notes ran to 1,261 lines, most of them the history of the solver work, and
