@@ -86,11 +86,11 @@ now prints the DC loop gain and leaves out pm_cm_deg or pm_dm_deg, so the row fa
 
 Each comparator has its own continuous-time preamplifier (res_high_po loads, gain about 3.8) in
 front of a small StrongARM, with SUMP paired with T(j) and T(6-j) with SUMN, so both pairs are near
-balance at the trip point. The ladder is scaled for the summing gain of 0.80. The StrongARM resets
-itself about 2 ns after deciding (its clock is LATCH and PHI1 and not done), and a NOR set-reset
-latch holds the result through phi2. The set-reset latch (q, qb) and the self-timed pair (open,
-done) carry MIM hold capacitors of about 55 and 20 fF (see Bubbled codes). The quantizer draws
-10.4 uW at tt.
+balance at the trip point. The ladder's thresholds are centred on the typical summing gain, and the
+StrongARM input pairs are four times the first size. The StrongARM resets itself about 2 ns after
+deciding (its clock is LATCH and PHI1 and not done), and q holds the result through phi2 as charge
+on about 55 fF (see Charge-held comparator outputs). Until then a NOR set-reset latch held it, and
+the rows below come from that circuit. The quantizer draws 10.5 uW at tt.
 
 | Seen | Cause | Fix |
 |---|---|---|
