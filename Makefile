@@ -85,7 +85,7 @@ solver-study: all
 	rm -rf build/solver
 	-$(SIGNOFF) dc --corner tt --at dc_input=0.5 --at settle=1 --at window=2 --out build/solver >build/solver.log 2>&1
 	$(PYTHON) scripts/solver_study.py $$(ls -d build/solver/spec/dc/*/ | head -n 1) --spiceinit build/solver/spice \
-		--settle 16 --window 64 --dc-input 0.5 --jobs $(JOBS) --out build/solver/variants \
+		--settle 32 --window 64 --dc-input 0.5 --jobs $(JOBS) --out build/solver/variants \
 		$(if $(SOLVER_SETTINGS),--settings $(SOLVER_SETTINGS))
 
 # every bench at every corner as CI runs it, without the lock and the planted faults, and the

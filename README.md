@@ -104,7 +104,9 @@ leaves room for one restart of the calibration. `make speed` runs the dc deck at
 cycles beside the deck of the first circuit. It gives 5.32 CPU s a cycle against 8.50 (1.6 times
 faster), against a target of 2.7 times and 2.0 CPU s, so the target is missed. That window is
 mostly the start-up, and whole runs cost 3.5 to 3.6 CPU s a cycle with two or three of them on
-the machine. doc/design_notes.md records the six attempts, the solver study and what bounds the
+the machine (`signoff sim signoff/corvel.toml` of startup_cal at tt, 1,616 s for 456 cycles, dc at
+ff and +0.5 FS, 1,042 s for 291, and sine at ff, 801 s for 225, extracted DAC, the circuits of commit
+d95dee7). doc/design_notes.md records the six attempts, the solver study and what bounds the
 cost.
 
 ## Setting up

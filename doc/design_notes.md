@@ -417,8 +417,9 @@ extracted DAC, with five to seven other simulations on the machine) gave:
 No latch flipped with any of them, so the bubbles that ruled xmu out are gone. Bypass again let the
 common-mode loops wander, now at tt too, and its cause is still the one given above, so it stays
 out. xmu moved the mean code of this window by more than a tenth of its margin (0.13 %FS) for a gain
-of 6%. Start-up now takes 23 cycles, so the first 7 cycles of the window still carry it and the
-mean moves more from run to run than before. xmu was not taken further. abstol at the kit's default gains
+of 6%. Start-up now takes 23 cycles, so the first 7 cycles of the window still carried it and the
+mean moved more from run to run than before. xmu was not taken further. `make solver-study` now
+settles for 32 cycles before its window, and this table, made with 16, was not made again. abstol at the kit's default gains
 nothing. The decks keep their settings.
 
 ### What bounds it
