@@ -1,12 +1,13 @@
 # Corvel
 
 Corvel is a second-order switched-capacitor delta-sigma modulator on SKY130 for a wearable
-biopotential front end. It samples at 128 kHz with an oversampling ratio of 32, so its signal
-band is 2 kHz, and it runs from a 1.7 to 1.9 V supply between 0 and 70 C. The loop is a CIFF
-structure with input feedforward to a 3-bit flash quantizer and one 8-element cap_mim_m3_1 DAC at
-the first integrator. The DAC's element errors are measured once at start-up by exchanging each
-element against a reference element, and a digital correction removes them, so no dynamic element
-matching runs in normal operation. Full scale is 1.6 V peak to peak differential.
+biopotential front end. It samples at 128 kHz with an oversampling ratio of 32, so its signal band
+is 2 kHz, and it runs from a 1.7 to 1.9 V supply between 0 and 70 C. IBIAS takes a bias current of
+1 uA drawn out of the pin, at which every figure below was measured. The loop is a CIFF structure
+with input feedforward to a 3-bit flash quantizer and one 8-element cap_mim_m3_1 DAC at the first
+integrator. The DAC's element errors are measured once at start-up by exchanging each element
+against a reference element, and a digital correction removes them, so no dynamic element matching
+runs in normal operation. Full scale is 1.6 V peak to peak differential.
 
 ```
              +---------------------------------------------(feedforward U)-----------+
@@ -37,7 +38,7 @@ and ff (1.9 V, 70 C, low resistors and capacitors).
 | function_tt | 0.586 %FS | at most 1.5 | tt | extracted DAC | startup_cal, tt |
 | cal_estimate (project) | 0.0016 eu (0.0977 against 0.0993 eu built in) | at most 0.01 | tt | extracted DAC | startup_cal, tt |
 | cal_fail (project) | 0 | 0 | tt | extracted DAC | startup_cal, tt |
-| settling | 1.079 us | at most 1.5 | ss, 70 C | extracted DAC | settling at a step of up to 20 ns, tt ss ff at 0 C and 70 C |
+| settling | 1.079 us | at most 1.5 | ss, 70 C | extracted DAC | settling of four-element-unit steps (0.478 V at the output), time step of up to 20 ns, tt ss ff at 0 C and 70 C |
 | pm_dm | 78.4 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C |
 | pm_cm | 81.0 deg | at least 55 | ff, 0 C | extracted DAC | loop_ota, eight loops, tt ss ff at 0 C and 70 C |
 | noise | 41.3 uV | at most 50 | ff, 70 C | extracted DAC | noise, .noise estimate with the kT/C of the whole top plate, tt ss ff at 70 C |
